@@ -30,10 +30,10 @@ foreach f $files {
     }
     if {$t == 0} { lappend broken [file tail $f]; continue }
     incr total $t; incr passed $p; incr skipped $s
-    foreach {- name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $out] {
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $out] {
         if {[dict exists $misses $name]} { lappend listed $name } else { lappend unlisted $name }
     }
-    if {$fl != [llength [regexp -all -inline -line {^==== \S+ .*FAILED$} $out]]} {
+    if {$fl != [llength [regexp -all -inline -line {^==== \S+ FAILED$} $out]]} {
         lappend broken "[file tail $f] (failure count does not match)"
     }
     incr failed $fl

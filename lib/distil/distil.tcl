@@ -5,7 +5,7 @@ namespace eval ::distil {
     variable libdir [file dirname [file normalize [info script]]]
     variable root   [file dirname [file dirname $libdir]]
 }
-foreach stage {util corners tables chip solve measure size views} {
+foreach stage {util corners tables chip solve measure size views bench} {
     set f [file join $::distil::libdir $stage.tcl]
     if {[file exists $f]} { source $f }
 }

@@ -60,7 +60,7 @@ proc ::distil::util::ngspice_cmd {deck log} {
 proc ::distil::util::spice_errors {text} {
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|could not find a valid modelname|unable to open|too (few|many) parameters for subcircuit|^undefined parameter} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|could not find a valid modelname|unable to open|too (few|many) parameters for subcircuit|^undefined parameter} $line]} {
             lappend bad [string trim $line]
         }
     }
@@ -77,6 +77,7 @@ proc ::distil::util::ngspice {deck {log ""}} {
     set text [read $log]
     set bad [spice_errors $text]
     if {[llength $bad]} { error "ngspice: $deck: [lindex $bad 0]" }
+    if {$rc} { error "ngspice: $deck: exit code not zero ([string range [string trim $out] 0 200])" }
     return $text
 }
 

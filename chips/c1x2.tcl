@@ -1,0 +1,11 @@
+# Reuse chip with C1 = 2 C2: the reference targets with unequal capacitors, so that
+# gm1 = w0 C1 / Q = 12 uS and gm2 = w0 Q C2 = 6 uS differ (both inside the trim's
+# reach of 4.92 to 14.76 uS). Its twin c2x2 has the capacitors the other way round.
+name      c1x2
+kit       sky130A
+supply    3.3
+targets   {f0 159.155e3 Q 1 H0 1}
+C1        12e-12
+C2        6e-12
+trim_bits 5
+pins      {iin io1 io2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}

@@ -1,0 +1,11 @@
+# The reference chip: the design point of the architecture's section 1.
+# f0 = 159.155 kHz (w0 = 1e6 rad/s), Q = 1, H0 = 1 with C1 = C2 = 10 pF gives
+# gm1 = gm2 = g1 = 10 uS at trim code 16.
+name      ref
+kit       sky130A
+supply    3.3
+targets   {f0 159.155e3 Q 1 H0 1}
+C1        10e-12
+C2        10e-12
+trim_bits 5
+pins      {iin io1 io2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}

@@ -1,0 +1,230 @@
+# solve: topology 1, case 1 of Table 1 in "Cascadable current-mode filters using
+# CDTAs" (section III.A). Two CDTAs, Y1 = g1 + sC1 at z1, Y2 = sC2 at z2:
+#   Io1/Iin = gm1 sC2 / (s^2 C1 C2 + s g1 C2 + gm1 gm2)       (3), band-pass
+#   Io2/Iin = gm1 gm2 / (s^2 C1 C2 + s g1 C2 + gm1 gm2)       (4), low-pass
+# With g1 = gm1 (the x- copy of CDTA1 tied back to z1): gm1 = g1 = w0 C1 / Q and
+# gm2 = w0 Q C2. Units are SI throughout (S, F, Hz); the CLI prints uS, pF, kHz.
+namespace eval ::distil::solve {
+    # Reach of one transconductor. The design point's gm (architecture section 1)
+    # is set by IB at trim code 16; the trim moves IB in half-unit counts as
+    # (31 + 2 code)/63 of the nominal (architecture 2.2), so code 0 gives 31/63
+    # (0.492x) and code 31 gives 93/63 (1.476x). gm follows IB one to one in weak
+    # inversion. The bias generator of this release has a 5-bit trim.
+    variable gm_nominal 10e-6
+    variable trim_bits  5
+    variable trim_low   [expr {31.0 / 63.0}]
+    variable trim_high  [expr {93.0 / 63.0}]
+
+    # Supply budget: the current table of architecture 2.3 (uA at 27 C, code 16, at
+    # gm = 10 uS), each CDTA's share scaled with its own gm, the bias share fixed;
+    # every current follows UT, x1.33 from 27 C to 125 C (design review R2), and
+    # the biquad's isupply_ua row allows 20 uA. An estimate until size gives its
+    # own figures.
+    variable isupply_cdta1_ua   4.7
+    variable isupply_cdta2_ua   4.2
+    variable isupply_bias_ua    2.9
+    variable isupply_hot_factor 1.33
+    variable isupply_max_ua     20.0
+
+    # The biquad's Q row: 0.85 to 1.15 of the target.
+    variable q_tol_low  0.85
+    variable q_tol_high 1.15
+    # Loop lag assumed until size gives its own estimate: the first sizing's six
+    # mirror poles gave 5.6 degrees at 159 kHz (design review R4).
+    variable loop_lag_deg 5.6
+
+    variable pi [expr {acos(-1.0)}]
+}
+namespace eval ::distil::cli {}
+
+# Every closed form takes positive numbers; anything else is a caller's bug or a
+# garbled input, named here rather than turned into NaN.
+proc ::distil::solve::positive {proc args} {
+    foreach {name value} $args {
+        if {![string is double -strict $value] || [catch {expr {$value > 0 && $value <= 1.7976931348623157e308}} ok] || !$ok} {
+            return -level 2 -code error "solve::$proc: $name = '$value' is not a positive number"
+        }
+    }
+}
+
+# w0 = sqrt(gm1 gm2 / (C1 C2)), from the denominator of (3) and (4).
+proc ::distil::solve::f0 {gm1 gm2 g1 C1 C2} {
+    variable pi
+    positive f0 gm1 $gm1 gm2 $gm2 g1 $g1 C1 $C1 C2 $C2
+    return [expr {sqrt($gm1 * $gm2 / ($C1 * $C2)) / (2.0 * $pi)}]
+}
+
+# Q = sqrt(gm1 gm2 C1/C2) / g1: the denominator s^2 C1C2 + s g1 C2 + gm1 gm2 over
+# C1C2 has w0/Q = g1/C1.
+proc ::distil::solve::q {gm1 gm2 g1 C1 C2} {
+    positive q gm1 $gm1 gm2 $gm2 g1 $g1 C1 $C1 C2 $C2
+    return [expr {sqrt($gm1 * $gm2 * $C1 / $C2) / $g1}]
+}
+
+# Table 1's Q of case 1, with g1 = gm1 put in: Q = sqrt(gm2 C1 / (gm1 C2)). Unlike
+# the general form it is not symmetric in gm1 and gm2, so an exchange of the two
+# shows on a chip with C1 != C2 and only there (design review R6).
+proc ::distil::solve::q_case1 {gm1 gm2 C1 C2} {
+    positive q_case1 gm1 $gm1 gm2 $gm2 C1 $C1 C2 $C2
+    return [expr {sqrt($gm2 * $C1 / ($gm1 * $C2))}]
+}
+
+# BP gain at w0: |gm1 s C2 / (s g1 C2)| = gm1 / g1.
+proc ::distil::solve::h0_bp {gm1 gm2 g1 C1 C2} {
+    positive h0_bp gm1 $gm1 gm2 $gm2 g1 $g1 C1 $C1 C2 $C2
+    return [expr {double($gm1) / $g1}]
+}
+
+# LP gain at DC: gm1 gm2 / gm1 gm2 = 1, whatever the values.
+proc ::distil::solve::h0_lp {gm1 gm2 g1 C1 C2} {
+    positive h0_lp gm1 $gm1 gm2 $gm2 g1 $g1 C1 $C1 C2 $C2
+    return 1.0
+}
+
+# A loop lag phi (rad) in the two-integrator loop gives 1/Qeff = 1/Q - phi (issue 5,
+# case 2; it reproduces design review R4: 5.6 degrees turn Q = 1 into 1.11).
+proc ::distil::solve::q_with_lag {Q phi_rad} {
+    positive q_with_lag Q $Q
+    if {![string is double -strict $phi_rad] || [catch {expr {abs($phi_rad) <= 1.7976931348623157e308}} ok] || !$ok} {
+        error "solve::q_with_lag: phi = '$phi_rad' is not a number (radians)"
+    }
+    set damping [expr {1.0 / $Q - $phi_rad}]
+    if {$damping <= 0} {
+        error "solve::q_with_lag: a loop lag of [format %.4g $phi_rad] rad at Q = [format %.4g $Q] leaves no damping (1/Q - phi = [format %.3g $damping]): the loop oscillates"
+    }
+    return [expr {1.0 / $damping}]
+}
+
+# The largest loop lag (degrees) that keeps Qeff/Q within the Q row's upper edge:
+# 1/Q - phi >= 1/(1.15 Q)  =>  phi <= (1 - 1/1.15) / Q.
+proc ::distil::solve::phase_budget {Q} {
+    variable q_tol_high
+    variable pi
+    positive phase_budget Q $Q
+    return [expr {(1.0 - 1.0 / $q_tol_high) / $Q * 180.0 / $pi}]
+}
+
+# Supply at tt_hot estimated from the two gm (see the variables above), in uA.
+proc ::distil::solve::isupply_hot_ua {gm1 gm2} {
+    variable gm_nominal
+    variable isupply_cdta1_ua
+    variable isupply_cdta2_ua
+    variable isupply_bias_ua
+    variable isupply_hot_factor
+    return [expr {$isupply_hot_factor * ($isupply_bias_ua
+        + $isupply_cdta1_ua * $gm1 / $gm_nominal + $isupply_cdta2_ua * $gm2 / $gm_nominal)}]
+}
+
+proc ::distil::solve::us {x} { return [format %.4g [expr {$x * 1e6}]] }
+
+# Refuse a gm that the trim can't reach, naming the gm and what set it.
+proc ::distil::solve::reach {name gm why} {
+    variable gm_nominal
+    variable trim_low
+    variable trim_high
+    set lo [expr {$gm_nominal * $trim_low}]
+    set hi [expr {$gm_nominal * $trim_high}]
+    if {$gm > $hi} {
+        error "solve: $name = [us $gm] uS is above the trim's reach of [us $hi] uS ([us $gm_nominal] uS x [format %.3f $trim_high] at code 31); $why"
+    }
+    if {$gm < $lo} {
+        error "solve: $name = [us $gm] uS is below the trim's reach of [us $lo] uS ([us $gm_nominal] uS x [format %.3f $trim_low] at code 0); $why"
+    }
+}
+
+# Table 1, topology 1, case 1 for a validated chip dict. LAG_DEG is the loop's
+# excess phase at f0 in degrees (default: the assumed loop_lag_deg). Returns a dict
+# of conductances (S), the closed forms they give back, and the budgets.
+proc ::distil::solve::table1 {chip {lag_deg ""}} {
+    variable pi
+    variable trim_bits
+    variable trim_low
+    variable trim_high
+    variable gm_nominal
+    variable loop_lag_deg
+    variable q_tol_high
+    variable isupply_max_ua
+    variable isupply_hot_factor
+    foreach key {targets C1 C2 trim_bits} {
+        if {![dict exists $chip $key]} { error "solve: the chip dict has no $key (load it with distil::chip::load)" }
+    }
+    if {$lag_deg eq ""} { set lag_deg $loop_lag_deg }
+    if {![string is double -strict $lag_deg] || [catch {expr {$lag_deg >= 0 && $lag_deg < 360}} ok] || !$ok} {
+        error "solve: loop lag '$lag_deg' is not a lag in degrees (a number from 0 to 360)"
+    }
+    set f0 [dict get $chip targets f0]
+    set Q  [dict get $chip targets Q]
+    set C1 [dict get $chip C1]
+    set C2 [dict get $chip C2]
+    positive table1 f0 $f0 Q $Q C1 $C1 C2 $C2
+    if {[dict get $chip trim_bits] != $trim_bits} {
+        error "solve: trim_bits = [dict get $chip trim_bits]: the bias generator of this release has a $trim_bits-bit trim (reach [format %.3f $trim_low]x to [format %.3f $trim_high]x); no other width is built"
+    }
+    set w0 [expr {2.0 * $pi * $f0}]
+    set gm1 [expr {$w0 * $C1 / $Q}]
+    set gm2 [expr {$w0 * $Q * $C2}]
+    set g1 $gm1
+
+    set targets "f0 = [format %.6g [expr {$f0 / 1e3}]] kHz, Q = [format %.4g $Q]"
+    reach gm1 $gm1 "gm1 = w0 C1 / Q with $targets and C1 = [format %.4g [expr {$C1 * 1e12}]] pF"
+    reach gm2 $gm2 "gm2 = w0 Q C2 with $targets and C2 = [format %.4g [expr {$C2 * 1e12}]] pF"
+
+    set isup [isupply_hot_ua $gm1 $gm2]
+    if {$isup > $isupply_max_ua} {
+        error "solve: supply at tt_hot estimated [format %.3g $isup] uA (gm1 = [us $gm1] uS, gm2 = [us $gm2] uS) is over the $isupply_max_ua uA budget"
+    }
+
+    # Excess phase raises Q as 1/Qeff = 1/Q - phi; refuse a Q whose lag budget the
+    # assumed lag exceeds (issue 5, case 2).
+    set budget [phase_budget $Q]
+    set phi [expr {$lag_deg * $pi / 180.0}]
+    if {[catch {q_with_lag $Q $phi} qeff]} {
+        error "solve: Q = [format %.4g $Q] with a loop lag of $lag_deg degrees leaves no damping (the loop oscillates); the lag budget at this Q is [format %.3g $budget] degrees"
+    }
+    if {$qeff / $Q > $q_tol_high} {
+        error "solve: Q = [format %.4g $Q] with a loop lag of $lag_deg degrees becomes [format %.4g $qeff] (x[format %.3f [expr {$qeff / $Q}]], over the Q row's x$q_tol_high); the lag budget at this Q is [format %.3g $budget] degrees"
+    }
+
+    return [dict create \
+        gm1 $gm1 gm2 $gm2 g1 $g1 C1 $C1 C2 $C2 \
+        f0 [f0 $gm1 $gm2 $g1 $C1 $C2] \
+        q [q_case1 $gm1 $gm2 $C1 $C2] \
+        q_general [q $gm1 $gm2 $g1 $C1 $C2] \
+        h0_bp [h0_bp $gm1 $gm2 $g1 $C1 $C2] \
+        h0_lp [h0_lp $gm1 $gm2 $g1 $C1 $C2] \
+        ib_ratio1 [expr {$gm1 / $gm_nominal}] \
+        ib_ratio2 [expr {$gm2 / $gm_nominal}] \
+        loop_lag_deg [expr {double($lag_deg)}] \
+        loop_lag_budget_deg $budget \
+        q_with_lag $qeff \
+        isupply_hot_est_ua $isup]
+}
+
+# bin/distil-gm solve CHIP: the result as name = value lines, units in the names.
+proc ::distil::cli::solve {chip} {
+    set d [::distil::chip::load $chip]
+    set r [::distil::solve::table1 $d]
+    set lo [expr {$::distil::solve::gm_nominal * $::distil::solve::trim_low}]
+    set hi [expr {$::distil::solve::gm_nominal * $::distil::solve::trim_high}]
+    puts "# distil-gm solve: chip [dict get $d name] ($chip), topology 1 case 1 of Table 1, g1 = gm1"
+    foreach {name value} [list \
+        gm1_us     [expr {[dict get $r gm1] * 1e6}] \
+        gm2_us     [expr {[dict get $r gm2] * 1e6}] \
+        g1_us      [expr {[dict get $r g1] * 1e6}] \
+        c1_pf      [expr {[dict get $r C1] * 1e12}] \
+        c2_pf      [expr {[dict get $r C2] * 1e12}] \
+        f0_khz     [expr {[dict get $r f0] / 1e3}] \
+        q          [dict get $r q] \
+        h0_bp      [dict get $r h0_bp] \
+        h0_lp      [dict get $r h0_lp] \
+        ib1_ratio  [dict get $r ib_ratio1] \
+        ib2_ratio  [dict get $r ib_ratio2] \
+        gm_reach_low_us  [expr {$lo * 1e6}] \
+        gm_reach_high_us [expr {$hi * 1e6}] \
+        loop_lag_budget_deg [dict get $r loop_lag_budget_deg] \
+        loop_lag_assumed_deg [dict get $r loop_lag_deg] \
+        q_with_assumed_lag [dict get $r q_with_lag] \
+        isupply_tt_hot_est_ua [dict get $r isupply_hot_est_ua]] {
+        puts "$name = [format %.6g $value]"
+    }
+}

@@ -1,0 +1,3 @@
+* test input of the cell bench: a cdta whose port list names z twice
+.subckt cdta p n z xp1 xp2 xm ib ibc vref vdd vss z
+.ends cdta

@@ -1,0 +1,11 @@
+# Bad chip dict for tests/chip.test: C2 with a SPICE suffix (10p): the dict takes plain numbers in farads.
+# expect-key: C2
+# expect-reason: is not a number
+name      caseref
+kit       sky130A
+supply    3.3
+targets   {f0 159.155e3 Q 1 H0 1}
+C1        10e-12
+C2        10p
+trim_bits 5
+pins      {iin io1 io2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}

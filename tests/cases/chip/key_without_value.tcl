@@ -1,0 +1,11 @@
+# Bad chip dict for tests/chip.test: trim_bits comes last with no value.
+# expect-key: trim_bits
+# expect-reason: has no value
+name      caseref
+kit       sky130A
+supply    3.3
+targets   {f0 159.155e3 Q 1 H0 1}
+C1        10e-12
+C2        10e-12
+pins      {iin io1 io2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}
+trim_bits
