@@ -30,9 +30,20 @@ own figure (5.6 degrees turning Q = 1 into 1.11) follows it. A fixed budget of a
 degrees is harmless at Q = 1 but not at Q = 5 (4 degrees give Q = 7.7 and a BP peak
 3.7 dB high) or Q = 10 (5.6 degrees leave almost no damping).
 
-Rule: the lag budget scales with 1/Q. Keeping Q_eff/Q within the biquad's 1.15 needs
-phi <= (1 - 1/1.15)/Q rad: 7.45 degrees at Q = 1, 1.49 at Q = 5, 0.745 at Q = 10. The
-solve stage reports this budget for every chip, and the size stage holds its estimate
-of the loop's lag (from the mirror poles in the gm/ID tables, at every corner) against
-it. Predicting the real Q and peak gain of the biquad at every corner, and the
-extracted chip at Q of about 5, wait for the biquad.
+The shortest simulation that shows it (tests/lag.test: the ideal macromodel biquad
+with one first-order lag between x1 and p2, ngspice AC, 27 C): Q = 1 with 4 degrees
+reads Q = 1.078 (formula 1.075); Q = 5 with 4 degrees reads Q = 7.69 with the BP peak
+3.71 dB high (formula 7.68). The case holds.
+
+Rule: the lag budget scales with 1/Q, and it holds both rows that the lag moves. The
+BP peak rises about as Q does, so the +1 dB peak row (Qeff/Q <= 10^(1/20) = 1.122) is
+tighter than the Q row (1.15): a budget from the Q row alone, 1.49 degrees at Q = 5,
+simulated to Q x1.15 with a peak of +1.21 dB. The solve stage's budget is
+phi <= (1 - 1/1.122)/Q rad: 6.23 degrees at Q = 1, 1.25 at Q = 5, 0.62 at Q = 10; it
+refuses a chip whose assumed lag exceeds it, and the size stage holds its estimate of
+the loop's lag (from the mirror poles in the gm/ID tables, at every corner, at the
+chip's f0) against it and reports Q with that lag per corner. State: fixed in solve and
+size. Still open: predict does not yet compute the real Q and peak gain of the biquad
+at every corner (the biquad is not built), and the extracted chip at Q of about 5 is
+not simulated; the size stage's lag estimate leaves out wiring, which the extracted
+cell shows doubling the lag (docs/review.md, R4).

@@ -174,12 +174,13 @@ test solve-trim-width {a trim other than the 5 bits of this release's bias gener
 } -result 1
 
 # ---- loop lag and Q (issue 5, case 2) ----------------------------------------------
-# phi_max = (1 - 1/1.15)/Q rad = 0.130435/Q rad = 7.4734/Q degrees.
+# Qeff/Q may rise to the tighter of the Q row (1.15) and the BP peak row (+1 dB:
+# 10^(1/20) = 1.122018): phi_max = (1 - 1/1.122018)/Q rad = 0.108749/Q rad = 6.2309/Q degrees.
 
-test solve-phase-budget {the largest loop lag that keeps Qeff/Q <= 1.15, at Q = 1, 5, 10} -body {
+test solve-phase-budget {the largest loop lag that keeps Qeff/Q <= 1.122, at Q = 1, 5, 10} -body {
     list [format %.4f [distil::solve::phase_budget 1]] [format %.4f [distil::solve::phase_budget 5]] \
         [format %.5f [distil::solve::phase_budget 10]]
-} -result {7.4734 1.4947 0.74734}
+} -result {6.2309 1.2462 0.62309}
 
 # 1/(1 - 0.097738) = 1.10833 (design review R4's 1.11); 1/(0.2 - 0.069813) = 7.6813
 # (issue 5: "Q is 7.7").
@@ -189,12 +190,12 @@ test solve-q-with-lag {Qeff from 1/Qeff = 1/Q - phi} -body {
         [format %.4f [distil::solve::q_with_lag 1 0]]
 } -result {1.10833 7.6813 1.0000}
 
-test solve-q-with-lag-edge {just inside and just past the budget: Qeff/Q either side of 1.15} -body {
+test solve-q-with-lag-edge {just inside and just past the budget: Qeff/Q either side of 1.122} -body {
     set out {}
     foreach Q {1 5 10} {
         set b [expr {[distil::solve::phase_budget $Q] * acos(-1) / 180}]
-        lappend out [expr {[distil::solve::q_with_lag $Q [expr {$b * 0.999}]] / $Q <= 1.15}] \
-                    [expr {[distil::solve::q_with_lag $Q [expr {$b * 1.001}]] / $Q > 1.15}]
+        lappend out [expr {[distil::solve::q_with_lag $Q [expr {$b * 0.999}]] / $Q <= 1.122018}] \
+                    [expr {[distil::solve::q_with_lag $Q [expr {$b * 1.001}]] / $Q > 1.122018}]
     }
     set out
 } -result {1 1 1 1 1 1}
@@ -203,26 +204,26 @@ test solve-q-with-lag-oscillates {a lag past 1/Q leaves no damping: one line, no
     list [catch {distil::solve::q_with_lag 10 0.1} msg] [regexp {leaves no damping .*the loop oscillates$} $msg]
 } -result {1 1}
 
-# 7.47 degrees = 0.130376 rad: Qeff = 1/(1 - 0.130376) = 1.14992.
-test solve-lag-ref-edge {the reference chip: a lag of 7.47 degrees passes, 7.48 is refused} -body {
+# 6.23 degrees = 0.108734 rad: Qeff = 1/(1 - 0.108734) = 1.12200.
+test solve-lag-ref-edge {the reference chip: a lag of 6.23 degrees passes, 6.24 is refused} -body {
     set d [chip ref]
-    list [format %.4f [dict get [distil::solve::table1 $d 7.47] q_with_lag]] \
-        [catch {distil::solve::table1 $d 7.48} msg] \
-        [regexp {^solve: Q = 1 with a loop lag of 7.48 degrees becomes 1.15.* the lag budget at this Q is 7.47 degrees$} $msg]
-} -result {1.1499 1 1}
+    list [format %.4f [dict get [distil::solve::table1 $d 6.23] q_with_lag]] \
+        [catch {distil::solve::table1 $d 6.24} msg] \
+        [regexp {^solve: Q = 1 with a loop lag of 6.24 degrees becomes 1.122.* the lag budget at this Q is 6.23 degrees$} $msg]
+} -result {1.1220 1 1}
 
 # Q = 5 at 159.155 kHz with gm1 = gm2 = 10 uS: C1 = Q gm / w0 = 50 pF, C2 = gm/(w0 Q) = 2 pF.
-test solve-lag-high-q {Q = 5: the assumed 5.6 degree lag is refused, a lag inside 1.49 degrees is not} -body {
+test solve-lag-high-q {Q = 5: the assumed 5.6 degree lag is refused, a lag inside 1.246 degrees is not} -body {
     set d [chip_with 50e-12 2e-12 159.155e3 5]
     set r [catch {distil::solve::table1 $d} msg]
-    list $r [regexp {the lag budget at this Q is 1.49 degrees$} $msg] \
-        [catch {distil::solve::table1 $d 1.49}] [catch {distil::solve::table1 $d 1.50}]
+    list $r [regexp {the lag budget at this Q is 1.25 degrees$} $msg] \
+        [catch {distil::solve::table1 $d 1.24}] [catch {distil::solve::table1 $d 1.25}]
 } -result {1 1 0 1}
 
 test solve-reports-lag-budget {the result carries the lag budget and the Q it leaves} -body {
     set r [distil::solve::table1 [chip ref]]
     list [format %.2f [dict get $r loop_lag_budget_deg]] [dict get $r loop_lag_deg] [format %.3f [dict get $r q_with_lag]]
-} -result {7.47 5.6 1.108}
+} -result {6.23 5.6 1.108}
 
 # ---- the command ------------------------------------------------------------------
 
@@ -231,7 +232,7 @@ test solve-cli-ref {distil-gm solve chips/ref.tcl prints name = value lines with
     set v [distil::util::values $out]
     list [dict get $v gm1_us] [dict get $v gm2_us] [dict get $v g1_us] [dict get $v f0_khz] [dict get $v q] \
         [dict get $v loop_lag_budget_deg] [dict get $v c1_pf]
-} -result {10 10 10 159.155 1 7.47336 10}
+} -result {10 10 10 159.155 1 6.23086 10}
 
 test solve-cli-c1x2 {distil-gm solve on an unequal chip} -body {
     set out [exec [info nameofexecutable] [file join $::root bin distil-gm] solve [file join $::root chips c1x2.tcl]]

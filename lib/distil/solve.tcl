@@ -29,6 +29,10 @@ namespace eval ::distil::solve {
     # The biquad's Q row: 0.85 to 1.15 of the target.
     variable q_tol_low  0.85
     variable q_tol_high 1.15
+    # The biquad's BP peak row: at most +1 dB. A lag raises the BP peak about as much
+    # as Q (peak ~ Qeff/Q), so it bounds Qeff/Q at 10^(1/20) = 1.122, tighter than the
+    # Q row's 1.15: at Q's edge the peak would read +1.2 dB (tests/lag.test).
+    variable bp_peak_db_max 1.0
     # Loop lag assumed until size gives its own estimate: the first sizing's six
     # mirror poles gave 5.6 degrees at 159 kHz (design review R4).
     variable loop_lag_deg 5.6
@@ -95,13 +99,20 @@ proc ::distil::solve::q_with_lag {Q phi_rad} {
     return [expr {1.0 / $damping}]
 }
 
-# The largest loop lag (degrees) that keeps Qeff/Q within the Q row's upper edge:
-# 1/Q - phi >= 1/(1.15 Q)  =>  phi <= (1 - 1/1.15) / Q.
-proc ::distil::solve::phase_budget {Q} {
+# The largest rise of Q that the rows allow: the Q row's upper edge or the BP peak
+# row's, whichever is tighter.
+proc ::distil::solve::q_rise_max {} {
     variable q_tol_high
+    variable bp_peak_db_max
+    return [expr {min($q_tol_high, 10.0 ** ($bp_peak_db_max / 20.0))}]
+}
+
+# The largest loop lag (degrees) that keeps Qeff/Q within q_rise_max (k):
+# 1/Q - phi >= 1/(k Q)  =>  phi <= (1 - 1/k) / Q; k = 1.122 gives 6.23 deg / Q.
+proc ::distil::solve::phase_budget {Q} {
     variable pi
     positive phase_budget Q $Q
-    return [expr {(1.0 - 1.0 / $q_tol_high) / $Q * 180.0 / $pi}]
+    return [expr {(1.0 - 1.0 / [q_rise_max]) / $Q * 180.0 / $pi}]
 }
 
 # Supply at tt_hot estimated from the two gm (see the variables above), in uA.
@@ -181,8 +192,8 @@ proc ::distil::solve::table1 {chip {lag_deg ""}} {
     if {[catch {q_with_lag $Q $phi} qeff]} {
         error "solve: Q = [format %.4g $Q] with a loop lag of $lag_deg degrees leaves no damping (the loop oscillates); the lag budget at this Q is [format %.3g $budget] degrees"
     }
-    if {$qeff / $Q > $q_tol_high} {
-        error "solve: Q = [format %.4g $Q] with a loop lag of $lag_deg degrees becomes [format %.4g $qeff] (x[format %.3f [expr {$qeff / $Q}]], over the Q row's x$q_tol_high); the lag budget at this Q is [format %.3g $budget] degrees"
+    if {$qeff / $Q > [q_rise_max]} {
+        error "solve: Q = [format %.4g $Q] with a loop lag of $lag_deg degrees becomes [format %.4g $qeff] (x[format %.3f [expr {$qeff / $Q}]], over x[format %.3f [q_rise_max]], the tighter of the Q row and the BP peak row); the lag budget at this Q is [format %.3g $budget] degrees"
     }
 
     return [dict create \
