@@ -280,17 +280,14 @@ test bench-size-neither {no DISTIL_SIZE_RESULT and no ::distil::size::result: on
 # ---- the ngspice log ----------------------------------------------------------------
 # ngspice's own words for a deck it could not run (tests/cases/bench/bad_model.spice).
 set ::bad_log "Circuit: * cell bench\nError: unknown subckt: xdut.xm1 p p vss vss xdut.sky130_fd_pr__nfet_nosuchmodel\n    Simulation interrupted due to error!\n"
+# The shared runner (lib/distil/util.tcl) reads the log; an earlier pattern used \b,
+# a backspace in Tcl's regexp, and let this line through.
 test bench-log-error {an ngspice error line in the log is found} -body {
-    lindex [::distil::bench::log_errors $::bad_log] 0
+    lindex [::distil::util::spice_errors $::bad_log] 0
 } -result {Error: unknown subckt: xdut.xm1 p p vss vss xdut.sky130_fd_pr__nfet_nosuchmodel}
 test bench-log-clean {a figure named error_pct = 1 is not an error line} -body {
-    ::distil::bench::log_errors "error_pct = 1.5\nNo. of Data Rows : 3\n"
+    ::distil::util::spice_errors "error_pct = 1.5\nNo. of Data Rows : 3\n"
 } -result {}
-# The shared runner (lib/distil/util.tcl) must see the same line; its pattern uses
-# \b, a backspace in Tcl's regexp, so it does not (listed miss).
-test bench-util-spice-errors {::distil::util::spice_errors finds ngspice's "Error:" line} -body {
-    llength [::distil::util::spice_errors $::bad_log]
-} -result 1
 
 # ---- the bench: exit status and its output ----------------------------------------
 # Runs benches/cell.tcl in its own tclsh: {exit-code stdout stderr}.

@@ -270,4 +270,51 @@ test tables-pelgrom "A_VT of both devices near the kit's sw_mm_vth0 times sqrt 2
     list [expr {abs([dict get $n avt_mv_um] / 11.6 - 1) < 0.3}] [expr {abs([dict get $p avt_mv_um] / 17.0 - 1) < 0.3}]
 } -result {1 1}
 
+
+# Probes of the interpolation where the grid is coarse for the curve: the triode
+# region between VDS = 0.1 and 0.2 V and between 0.2 and 0.3 V, and VSB between 0.7
+# and 1.2 V in weak inversion. The same 2 % bar as above; a case that misses stays in
+# as a listed miss (tests/misses).
+set ::probecases {
+    tri15  nfet 0.15 0   10
+    tri25  nfet 0.25 0   10
+    ptri25 pfet 0.25 0   10
+    pvsb1  pfet 1.3  1.0 16
+    nvsb1  nfet 1.3  1.0 16
+}
+proc probe_values {} {
+    if {![info exists ::probev]} {
+        set d "* interpolation probes of the gm/ID tables, written by tests/tables.test\n"
+        append d [distil::corners::header tt]
+        set lets {}
+        foreach {name dev vds vsb gmid} $::probecases {
+            set r [distil::tables::lookup $dev tt -L 4 -vds $vds -vsb $vsb -gmid $gmid -dir $::tdir]
+            dict set ::looked $name $r
+            set s [expr {$dev eq "nfet" ? 1 : -1}]
+            set m sky130_fd_pr__${dev}_g5v0d10v5
+            append d "vg$name g$name 0 dc [format %.9g [expr {$s * [dict get $r vgs]}]]\n"
+            append d "vd$name d$name 0 dc [expr {$s * $vds}]\nvb$name b$name 0 dc [expr {-$s * $vsb}]\n"
+            append d "x$name d$name g$name 0 b$name $m w=5 l=4 nf=1 m=1\n"
+            lappend lets "let id_$name = [expr {-$s}]*i(vd$name)" "print id_$name" \
+                "let gm_$name = @m.x$name.m$m\[gm\]" "print gm_$name"
+        }
+        append d ".control\noption numdgt=10\nop\n[join $lets \n]\n.endc\n.end\n"
+        set deck [file join $::wdir probe.spice]
+        distil::util::write $deck $d
+        set ::probev [distil::util::values [distil::util::ngspice $deck]]
+    }
+    return $::probev
+}
+foreach {name dev vds vsb gmid} $::probecases {
+    test tables-probe-$name "$dev L = 4 um, VDS = $vds V, VSB = $vsb V, gm/ID = $gmid: table between grid points against an operating point" -body {
+        set v [probe_values]
+        set r [dict get $::looked $name]
+        set id [dict get $v id_$name]
+        set e_gmid [rel [dict get $r gmid] [expr {[dict get $v gm_$name] / $id}]]
+        set e_idw [rel [dict get $r idw] [expr {$id / 5.0}]]
+        list [expr {$e_gmid < 0.02 ? "gmid ok" : "gmid off by [format %.2f [expr {100 * $e_gmid}]] %"}] \
+            [expr {$e_idw < 0.02 ? "idw ok" : "idw off by [format %.2f [expr {100 * $e_idw}]] %"}]
+    } -result {{gmid ok} {idw ok}}
+}
+
 cleanupTests

@@ -412,31 +412,10 @@ proc ::distil::bench::cell_results {dir} {
 
 # ---------------------------------------------------------------- ngspice run
 
-# Lines of an ngspice log that void a run. Tcl's regexp has no \b word boundary (it
-# is a backspace there), so the word end is \y.
-proc ::distil::bench::log_errors {text} {
-    set bad {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation interrupted|simulation\(s\) aborted|timestep too small|no such vector|singular matrix|could not find a valid modelname|unable to open|too (few|many) parameters for subcircuit|^undefined parameter|^\s*warning:.*(can't find|not found)} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    return $bad
-}
-
-# Run DECK with the project's ngspice command (one thread, the project's
-# .spiceinit) in the current folder. A non-zero exit, a missing log, or an error
-# line in the log stops with one line.
+# Run DECK with the project's ngspice runner (one thread, the project's .spiceinit)
+# in the current folder; see ::distil::util::ngspice for what stops it.
 proc ::distil::bench::run_ngspice {deck log} {
-    if {![file exists $deck]} { error "ngspice: deck $deck is missing" }
-    file delete $log
-    set rc [catch {exec {*}[::distil::util::ngspice_cmd $deck $log] 2>@1} out]
-    if {![file exists $log]} { error "ngspice: no log from $deck ([lindex [split [string trim $out] \n] 0])" }
-    set text [::distil::util::read $log]
-    set bad [concat [log_errors $text] [::distil::util::spice_errors $text]]
-    if {[llength $bad]} { error "ngspice: [file tail $deck]: [lindex $bad 0]" }
-    if {$rc} { error "ngspice: [file tail $deck]: ngspice exited with an error and no error line in [file tail $log]" }
-    return $text
+    return [::distil::util::ngspice $deck $log]
 }
 
 # ---------------------------------------------------------------- sizing result

@@ -56,28 +56,30 @@ proc ::distil::util::ngspice_cmd {deck log} {
     return [list env SPICE_USERINIT_DIR=$init OMP_NUM_THREADS=1 ngspice -b $deck -o $log]
 }
 
-# Lines of an ngspice log that make its results worthless.
+# Lines of an ngspice log that make its results worthless. Tcl's regexp has no \b
+# word boundary (it is a backspace there), so the word end is \y.
 proc ::distil::util::spice_errors {text} {
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|could not find a valid modelname|unable to open|too (few|many) parameters for subcircuit|^undefined parameter} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y(?!\s*=)|simulation interrupted|simulation\(s\) aborted|timestep too small|no such vector|singular matrix|could not find a valid modelname|unable to open|too (few|many) parameters for subcircuit|^undefined parameter|^\s*warning:.*(can't find|not found)} $line]} {
             lappend bad [string trim $line]
         }
     }
     return $bad
 }
 
-# Run one deck now and return its log text; any error or a missing log stops.
+# Run one deck now and return its log text. A missing deck or log, an error line in
+# the log, or a non-zero exit stops with one line.
 proc ::distil::util::ngspice {deck {log ""}} {
     if {$log eq ""} { set log [file rootname $deck].log }
-    file delete $log
     if {![file exists $deck]} { error "ngspice: deck $deck is missing" }
+    file delete $log
     set rc [catch {exec {*}[ngspice_cmd $deck $log] 2>@1} out]
-    if {![file exists $log]} { error "ngspice: no log from $deck ($out)" }
+    if {![file exists $log]} { error "ngspice: no log from $deck ([lindex [split [string trim $out] \n] 0])" }
     set text [read $log]
     set bad [spice_errors $text]
-    if {[llength $bad]} { error "ngspice: $deck: [lindex $bad 0]" }
-    if {$rc} { error "ngspice: $deck: exit code not zero ([string range [string trim $out] 0 200])" }
+    if {[llength $bad]} { error "ngspice: [file tail $deck]: [lindex $bad 0]" }
+    if {$rc} { error "ngspice: [file tail $deck]: ngspice exited with an error and no error line in [file tail $log]" }
     return $text
 }
 
