@@ -10,7 +10,8 @@ if {[file exists $mf]} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
+        regexp {^(\S+)\s*(.*)$} $line -> name why
+        dict set misses $name $why
     }
 }
 set files [lsort [glob -nocomplain -directory $here *.test]]
