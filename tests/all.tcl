@@ -46,5 +46,6 @@ dict for {name why} $misses {
 }
 foreach name $unlisted { puts "FAILED: $name" }
 foreach f $broken { puts "BROKEN: $f ran no test or crashed" }
-puts "tests: $passed passed, [llength $unlisted] failed, $skipped skipped ([llength $listed] listed misses)"
+puts "listed misses: [llength $listed] (failing cases kept in, counted neither as passed nor as failed)"
+puts "tests: $passed passed, [llength $unlisted] failed, $skipped skipped"
 exit [expr {[llength $unlisted] || [llength $broken] ? 1 : 0}]
