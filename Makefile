@@ -24,7 +24,7 @@ build/tables/done: lib/distil/tables.tcl lib/distil/corners.tcl signoff/cdta.lim
 	touch $@
 
 build/size/cdta.dict: build/tables/done $(CHIP) $(LIB)
-	$(TCLSH) bin/distil-gm size $(CHIP) | tee build/size.txt
+	set -o pipefail; $(TCLSH) bin/distil-gm size $(CHIP) | tee build/size.txt
 
 build/cells/cdta.spice: build/size/cdta.dict
 	$(TCLSH) bin/distil-gm views $(CHIP)

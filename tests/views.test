@@ -76,4 +76,13 @@ test views-devices-5 {a zero width is refused} -body {
     distil::views::check_devices $d test
 } -returnCodes error -result {devices: mn2 in test has w = '0'}
 
+
+test views-cli-1 {views refuses a sizing result made for another chip} -body {
+    set dir [scratch views-cli]
+    set res [file join $dir other.dict]
+    ::distil::util::write $res [dict create chip someother gm_pred_s {tt 1e-5}]
+    set rc [catch {exec env DISTIL_SIZE_RESULT=$res [info nameofexecutable] [file join $::root bin distil-gm] views [file join $::root chips ref.tcl]} msg]
+    list $rc [string match "*the sizing result is not chip ref's*" $msg]
+} -result {1 1}
+
 cleanupTests

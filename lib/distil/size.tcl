@@ -109,7 +109,7 @@ proc ::distil::size::dev {kind d g s b w l {nf 1} {m 1}} {
 
 # Size one CDTA for transconductance gm (S) at corner tt. Returns the result dict:
 # currents, device list, budgets and the gm predicted at every corner.
-proc ::distil::size::cdta {gm args} {
+proc ::distil::size::cdta {gm} {
     variable vref; variable ibc; variable kb; variable kc
     variable pair_l; variable pair_finger_w
     variable cdu_n_l; variable cdu_p_l; variable gm_n_l; variable gm_p_l
@@ -117,9 +117,9 @@ proc ::distil::size::cdta {gm args} {
     variable isupply_max
     if {![string is double -strict $gm] || $gm <= 0} { error "size: gm '$gm' is not a positive number" }
     set corner tt
-    set vdd [dict get [::distil::corners::get $corner] vdd]
-    # Operating voltages at tt: cascode VGS and the nfet diode VGS set the VDS of each
-    # mirror (first guesses, refined once below from the picked devices).
+    # Mirror VDS at tt, set by the cascodes on vref: vref - VGS(casc) for the nfets,
+    # vdd - vref - VSG(casc) for the pfets (about 0.7 and 0.8 V in the simulated cell;
+    # fixed values, not refined from the picked devices).
     set vds_n 0.7; set vsd_p 0.8
     # Pair: source at vref + VSG, drains on nfet diodes at about 0.95 V.
     lassign [pair_point $corner] idw_pair gmid_pair
@@ -139,7 +139,8 @@ proc ::distil::size::cdta {gm args} {
     # Cascodes: source at the mirror's VDS above their rail.
     lassign [width_for nfet $corner $casc_l 0.3 $vds_n $ibc $casc_gmid] w_kn p_kn
     lassign [width_for pfet $corner $casc_l 0.3 $vsd_p $ibc $casc_gmid] w_kp p_kp
-    # Transconductor mirrors, unit device at half of I(branch)/... : units carry ihalf/2.
+    # Transconductor mirrors are built of unit devices at ihalf/2: m = 2 carries a
+    # branch of ihalf, m = 1 the half-current e1 branch.
     set iunit [expr {$ihalf / 2.0}]
     lassign [width_for nfet $corner $gm_n_l 0.95 0 $iunit $mirror_gmid] w_tn p_tn
     lassign [width_for pfet $corner $gm_p_l 1.2 0 $iunit $mirror_gmid] w_tp p_tp
@@ -201,8 +202,9 @@ proc ::distil::size::supply_formula {ib ibc} {
 
 # The largest gm whose cell supply stays within the row, at pair gm/ID gmid.
 proc ::distil::size::gm_max {gmid} {
-    variable isupply_max; variable ibc; variable kb
-    set ib [expr {($isupply_max - $ibc * (4.0 + 1.0 / $::distil::size::kc)) / (1.0 + 0.25 + 0.5 + 1.5 + 1.0 / $kb)}]
+    variable isupply_max; variable ibc
+    # supply_formula is linear in IB: IB_max = (max - supply(0, ibc)) / supply(1, 0).
+    set ib [expr {($isupply_max - [supply_formula 0.0 $ibc]) / [supply_formula 1.0 0.0]}]
     return [expr {$gmid * $ib / 2.0}]
 }
 
@@ -322,7 +324,8 @@ proc ::distil::size::predict_gm {r} {
         set vsg_ref [dict get $ref vgs]
         set ref [::distil::tables::lookup pfet $c -L $src_l -vds $vsg_ref -vsb 0 -idw [expr {$iport / $wsrc}]]
         set ihalf $ihalf0
-        # Two passes: the pair's VSG sets the tail's VSD, which sets the tail current.
+        # Fixed-point passes: the pair's VSG sets the tail's VSD, which sets the tail
+        # current, which sets the pair's VSG.
         for {set i 0} {$i < 3} {incr i} {
             set pp [::distil::tables::lookup pfet $c -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
             set vsd_tail [expr {$vdd - $vref - [dict get $pp vgs]}]

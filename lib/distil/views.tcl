@@ -152,8 +152,12 @@ proc ::distil::views::write_cell {root name r} {
 
 proc ::distil::cli::views {chip} {
     # The chip is validated again, so a bad dict writes nothing.
-    ::distil::chip::load $chip
+    set c [::distil::chip::load $chip]
     set r [::distil::size::result]
+    # The saved sizing must be this chip's, or the views would carry another's sizes.
+    if {![dict exists $r chip] || [dict get $r chip] ne [dict get $c name]} {
+        error "the sizing result is not chip [dict get $c name]'s (run distil-gm size $chip first)"
+    }
     ::distil::views::write_cell [file join $::distil::root build] cdta $r
     puts "views: build/cells/cdta.spice build/views/cdta.devices.tcl build/xschem/cdta.sch build/xschem/cdta.sym"
 }
