@@ -1,6 +1,5 @@
-# distil-gm: `make` builds tables, sizes the reference chip and writes every view and
-# layout into build/; `make test` runs the tcltest suites; `make signoff` runs the
-# machine's sign-off on each design that has a configuration.
+# distil-gm build
+
 SHELL   := /bin/bash
 TCLSH   ?= tclsh
 MAGIC   ?= magic
@@ -10,8 +9,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB     := $(wildcard lib/distil/*.tcl)
 CORNERS := tt ss ff sf fs tt_cold tt_hot
 
-.PHONY: all tables size views layout bench test signoff clean update-views
+.PHONY: all tables size views layout bench update-views test signoff clean help
 
+# Build everything
 all: tables size views layout
 
 tables: build/tables/done
@@ -19,38 +19,58 @@ size: build/size/cdta.dict
 views: build/cells/cdta.spice
 layout: build/layout/cdta.mag
 
-build/tables/done: lib/distil/tables.tcl lib/distil/corners.tcl signoff/cdta.limits.toml
+# Tabulate the devices at every corner
+build/tables/done: lib/distil/tables.tcl lib/distil/corners.tcl
 	$(TCLSH) bin/distil-gm tables -jobs $(JOBS)
 	touch $@
 
+# Size the chip
 build/size/cdta.dict: build/tables/done $(CHIP) $(LIB)
 	set -o pipefail; $(TCLSH) bin/distil-gm size $(CHIP) | tee build/size.txt
 
+# Write the views
 build/cells/cdta.spice: build/size/cdta.dict
 	$(TCLSH) bin/distil-gm views $(CHIP)
 
-# Magic draws the cell with the kit's device generators from the sized device list.
+# Draw the layout
 build/layout/cdta.mag: build/cells/cdta.spice $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/cdta.tcl < /dev/null > cdta.magic.log 2>&1 || { tail -30 cdta.magic.log; exit 1; }
 	test -s build/layout/cdta.mag && test -s build/layout/cdta.lef
 
-# The cell bench on the schematic at every corner, outside the sign-off.
+# Run the cell testbench at every corner
 bench: build/cells/cdta.spice
 	for c in $(CORNERS); do $(TCLSH) benches/cell.tcl --corner $$c || exit 1; done
 
-# Copy the generated views that are committed from build/ (signoff's rebuilt check
-# holds them equal).
+# Copy the committed views from build/
+# The sign-off's rebuilt check fails while these copies differ from build/.
 update-views: views
 	cp build/cells/cdta.spice cells/cdta.spice
 	cp build/xschem/cdta.sch build/xschem/cdta.sym xschem/
 
+# Run the tests
 test:
 	$(TCLSH) tests/all.tcl
 
+# Sign off each design
 signoff:
 	for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) continue;; esac; signoff run $$cfg || exit 1; done
 
+# Remove the build
 clean:
 	rm -rf build
+
+# List the targets
+help:
+	@echo "make all           build tables, sizing, views and layout (the default)"
+	@echo "make tables        tabulate the devices at every corner"
+	@echo "make size          size the chip CHIP=$(CHIP)"
+	@echo "make views         write the netlist, schematic, symbol and device list"
+	@echo "make layout        draw the cell in Magic and write GDS and LEF"
+	@echo "make bench         run the cell testbench at every corner"
+	@echo "make update-views  copy the generated views into cells/ and xschem/"
+	@echo "make test          run the tests"
+	@echo "make signoff       sign off each design with a signoff/*.toml"
+	@echo "make clean         remove build/"
+	@echo "make help          list the targets"

@@ -1,6 +1,4 @@
-# Reuse chip with C1 = 2 C2: the reference targets with unequal capacitors, so that
-# gm1 = w0 C1 / Q = 12 uS and gm2 = w0 Q C2 = 6 uS differ (both inside the trim's
-# reach of 4.92 to 14.76 uS). Its twin c2x2 has the capacitors the other way round.
+# Chip with C1 = 2 C2
 name      c1x2
 kit       sky130A
 supply    3.3

@@ -1,6 +1,4 @@
-# The reference chip: the design point of the architecture's section 1.
-# f0 = 159.155 kHz (w0 = 1e6 rad/s), Q = 1, H0 = 1 with C1 = C2 = 10 pF gives
-# gm1 = gm2 = g1 = 10 uS at trim code 16.
+# Reference chip
 name      ref
 kit       sky130A
 supply    3.3

@@ -1,18 +1,6 @@
 #!/usr/bin/env python3
-"""Symbolic cross-check of topology 1, case 1 of "Cascadable current-mode filters
-using CDTAs" (section III.A, equations (1), (3), (4) and Table 1), for
-tests/crosscheck.test.
-
-    python3 tests/crosscheck.py sympy POINTS   derive with sympy from equation (1)
-    python3 tests/crosscheck.py lcapy POINTS   the same from a netlist solved by lcapy
-
-POINTS holds lines "closed gm1 gm2 g1 C1 C2" and "table1 f0 Q C1 C2" (SI units).
-Prints name = value lines: eq3, eq4 (1 when the derived transfer functions equal
-equations (3) and (4)), and for point k: pK_f0_hz, pK_q, pK_h0_bp, pK_h0_lp or
-pK_gm1, pK_gm2, pK_g1, from the derived closed forms. Any failure prints one line
-starting with 'crosscheck:' on stderr and exits 1; a missing package exits 3.
-This is the only place sympy and lcapy are used.
-"""
+# Symbolic biquad cross-check
+# Usage: python3 tests/crosscheck.py sympy|lcapy POINTS
 import sys
 
 
@@ -31,18 +19,15 @@ gm1, gm2, g1, C1, C2 = sp.symbols("gm1 gm2 g1 C1 C2", positive=True)
 Iin = sp.Symbol("Iin")
 Y1s, Y2s = sp.symbols("Y1 Y2")
 
-# The paper's equations (3) and (4) as printed.
+# Equations (3) and (4) of "Cascadable current-mode filters using CDTAs", section III.A
 EQ3 = gm1 * Y2s / (Y1s * Y2s + gm1 * gm2)
 EQ4 = gm1 * gm2 / (Y1s * Y2s + gm1 * gm2)
 
 
 def derive_sympy(Y1, Y2, xm_tied_back=False):
-    """Node equations of the biquad from equation (1) for each CDTA:
-    vp = vn = 0, iz = ip - in into Zz, ix = gm vz out of each x copy.
-    CDTA1: p1 <- Iin; n1 <- x copy of CDTA2; Y1 at z1.
-    CDTA2: p2 <- x copy of CDTA1; n2 open; Y2 at z2.
-    With xm_tied_back, Y1 holds only the capacitor and CDTA1's inverted copy
-    (-gm1 vz1) flows into z1."""
+    """Solve the node equations of equation (1) for BP and LP.
+
+    With xm_tied_back, Y1 holds only C1 and CDTA1's inverted copy flows into z1."""
     vz1, vz2, ip1, in1, ip2, in2 = sp.symbols("vz1 vz2 ip1 in1 ip2 in2")
     eqs = [
         sp.Eq(ip1, Iin),
@@ -60,15 +45,15 @@ def derive_sympy(Y1, Y2, xm_tied_back=False):
 
 
 def derive_lcapy(xm_tied_back):
-    """The same biquad as an lcapy netlist of controlled sources, solved by lcapy's
-    own nodal analysis. lcapy's conventions, probed below before use: a current
-    source I n+ n- and a VCCS G n+ n- drive their current out at n+; a CCCS F n+ n-
-    V draws k I(V) in at n+ (as SPICE); I(V) flows from V's + node through it."""
+    """Solve the biquad as an lcapy netlist of controlled sources."""
     try:
         from lcapy import Circuit
         from lcapy import s as ls
     except ImportError:
         fail("lcapy is not installed (pip install lcapy)", 3)
+    # Probe lcapy's source directions
+    # The netlist assumes that I and G drive current out at n+, that F draws k I(V)
+    # in at n+ as in SPICE, and that I(V) flows from V's + node through it.
     probe = Circuit("I1 1 0 2\nR1 1 0 1\n")
     if sp.sympify(probe[1].V.dc) != 2:
         fail("lcapy's current source convention is not the one this netlist assumes")
@@ -78,8 +63,7 @@ def derive_lcapy(xm_tied_back):
     probe = Circuit("V1 1 0 1\nVs 1 2 0\nR1 2 0 1\nF1 3 0 Vs 2\nR3 3 0 1\n")
     if sp.sympify(probe[3].V.dc) != -2 or sp.sympify(probe.Vs.I.dc) != 1:
         fail("lcapy's CCCS or ammeter convention is not the one this netlist assumes")
-    # Equation (1) per CDTA k: Vpk, Vnk are the 0 V inputs; Fzpk, Fznk give
-    # iz = ip - in into zk; Gx* push gm vz out of each x terminal.
+    # Build the netlist from equation (1) for each CDTA
     net = [
         "I1 p1 0 s {Iin}",
         "Vp1 p1 0 0", "Vn1 n1 0 0",
@@ -92,22 +76,20 @@ def derive_lcapy(xm_tied_back):
         "Vio1 io1 0 0", "Vio2 io2 0 0",
     ]
     if xm_tied_back:
-        net.append("Gx1m 0 z1 z1 0 gm1")   # inverted copy: gm1 vz1 drawn out of z1
+        net.append("Gx1m 0 z1 z1 0 gm1")
     else:
         net.append("Rg1 z1 0 {1/g1}")
     c = Circuit("\n".join(net) + "\n")
     h1 = sp.simplify(c.Vio1.I(ls).sympy / Iin)
     h2 = sp.simplify(c.Vio2.I(ls).sympy / Iin)
-    # Rename lcapy's symbols to ours by name.
+    # Map lcapy's symbols to ours by name
     names = {str(x): x for x in (gm1, gm2, g1, C1, C2, Iin, s)}
     sub = {x: names[str(x)] for x in (h1.free_symbols | h2.free_symbols) if str(x) in names}
     return sp.simplify(h1.subs(sub)), sp.simplify(h2.subs(sub))
 
 
 def closed_forms(h1, h2):
-    """w0, Q, BP and LP gain of H1 (BP) and H2 (LP) over a common denominator
-    a2 s^2 + a1 s + a0: w0^2 = a0/a2, w0/Q = a1/a2, H0(BP) = |H1(j w0)|,
-    H0(LP) = H2(0)."""
+    """Return f0, Q, H0(BP) = |H1(j w0)| and H0(LP) = H2(0) of H1 and H2."""
     n1, d1 = sp.fraction(sp.together(h1))
     n2, d2 = sp.fraction(sp.together(h2))
     if sp.simplify(d1 / d2).free_symbols:
@@ -151,6 +133,8 @@ def main():
         fail("usage: crosscheck.py sympy|lcapy POINTS", 2)
     how, path = sys.argv[1], sys.argv[2]
     pts = read_points(path)
+
+    # Derive the transfer functions
     Y1 = g1 + s * C1
     Y2 = s * C2
     if how == "sympy":
@@ -167,13 +151,16 @@ def main():
         eq4 = sp.simplify(h2 - EQ4.subs({Y1s: Y1, Y2s: Y2})) == 0
         xm_same = sp.simplify(h1x - h1.subs(g1, gm1)) == 0 and sp.simplify(h2x - h2.subs(g1, gm1)) == 0
     f0, q, hbp, hlp = closed_forms(h1, h2)
-    # Table 1, case 1: g1 = gm1, and the targets w0, Q solved for gm1 and gm2.
+
+    # Solve Table 1, case 1 (g1 = gm1) for gm1 and gm2
     W, QQ = sp.symbols("W QQ", positive=True)
     w0e = 2 * sp.pi * f0
     sol = sp.solve([sp.Eq(w0e.subs(g1, gm1), W), sp.Eq(q.subs(g1, gm1), QQ)], [gm1, gm2], dict=True)
     if len(sol) != 1:
         fail(f"Table 1's conditions give {len(sol)} solutions, not one")
     sol = sol[0]
+
+    # Print the results
     print(f"# derived by {how}: f0 = {f0}; Q = {q}; H0(BP) = {hbp}; H0(LP) = {hlp}")
     print(f"# Table 1 case 1: gm1 = g1 = {sol[gm1]}; gm2 = {sol[gm2]} (W = w0, QQ = Q)")
     print(f"eq3 = {int(eq3)}")
