@@ -85,8 +85,8 @@ open: the CDTA redesign that answers them is the next piece of work.
        (worst tt_hot). ``make bench`` (schematic): 0.86 to 1.23 and 0.71 to 0.96 deg.
        ``distil-gm size chips/ref.tcl``, 2026-12-23: 0.93 and 0.88 deg at tt_hot.
      - answered (measured and budgeted); listed miss: both phase rows, as
-       distil:stretch:cdta lines of signoff/pending (commented until the locked list
-       takes them), since the layout's 787 fF of wiring doubles the lag and the
+       distil:stretch:cdta rows of signoff/pending (reasons marked ``tool:``, the only new
+       rows the lock admits), since the layout's 787 fF of wiring doubles the lag and the
        estimate leaves wiring out (R15)
    * - R5
      - ngspice puts no temperature coefficient on res_xhigh_po
