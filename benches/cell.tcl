@@ -1,36 +1,30 @@
-# The cell bench of the CDTA: one ngspice run per corner (an op, then AC analyses
-# with alter), every figure computed by the measurement procs of lib/distil/bench.tcl
-# and printed as "name = value" (the rows of the cell's specification).
-#
-# Under signoff (command bench, cell = "cdta"): SIGNOFF_CORNER, SIGNOFF_HEADER,
-# SIGNOFF_NETLIST and SIGNOFF_DIR set; the deck includes the header and the netlist
-# and runs in SIGNOFF_DIR.
-#   tclsh benches/cell.tcl --corner NAME [--netlist PATH] [--dir DIR]
-# runs outside signoff: the header from distil::corners::header, the netlist
-# cells/cdta.spice, the run folder build/bench/cell/NAME.
-# Bias (ib, ibc, vref) and the predicted gm come from the sizing result (see
-# ::distil::bench::size_result). Exit status 1 with one line on stderr when anything
-# fails: a missing input, an ngspice error, a missing or garbled results file.
+# CDTA cell bench
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require distil
-if {[info commands ::distil::bench::cell_deck] eq ""} {
-    source [file join $root lib distil bench.tcl]
-}
 
+# Under signoff SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name
+# the corner, the deck header, the netlist and the run folder. With --corner the
+# header comes from distil::corners::header, the netlist from cells/cdta.spice and
+# the folder is build/bench/cell/NAME. The figures go to stdout as "name = value";
+# anything that fails exits 1 with one line on stderr.
 proc usage {} {
     return "usage: tclsh benches/cell.tcl \[--corner NAME \[--netlist PATH\] \[--dir DIR\]\] (or under signoff with SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)"
 }
 
 proc main {argv} {
     global root
+
+    # Read the options
     set o {}
     if {[llength $argv] % 2} { error "cell: [usage]" }
     foreach {k v} $argv {
         if {$k ni {--corner --netlist --dir}} { error "cell: unknown option $k; [usage]" }
         dict set o $k $v
     }
+
+    # Find the corner, header, netlist and folder
     if {[dict exists $o --corner]} {
         set corner [dict get $o --corner]
         ::distil::corners::get $corner
@@ -56,6 +50,8 @@ proc main {argv} {
     }
     set netlist [file normalize $netlist]
     set header [file normalize $header]
+
+    # Write the deck
     set size [::distil::bench::size_result]
     set pred [::distil::bench::gm_pred $size $corner]
     set ib [dict get $size ib_port_a]
@@ -64,25 +60,30 @@ proc main {argv} {
         ports [::distil::bench::subckt_ports $netlist cdta] \
         ib_a $ib ib2_a [expr {2.0 * $ib}] ibc_a [dict get $size ibc_port_a] \
         vref_v [dict get $size vref_v] title "cell bench of the CDTA, corner $corner"]]
-    # Old results must not stand in for a run that wrote none.
+    # Delete old results, which must not stand in for a run that wrote none
     foreach f {op.txt ac_p.txt ac_n.txt ac_z.txt ac_x.txt ac_z2.txt} { file delete [file join $dir $f] }
     ::distil::util::write [file join $dir cell.sp] $deck
+
+    # Run ngspice
     set here [pwd]
     cd $dir
     set t0 [clock milliseconds]
-    set rc [catch {::distil::bench::run_ngspice cell.sp cell.log} msg]
+    set rc [catch {::distil::util::ngspice cell.sp cell.log} msg]
     set ms [expr {[clock milliseconds] - $t0}]
     cd $here
     if {$rc} { error "cell: [lindex [split $msg \n] 0]" }
-    set res [::distil::bench::cell_results $dir]
-    set vp [::distil::bench::check_hold [dict get $res op]]
-    set F [::distil::bench::cell_figures $res $pred]
-    set text [::distil::bench::format_figures $F]
-    # The values behind the figures go to a file, so that stdout holds only figures.
-    set D [::distil::bench::cell_details $res]
+
+    # Measure the figures
+    set results [::distil::bench::cell_results $dir]
+    ::distil::measure::check_hold [dict get $results op]
+    set figures [::distil::measure::cell_figures $results $pred]
+    set text [::distil::measure::format_figures $figures]
+
+    # Write the values behind the figures to a file, so that stdout holds only figures
+    set details [::distil::measure::cell_details $results]
     set notes "# cell bench, corner $corner: written by benches/cell.tcl; ngspice run [format %.1f [expr {$ms / 1000.0}]] s\n"
     append notes "# netlist $netlist\n# gm_pred_s = $pred (sizing result)\n"
-    dict for {k v} $D { append notes [format "%s = %.6g\n" $k $v] }
+    dict for {k v} $details { append notes [format "%s = %.6g\n" $k $v] }
     append notes $text \n
     ::distil::util::write [file join $dir cell.figures] $notes
     puts $text

@@ -1,13 +1,5 @@
-# The cell bench's measurement procs (lib/distil/bench.tcl) and the bench itself
-# (benches/cell.tcl): gains, phase lags and impedances of a known RC network in
-# ngspice against the hand calculation; the results reader on missing, empty and
-# garbled files; the figures' worst-of choices in both orders; a figure just past
-# its limit printed as it is; the DUT line from the port list by name (design review
-# R7); the sizing result; and the bench's exit status on every failure.
+# Cell bench and its figures
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-if {[info commands ::distil::bench::read_results] eq ""} {
-    source [file join $::root lib distil bench.tcl]
-}
 set ::dir [scratch bench]
 set ::cases [file join $::testdir cases bench]
 set ::stub [file join $::cases size_stub.dict]
@@ -48,69 +40,69 @@ proc rc_data {} {
         ".endc" ".end" ""} \n]
     set here [pwd]
     cd $d
-    set rc [catch {::distil::bench::run_ngspice rc.sp rc.log} msg]
+    set rc [catch {::distil::util::ngspice rc.sp rc.log} msg]
     cd $here
     if {$rc} { error $msg }
-    set ::rc_data [::distil::bench::read_results [file join $d rc.txt]]
+    set ::rc_data [::distil::measure::read_results [file join $d rc.txt]]
     return $::rc_data
 }
 
 test bench-rc-gain-r {current gain Iin to R at 1 kHz and 159.155 kHz: magnitude and lag against the hand calculation} -body {
     set data [rc_data]
-    set g1 [::distil::bench::gain $data i(vr) i(vin) 1e3]
-    set g2 [::distil::bench::gain $data i(vr) i(vin) 159.155e3]
-    list [near [::distil::bench::re $g1] 0.99996052] [near [::distil::bench::im $g1] -6.282938e-3] \
-        [near [::distil::bench::phase_lag_deg $g1] 0.359998] \
-        [near [::distil::bench::cabs $g2] 0.70710664] [near [::distil::bench::phase_lag_deg $g2] 45.000011]
+    set g1 [::distil::measure::gain $data i(vr) i(vin) 1e3]
+    set g2 [::distil::measure::gain $data i(vr) i(vin) 159.155e3]
+    list [near [::distil::measure::real_part $g1] 0.99996052] [near [::distil::measure::imag_part $g1] -6.282938e-3] \
+        [near [::distil::measure::phase_lag_deg $g1] 0.359998] \
+        [near [::distil::measure::magnitude $g2] 0.70710664] [near [::distil::measure::phase_lag_deg $g2] 45.000011]
 } -result {1 1 1 1 1}
 
 test bench-rc-gain-c {current gain Iin to C: a lead reads as a negative lag} -body {
     set data [rc_data]
-    set g1 [::distil::bench::gain $data i(vc) i(vin) 1e3]
-    set g2 [::distil::bench::gain $data i(vc) i(vin) 159.155e3]
-    list [near [::distil::bench::cabs $g1] 6.283061e-3] [near [::distil::bench::phase_lag_deg $g1] -89.640002] \
-        [near [::distil::bench::phase_lag_deg $g2] -44.999989]
+    set g1 [::distil::measure::gain $data i(vc) i(vin) 1e3]
+    set g2 [::distil::measure::gain $data i(vc) i(vin) 159.155e3]
+    list [near [::distil::measure::magnitude $g1] 6.283061e-3] [near [::distil::measure::phase_lag_deg $g1] -89.640002] \
+        [near [::distil::measure::phase_lag_deg $g2] -44.999989]
 } -result {1 1 1}
 
 test bench-rc-sign {the current taken the other way: real part -1, lag 180.36 deg, not 0.36} -body {
     set data [rc_data]
-    set g [::distil::bench::gain $data -i(vr) i(vin) 1e3]
-    list [near [::distil::bench::re $g] -0.99996052] [near [::distil::bench::phase_lag_deg $g] 180.359998]
+    set g [::distil::measure::gain $data -i(vr) i(vin) 1e3]
+    list [near [::distil::measure::real_part $g] -0.99996052] [near [::distil::measure::phase_lag_deg $g] 180.359998]
 } -result {1 1}
 
 test bench-rc-impedance {impedance of R || C: |Z| and Re(Z) at both frequencies, 1 / Re(Y) = R} -body {
     set data [rc_data]
-    set z1 [::distil::bench::impedance $data v(b) i(vin) 1e3]
-    set z2 [::distil::bench::impedance $data v(b) i(vin) 159.155e3]
-    set y2 [::distil::bench::admittance $data i(vin) v(b) 159.155e3]
-    list [near [::distil::bench::cabs $z1] 999.98026] [near [::distil::bench::cabs $z2] 707.10664] \
-        [near [::distil::bench::re $z2] 499.99980] [near [::distil::bench::phase_lag_deg $z2] 45.000011] \
-        [near [expr {1.0 / [::distil::bench::re $y2]}] 1000.0]
+    set z1 [::distil::measure::impedance $data v(b) i(vin) 1e3]
+    set z2 [::distil::measure::impedance $data v(b) i(vin) 159.155e3]
+    set y2 [::distil::measure::admittance $data i(vin) v(b) 159.155e3]
+    list [near [::distil::measure::magnitude $z1] 999.98026] [near [::distil::measure::magnitude $z2] 707.10664] \
+        [near [::distil::measure::real_part $z2] 499.99980] [near [::distil::measure::phase_lag_deg $z2] 45.000011] \
+        [near [expr {1.0 / [::distil::measure::real_part $y2]}] 1000.0]
 } -result {1 1 1 1 1}
 
 test bench-rc-no-point {a frequency the sweep does not hold stops with one line} -body {
-    ::distil::bench::gain [rc_data] i(vr) i(vin) 2e3
-} -returnCodes error -match glob -result {bench: results file */rc.txt has no point at 2e3 Hz*}
+    ::distil::measure::gain [rc_data] i(vr) i(vin) 2e3
+} -returnCodes error -match glob -result {measure: results file */rc.txt has no point at 2e3 Hz*}
 
 test bench-rc-no-vector {a vector the file does not hold stops with one line} -body {
-    ::distil::bench::gain [rc_data] i(vx) i(vin) 1e3
-} -returnCodes error -match glob -result {bench: results file */rc.txt has no vector i(vx)*}
+    ::distil::measure::gain [rc_data] i(vx) i(vin) 1e3
+} -returnCodes error -match glob -result {measure: results file */rc.txt has no vector i(vx)*}
 
 # ---- the results reader ---------------------------------------------------------
 test bench-read-missing {a missing results file stops with one line naming it} -body {
-    ::distil::bench::read_results [file join $::cases no_such_file.txt]
-} -returnCodes error -match glob -result {bench: results file */no_such_file.txt is missing}
+    ::distil::measure::read_results [file join $::cases no_such_file.txt]
+} -returnCodes error -match glob -result {measure: results file */no_such_file.txt is missing}
 
 foreach {name pattern} {
-    empty.txt        {bench: results file */empty.txt is empty}
-    garbled_word.txt {bench: results file */garbled_word.txt line 3 is garbled: 'oops' is not a finite number}
-    garbled_nan.txt  {bench: results file */garbled_nan.txt line 3 is garbled: 'nan' is not a finite number}
-    short_line.txt   {bench: results file */short_line.txt line 3 is garbled: 4 columns where the header names 5}
-    no_header.txt    {bench: results file */no_header.txt line 1 is not a header of vector names*}
-    header_only.txt  {bench: results file */header_only.txt has a header and no data}
+    empty.txt        {measure: results file */empty.txt is empty}
+    garbled_word.txt {measure: results file */garbled_word.txt line 3 is garbled: 'oops' is not a finite number}
+    garbled_nan.txt  {measure: results file */garbled_nan.txt line 3 is garbled: 'nan' is not a finite number}
+    short_line.txt   {measure: results file */short_line.txt line 3 is garbled: 4 columns where the header names 5}
+    no_header.txt    {measure: results file */no_header.txt line 1 is not a header of vector names*}
+    header_only.txt  {measure: results file */header_only.txt has a header and no data}
 } {
     test bench-read-[file rootname $name] "results file $name stops the read with one line" -body {
-        set rc [catch {::distil::bench::read_results [file join $::cases $name]} msg]
+        set rc [catch {::distil::measure::read_results [file join $::cases $name]} msg]
         list $rc [one_line $msg] [string match $pattern $msg]
     } -result {1 1 1}
 }
@@ -118,42 +110,42 @@ foreach {name pattern} {
 # ---- the figures: worst of unequal values in both orders ---------------------------
 # gm(xp1) = 10 uS; one copy 3 % off, the other 1 % off; xm carries the inverted sign.
 test bench-xcopy-xp2-worse {x copy error: xp2 3 % off, xm 1 % off gives 3 %} -body {
-    format %.6f [::distil::bench::x_copy_err_pct 10e-6 10.3e-6 -10.1e-6]
+    format %.6f [::distil::measure::x_copy_err_pct 10e-6 10.3e-6 -10.1e-6]
 } -result 3.000000
 test bench-xcopy-xm-worse {x copy error: xp2 1 % off, xm 3 % off gives 3 %} -body {
-    format %.6f [::distil::bench::x_copy_err_pct 10e-6 10.1e-6 -9.7e-6]
+    format %.6f [::distil::measure::x_copy_err_pct 10e-6 10.1e-6 -9.7e-6]
 } -result 3.000000
 test bench-xcopy-xm-sign {x copy error: xm with the sign of xp1 (not inverted) reads 200 %} -body {
-    format %.6f [::distil::bench::x_copy_err_pct 10e-6 10e-6 10e-6]
+    format %.6f [::distil::measure::x_copy_err_pct 10e-6 10e-6 10e-6]
 } -result 200.000000
 
 test bench-worst-lag-orders {the larger phase lag of two, in both orders} -body {
     set a {1.0 -0.01}
     set b {1.0 -0.03}
-    list [format %.4f [::distil::bench::worst_lag_deg $a $b]] [format %.4f [::distil::bench::worst_lag_deg $b $a]]
+    list [format %.4f [::distil::measure::worst_lag_deg $a $b]] [format %.4f [::distil::measure::worst_lag_deg $b $a]]
 } -result {1.7184 1.7184}
 
 test bench-pred-err {gm prediction error: 100 |gm - pred| / gm, both sides of gm} -body {
-    list [format %.6f [::distil::bench::pred_err_pct 10e-6 10.5e-6]] [format %.6f [::distil::bench::pred_err_pct 10e-6 9.5e-6]]
+    list [format %.6f [::distil::measure::pred_err_pct 10e-6 10.5e-6]] [format %.6f [::distil::measure::pred_err_pct 10e-6 9.5e-6]]
 } -result {5.000000 5.000000}
 
 # ---- a figure just past its limit is printed past it ------------------------------
 test bench-past-limit-xcopy {xp2 2.0012 % off: the printed x_copy_err_pct reads past 2 %} -body {
-    set F [dict create x_copy_err_pct [::distil::bench::x_copy_err_pct 10e-6 10.20012e-6 -10e-6]]
-    set line [::distil::bench::format_figures $F]
+    set F [dict create x_copy_err_pct [::distil::measure::x_copy_err_pct 10e-6 10.20012e-6 -10e-6]]
+    set line [::distil::measure::format_figures $F]
     regexp {^x_copy_err_pct = (\S+)$} $line -> v
     list $line [expr {$v > 2.0}]
 } -result {{x_copy_err_pct = 2.0012} 1}
 
 test bench-past-limit-pred {gm 5.00001 % off the prediction: the printed value reads past 5 %} -body {
-    set line [::distil::bench::format_figures [dict create gm_pred_err_pct [::distil::bench::pred_err_pct 10e-6 10.500001e-6]]]
+    set line [::distil::measure::format_figures [dict create gm_pred_err_pct [::distil::measure::pred_err_pct 10e-6 10.500001e-6]]]
     regexp {= (\S+)$} $line -> v
     list $line [expr {$v > 5.0}]
 } -result {{gm_pred_err_pct = 5.00001} 1}
 
 test bench-format-nan {a figure that is not a number stops the print} -body {
-    ::distil::bench::format_figures [dict create rz_mohm NaN]
-} -returnCodes error -result {bench: figure rz_mohm has no number ('NaN')}
+    ::distil::measure::format_figures [dict create rz_mohm NaN]
+} -returnCodes error -result {measure: figure rz_mohm has no number ('NaN')}
 
 # ---- the cell's figures from constructed results ------------------------------------
 # A cell built from numbers: p to z 0.99 with a lag of atan(0.01/0.99) = 0.578711 deg
@@ -180,34 +172,34 @@ proc fake_cell {{over {}}} {
 proc show {F} { dict map {k v} $F { format %.6g $v } }
 
 test bench-figures-fake {every figure of the constructed cell against its hand value} -body {
-    show [::distil::bench::cell_figures [fake_cell] 10.2e-6]
+    show [::distil::measure::cell_figures [fake_cell] 10.2e-6]
 } -result {alpha_p 0.99 alpha_n 0.99 gm_pred_err_pct 2 gm_ratio 2 x_copy_err_pct 1 rz_mohm 10000 isupply_ua 4.4 zin_p_kohm 300 zout_x_mohm 100 gm_phase_deg 1.14576 alpha_phase_deg 1.15733}
 
 test bench-figures-n-sign {n to z with the wrong (positive) sign: alpha_n reads -0.99 and the lag about 180 deg} -body {
-    set F [::distil::bench::cell_figures [fake_cell {n i(vz) {{0.99 0} {0.99 -0.02}}}] 10.2e-6]
+    set F [::distil::measure::cell_figures [fake_cell {n i(vz) {{0.99 0} {0.99 -0.02}}}] 10.2e-6]
     list [format %.6g [dict get $F alpha_n]] [expr {[dict get $F alpha_phase_deg] > 170}]
 } -result {-0.99 1}
 
 test bench-figures-p-worse {alpha phase: p's lag larger than n's is the one printed} -body {
-    set F [::distil::bench::cell_figures [fake_cell {p i(vz) {{0.99 0} {0.99 -0.05}}}] 10.2e-6]
+    set F [::distil::measure::cell_figures [fake_cell {p i(vz) {{0.99 0} {0.99 -0.05}}}] 10.2e-6]
     format %.6g [dict get $F alpha_phase_deg]
 } -result 2.89127
 
 test bench-figures-gm-sign {gm of the wrong sign: the prediction error reads past 100 %} -body {
-    set F [::distil::bench::cell_figures [fake_cell {z i(vx1) {{-10e-6 0} {-10e-6 0.2e-6}}}] 10.2e-6]
+    set F [::distil::measure::cell_figures [fake_cell {z i(vx1) {{-10e-6 0} {-10e-6 0.2e-6}}}] 10.2e-6]
     format %.6g [dict get $F gm_pred_err_pct]
 } -result 202
 
 test bench-figures-rz-negative {a negative conductance at z gives a negative rz, not a large one} -body {
-    set F [::distil::bench::cell_figures [fake_cell {z i(vz) {{1e-10 0} {1e-10 0}}}] 10.2e-6]
+    set F [::distil::measure::cell_figures [fake_cell {z i(vz) {{1e-10 0} {1e-10 0}}}] 10.2e-6]
     format %.6g [dict get $F rz_mohm]
 } -result -10000
 
 test bench-figures-missing {results without the 2 IB analysis stop the figures} -body {
-    ::distil::bench::cell_figures [dict remove [fake_cell] z2] 10.2e-6
-} -returnCodes error -result {bench: the results of analysis 'z2' are missing}
+    ::distil::measure::cell_figures [dict remove [fake_cell] z2] 10.2e-6
+} -returnCodes error -result {measure: the results of analysis 'z2' are missing}
 
-# ---- ports by name (design review R7) ---------------------------------------------
+# ---- ports by name ----------------------------------------------------------------
 test bench-ports-cell {the ports of cells/cdta.spice, in order} -body {
     ::distil::bench::subckt_ports [file join $::root cells cdta.spice]
 } -result {p n z xp1 xp2 xm ib ibc vref vdd vss}
@@ -280,8 +272,8 @@ test bench-size-neither {no DISTIL_SIZE_RESULT and no ::distil::size::result: on
 # ---- the ngspice log ----------------------------------------------------------------
 # ngspice's own words for a deck it could not run (tests/cases/bench/bad_model.spice).
 set ::bad_log "Circuit: * cell bench\nError: unknown subckt: xdut.xm1 p p vss vss xdut.sky130_fd_pr__nfet_nosuchmodel\n    Simulation interrupted due to error!\n"
-# The shared runner (lib/distil/util.tcl) reads the log; an earlier pattern used \b,
-# a backspace in Tcl's regexp, and let this line through.
+# Tcl's regexp reads \b as a backspace, so a pattern with it would let this line
+# through.
 test bench-log-error {an ngspice error line in the log is found} -body {
     lindex [::distil::util::spice_errors $::bad_log] 0
 } -result {Error: unknown subckt: xdut.xm1 p p vss vss xdut.sky130_fd_pr__nfet_nosuchmodel}
@@ -308,14 +300,14 @@ test bench-run-tt {the bench at tt prints the eleven figures, each a number, and
     set names {}
     set ok 1
     foreach line [split $out \n] {
-        if {![regexp {^([a-z_]+) = (\S+)$} $line -> n v] || ![::distil::bench::is_number $v]} { set ok 0 }
+        if {![regexp {^([a-z_]+) = (\S+)$} $line -> n v] || ![::distil::measure::is_number $v]} { set ok 0 }
         lappend names $n
     }
     set ::tt_out $out
     list $rc $ok [expr {$names eq $::names}] $err
 } -result {0 1 1 {}}
 
-# R7: the same cell with its ports in reverse order, the .subckt line split over
+# The same cell with its ports in reverse order, the .subckt line split over
 # continuation lines: the figures must not change.
 test bench-run-reordered-ports {ports in another order give the same figures (the DUT line by name)} -body {
     set src [::distil::util::read [file join $::root cells cdta.spice]]

@@ -1,7 +1,4 @@
-# The chip dict's loader and validator: the chips under chips/ load, and each bad
-# input of tests/cases/chip/ (one fault a file; its header names the key and the
-# reason) stops with one line naming them and writes nothing, both through
-# distil::chip::load and through bin/distil-gm solve.
+# Chip dictionary
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ::cases [lsort [glob -directory [file join $::testdir cases chip] *.tcl]]
@@ -27,6 +24,9 @@ proc writes_during {script} {
     return [list $rc $res $::written]
 }
 
+# Each bad input of tests/cases/chip/ holds one fault, and its header names the key
+# and the reason; it must stop with one line naming them and write nothing, both
+# through distil::chip::load and through bin/distil-gm solve.
 proc header {path field} {
     set f [open $path]; set text [read $f]; close $f
     if {![regexp -line "^# $field: (.+)\$" $text -> v]} { error "$path has no '# $field:' line" }

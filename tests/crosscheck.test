@@ -1,8 +1,4 @@
-# Cross-check of the solver's closed forms against equations (3) and (4) derived
-# symbolically from the same topology (tests/crosscheck.py: sympy from the node
-# equations of equation (1); lcapy from a netlist of controlled sources). The
-# derived forms are evaluated at points with gm1 != gm2 != g1 and C1 != C2 in both
-# orders and compared with distil::solve to 1e-9.
+# Symbolic cross-check of the solver
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ::dir [scratch crosscheck]
@@ -34,6 +30,10 @@ foreach p $::closed { puts $f "closed $p" }
 foreach p $::table1 { puts $f "table1 $p" }
 close $f
 
+# tests/crosscheck.py derives the BP and LP responses symbolically from the same
+# topology (sympy from the node equations of the CDTA, lcapy from a netlist of
+# controlled sources); they are evaluated at points with gm1 != gm2 != g1 and C1 !=
+# C2 in both orders and compared with distil::solve to 1e-9.
 # Run the script once per engine; its name = value lines as a dict, or the error.
 proc derive {how} {
     if {[info exists ::derived($how)]} { return $::derived($how) }

@@ -1,13 +1,11 @@
-# Second review, case 2: a lag phi in the two-integrator loop gives
-# 1/Q_eff = 1/Q - phi (rad), so a lag budget in fixed degrees lets a high-Q chip
-# miss Q badly. The shortest simulation that shows it: the ideal biquad
-# (models/cdta_ideal.spice) with one first-order lag between x1 and p2, set to phi at
-# f0, against solve::q_with_lag. It also holds the solver's reported Q_eff to a
-# second simulation at one point per Q.
+# Loop lag and Q
 source [file join [file dirname [info script]] common.tcl]
-source [file join $::root benches biquad_ideal.tcl]
 
-# Q_eff from ngspice for targets Q, f0 = 159.155 kHz, C1 = C2 = 10 pF, lag phi (deg).
+# A lag phi in the two-integrator loop gives 1/Q_eff = 1/Q - phi (rad), so a lag
+# budget in fixed degrees lets a high-Q chip miss Q badly. The ideal biquad with one
+# first-order lag between x1 and p2, set to phi at f0, shows it against
+# solve::q_with_lag. lagged_q gives Q_eff from ngspice for targets Q, f0 = 159.155
+# kHz, C1 = C2 = 10 pF and a lag phi in degrees.
 proc lagged_q {q phi_deg name} {
     set w0 1e6
     set C 10e-12
@@ -43,8 +41,8 @@ test lag-2 {Q = 5 with 4 deg of loop lag reads Q near 7.7 with a BP peak 3 to 4.
     expr {$err < 0.03 && $peak > 3.0 && $peak < 4.5 ? "ok" : "simulated Q [dict get $m q], peak $peak dB, against $pred"}
 } -result ok
 
-# The budget first written from the Q row alone (1.49 deg at Q = 5) gave Q x1.15 but a
-# BP peak of +1.21 dB, past the +1 dB row: the budget now holds both rows.
+# A budget from the Q row alone (1.49 deg at Q = 5) gives Q x1.15 but a BP peak of
+# +1.21 dB, past the +1 dB row, so the budget holds both rows.
 test lag-3 {the solver's budget at Q = 5 keeps Q within 1.15 Q and the BP peak within +1 dB} -body {
     set m [lagged_q 5 [expr {[distil::solve::phase_budget 5] * 0.99}] q5b]
     set ratio [expr {[dict get $m q] / 5.0}]

@@ -1,7 +1,4 @@
-# The CDTA layout: placement arithmetic of layout/place.tcl (grid, stub columns,
-# left-edge channel tracks, n-well runs, fingers) in plain tclsh, and the Magic script
-# layout/cdta.tcl on the fixture device list and on bad inputs, which must stop it with
-# a non-zero status and one line.
+# CDTA layout
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root layout place.tcl]
 namespace import ::cdta::place::*

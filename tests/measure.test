@@ -1,8 +1,4 @@
-# The measurement procs (lib/distil/measure.tcl) on second-order responses made
-# here from the formula, written as ngspice would write them (wrdata columns, print
-# tables): values just either side of the biquad rows' edges are told apart, and
-# a response with no -3 dB crossing, an empty file, a garbled line each stop with
-# one line.
+# AC response figures and the results readers
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ::dir [scratch measure]
@@ -177,7 +173,7 @@ test measure-wrdata-roundtrip {wrdata with one scale and two vectors: each vecto
     set b [distil::measure::read_wrdata $path 1]
     list [llength $a] [expr {[rel [lindex $a 700 1] [lindex $bp 700 1]] < 1e-9}] \
         [expr {[rel [lindex $b 700 2] [lindex $lp 700 2]] < 1e-9}] [catch {distil::measure::read_wrdata $path 2} msg] $msg
-} -result [list 1409 1 1 1 "measure: [file join $::dir two.dat] holds 2 vector(s); there is no vector 2"]
+} -result [list 1409 1 1 1 "measure: results file [file join $::dir two.dat] holds 2 vector(s); there is no vector 2"]
 
 test measure-wrdata-repeated-scale {wrdata without wr_singlescale (f re im f re im) is read too} -body {
     set bp [response bp 159.155e3 1.0 1.0 20]
@@ -193,18 +189,18 @@ test measure-wrdata-empty {an empty wrdata file stops with one line} -body {
     set path [file join $::dir empty.dat]
     close [open $path w]
     list [catch {distil::measure::read_wrdata $path} msg] $msg
-} -result [list 1 "measure: [file join $::dir empty.dat] is empty (no AC data)"]
+} -result [list 1 "measure: results file [file join $::dir empty.dat] is empty"]
 
 test measure-wrdata-missing {a wrdata file that is not there stops with one line} -body {
     list [catch {distil::measure::read_wrdata [file join $::dir none.dat]} msg] $msg
-} -result [list 1 "measure: [file join $::dir none.dat] is missing or unreadable"]
+} -result [list 1 "measure: results file [file join $::dir none.dat] is missing"]
 
 test measure-wrdata-garbled {a garbled line (a word that is not a number) stops, naming the line} -body {
     set path [write_wrdata garbled.dat [response bp 159.155e3 1.0 1.0 20]]
     set f [open $path]; set lines [split [string trimright [read $f] \n] \n]; close $f
     lset lines 9 [string map {e-0 x-0} [lindex $lines 9]]
     set f [open $path w]; puts $f [join $lines \n]; close $f
-    list [catch {distil::measure::read_wrdata $path} msg] [regexp {line 10 is garbled .*is not a number$} $msg] [llength [split $msg \n]]
+    list [catch {distil::measure::read_wrdata $path} msg] [regexp {line 10 is garbled: .* is not a finite number$} $msg] [llength [split $msg \n]]
 } -result {1 1 1}
 
 test measure-wrdata-nan {a line holding nan (a failed point) stops: nan is no measurement} -body {
@@ -212,7 +208,7 @@ test measure-wrdata-nan {a line holding nan (a failed point) stops: nan is no me
     set f [open $path]; set lines [split [string trimright [read $f] \n] \n]; close $f
     lset lines 4 [lreplace [lindex $lines 4] 1 1 nan]
     set f [open $path w]; puts $f [join $lines \n]; close $f
-    list [catch {distil::measure::read_wrdata $path} msg] [regexp {line 5 is garbled .*: 'nan' is not a number$} $msg]
+    list [catch {distil::measure::read_wrdata $path} msg] [regexp {line 5 is garbled: 'nan' is not a finite number$} $msg]
 } -result {1 1}
 
 test measure-wrdata-short-line {a line with fewer columns than the first stops} -body {
@@ -220,6 +216,21 @@ test measure-wrdata-short-line {a line with fewer columns than the first stops} 
     set f [open $path a]; puts $f " 1.0e9 0.1"; close $f
     list [catch {distil::measure::read_wrdata $path} msg] [regexp {line \d+ is garbled: 2 columns where the first line has 3$} $msg]
 } -result {1 1}
+
+test measure-wrdata-overflow {a value past a double's range (1e400) stops: it is no finite number} -body {
+    set path [write_wrdata big.dat [response bp 159.155e3 1.0 1.0 20]]
+    set f [open $path]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    lset lines 6 [lreplace [lindex $lines 6] 2 2 1.0e400]
+    set f [open $path w]; puts $f [join $lines \n]; close $f
+    list [catch {distil::measure::read_wrdata $path} msg] [regexp {line 7 is garbled: '1.0e400' is not a finite number$} $msg]
+} -result {1 1}
+
+test measure-columns-header {a header of vector names is kept with its line, and the rows with theirs} -body {
+    set path [file join $::dir named.txt]
+    ::distil::util::write $path "\n frequency i(vio1) i(vio1)\n 1e3 0.5 -0.1\n\n 2e3 0.4 -0.2\n"
+    set d [distil::measure::read_columns $path]
+    list [dict get $d names] [dict get $d header_line] [dict get $d rows] [dict get $d lines]
+} -result {{frequency i(vio1) i(vio1)} 2 {{1e3 0.5 -0.1} {2e3 0.4 -0.2}} {3 5}}
 
 # ---- reading print tables ---------------------------------------------------------
 

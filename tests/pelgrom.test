@@ -1,9 +1,4 @@
-# The size stage's Pelgrom estimate of a mirror's sigma(dI/I) against a second
-# simulation: 40 mirrors of the cell's CDU nfet size with the kit's mismatch models
-# (section tt_mm, fixed seed), each input fed ibc, the copy held at the VDS that its
-# cascode sets. 40 samples estimate sigma only to about +/-11 %, so the two must agree
-# within 30 %: tight enough to catch a factor of 2 (sqrt(2) of a pair against one
-# device, or gm/ID left out).
+# Mirror mismatch from Pelgrom coefficients
 source [file join [file dirname [info script]] common.tcl]
 
 proc mirror_mc {w l id vds n seed dir} {
@@ -41,6 +36,11 @@ proc sigma {xs} {
     return [expr {sqrt($s / ($n - 1))}]
 }
 
+# 40 mirrors of the cell's CDU nfet size with the kit's mismatch models (section
+# tt_mm, fixed seed), each input fed ibc, the copy held at the VDS that its cascode
+# sets. 40 samples estimate sigma only to about +/-11 %, so the estimate and the
+# simulation must agree within 30 %: tight enough to catch a factor of 2 (sqrt(2) of
+# a pair against one device, or gm/ID left out).
 test pelgrom-mirror-1 {Pelgrom estimate of the CDU nfet mirror against 40 mismatch samples} -body {
     set dir [scratch pelgrom]
     set dev [dict create kind nfet w 0.61 l 4.0 m 1]

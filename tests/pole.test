@@ -1,23 +1,5 @@
-# The pole of one nfet mirror from the tables' Cgg against ngspice's AC phase at
-# 159.155 kHz (design review R4). The mirror: a diode and one copy, each W = 0.5 um
-# m = 2 (1 um in all), at 0.49 uA, VSB = 0, the copy's drain held at the diode's
-# voltage: the size and current of the transconductor's I1/I2 mirrors. The cell's
-# L = 6 um is not a swept length of the tables (0.5 1 2 4 8 16 32 um; they do not
-# interpolate in L), so the two swept lengths around it are tested.
-#
-# Prediction: Iout/Iin = gm2 / (gm1 + gds1 + s C_d), so the lag is atan(f / fp) with
-# fp = gm / (2 pi C_d) and C_d = Cgg of the two devices (gds1 << gm1 is left out).
-# The tables' Cgg/W holds the intrinsic part and the overlaps (cgso, cgdo); left
-# out are the junction capacitances (drain of the diode: none in this schematic
-# netlist, as ad = as = pd = ps = 0 by the kit's default, but there in an extracted
-# one) and wiring; counted in excess is the diode's own Cgd, whose two ends are one
-# node. At tt the capacitance agrees within 1 %; the error is in gm: the tables are
-# swept at W = 5 um and the kit's narrow-width bin at W = 0.5 um gives a gm/ID about
-# 5 % lower, so ngspice lags about 5 % more. Limit: 10 % of the phase.
+# Mirror pole from the tables
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-if {[info commands ::distil::bench::read_results] eq ""} {
-    source [file join $::root lib distil bench.tcl]
-}
 
 set ::dir [scratch pole]
 set ::pi [expr {acos(-1.0)}]
@@ -25,7 +7,13 @@ set ::f_high 159.155e3
 set ::id_a 0.49e-6
 set ::w_um 1.0
 
-# The tables' prediction: the diode's VDS is its VGS, found by repeating the lookup.
+# The tables' prediction: Iout/Iin = gm2 / (gm1 + gds1 + s C_d), so the lag is
+# atan(f / fp) with fp = gm / (2 pi C_d) and C_d the Cgg of the two devices (gds1 <<
+# gm1 is left out). The tables' Cgg/W holds the intrinsic part and the overlaps;
+# left out are the junction capacitances (none in this schematic netlist, as ad =
+# as = pd = ps = 0 by the kit's default, but there in an extracted one) and wiring,
+# and counted in excess is the diode's own Cgd, whose two ends are one node. The
+# diode's VDS is its VGS, found by repeating the lookup.
 proc predict {corner l} {
     set vds 1.0
     for {set k 0} {$k < 8} {incr k} {
@@ -60,13 +48,20 @@ proc simulate {corner l} {
     ::distil::util::write [file join $d mirror.sp] $deck\n
     set here [pwd]
     cd $d
-    set rc [catch {::distil::bench::run_ngspice mirror.sp mirror.log} msg]
+    set rc [catch {::distil::util::ngspice mirror.sp mirror.log} msg]
     cd $here
     if {$rc} { error $msg }
-    set data [::distil::bench::read_results [file join $d ac.txt]]
-    return [::distil::bench::phase_lag_deg [::distil::bench::gain $data -i(vo) i(vi) $::f_high]]
+    set data [::distil::measure::read_results [file join $d ac.txt]]
+    return [::distil::measure::phase_lag_deg [::distil::measure::gain $data -i(vo) i(vi) $::f_high]]
 }
 
+# The mirror is a diode and one copy, each W = 0.5 um m = 2, at 0.49 uA, VSB = 0,
+# the copy's drain held at the diode's voltage: the size and current of the
+# transconductor's I1/I2 mirrors. The cell's L = 6 um is not a swept length of the
+# tables, so the two swept lengths around it are tested. At tt the capacitance
+# agrees within 1 %; the error is in gm, as the kit's narrow-width bin at W = 0.5 um
+# gives a gm/ID about 5 % lower than the tables' W = 5 um, so ngspice lags about 5 %
+# more. The limit is 10 % of the phase.
 foreach {corner l} {tt 4 tt 8 tt_hot 8 tt_cold 8} {
     test pole-mirror-$corner-L$l "nfet mirror W = 0.5 um m = 2, L = $l um, 0.49 uA, $corner: the tables' pole gives ngspice's phase at 159.155 kHz within 10 %" -body {
         set p [predict $corner $l]

@@ -1,5 +1,4 @@
-# The size stage: the supply budget refuses a gm just past it, the budgets pick the
-# worst of unequal values in both orders, and a sized cell keeps its own rules.
+# CDTA sizing
 source [file join [file dirname [info script]] common.tcl]
 
 test size-worst-1 {worst picks the larger of unequal values, larger first} -body {

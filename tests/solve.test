@@ -1,7 +1,4 @@
-# The solve stage: Table 1, topology 1, case 1 ("Cascadable current-mode filters
-# using CDTAs", section III.A), its closed forms, the reach of the trim and the
-# supply, and the loop-lag budget of Q (issue 5, case 2). The unequal chips c1x2
-# and c2x2 are where an exchange of gm1 and gm2 shows (design review R6).
+# Table 1 solver
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc near {a b {rel 1e-6}} { expr {abs($a - $b) <= $rel * abs($b)} }
@@ -173,7 +170,7 @@ test solve-trim-width {a trim other than the 5 bits of this release's bias gener
     regexp {^solve: trim_bits = 4: the bias generator of this release has a 5-bit trim} $msg
 } -result 1
 
-# ---- loop lag and Q (issue 5, case 2) ----------------------------------------------
+# ---- loop lag and Q ----------------------------------------------------------------
 # Qeff/Q may rise to the tighter of the Q row (1.15) and the BP peak row (+1 dB:
 # 10^(1/20) = 1.122018): phi_max = (1 - 1/1.122018)/Q rad = 0.108749/Q rad = 6.2309/Q degrees.
 
@@ -182,8 +179,8 @@ test solve-phase-budget {the largest loop lag that keeps Qeff/Q <= 1.122, at Q =
         [format %.5f [distil::solve::phase_budget 10]]
 } -result {6.2309 1.2462 0.62309}
 
-# 1/(1 - 0.097738) = 1.10833 (design review R4's 1.11); 1/(0.2 - 0.069813) = 7.6813
-# (issue 5: "Q is 7.7").
+# 5.6 degrees at Q = 1: 1/(1 - 0.097738) = 1.10833; 4 degrees at Q = 5:
+# 1/(0.2 - 0.069813) = 7.6813.
 test solve-q-with-lag {Qeff from 1/Qeff = 1/Q - phi} -body {
     list [format %.5f [distil::solve::q_with_lag 1 [expr {5.6 * acos(-1) / 180}]]] \
         [format %.4f [distil::solve::q_with_lag 5 [expr {4.0 * acos(-1) / 180}]]] \

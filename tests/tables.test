@@ -1,11 +1,9 @@
-# The gm/ID tables stage: lookups between grid points against a one-point ngspice
-# run of the same device at the same bias, the monotone branch and its marks on
-# small own tables (tests/cases/tables), and every bad input stopping with one line.
-# Reads build/tables when build/tables/done exists, else builds tt alone into a
-# scratch folder (about 15 s with 3 runs at a time).
+# gm/ID tables
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set ::cases [file join $::testdir cases tables]
+# Read build/tables when make has built it, else build tt alone into a scratch
+# folder (about 15 s with 3 runs at a time).
 if {[file exists [file join $::root build tables done]]} {
     set ::tdir [file join $::root build tables]
 } else {
@@ -255,6 +253,50 @@ test tables-build-options "the build refuses a bad option before it runs anythin
     list [fails { distil::tables::build -jobs 0 }] [fails { distil::tables::build -corners {tt nocorner} }] \
         [fails { distil::tables::build -speed 2 }]
 } -match glob -result {{tables: -jobs '0' is not a positive count} {corner: 'nocorner' is not a corner*} {tables: unknown option '-speed'*}}
+
+test tables-block-columns "a sweep block with another count of vectors than asked stops with one line" -body {
+    set d [scratch tables-block]
+    set path [::distil::util::write [file join $d block_0.txt] " v-sweep i(vm1) i(vm2)\n 0 1e-9 2e-9\n 0.01 2e-9 3e-9\n"]
+    list [dict get [distil::tables::read_block $path 2] rows] [fails { distil::tables::read_block $path 3 }]
+} -match glob -result {{{0 1e-9 2e-9} {0.01 2e-9 3e-9}} {tables: */block_0.txt has 3 columns, expected 4}}
+
+# ---- progress of the build ----------------------------------------------------------
+# stdout while SCRIPT runs, caught by a channel transform.
+namespace eval capture {
+    proc initialize {handle mode} { return {initialize finalize write} }
+    proc finalize {handle} {}
+    proc write {handle data} { append ::captured $data; return "" }
+    namespace export *
+    namespace ensemble create
+}
+proc captured {script} {
+    set ::captured ""
+    chan push stdout capture
+    set rc [catch {uplevel 1 $script} msg]
+    chan pop stdout
+    if {$rc} { error $msg }
+    return $::captured
+}
+
+test tables-job-name "a job is named by its device or kind and its corner" -body {
+    list [distil::tables::job_name {fet nfet ss /tmp/x}] [distil::tables::job_name {passives {} tt /tmp/x}] \
+        [distil::tables::job_name {pelgrom {} tt /tmp/x}]
+} -result {{nfet ss} {passives tt} {pelgrom tt}}
+
+test tables-progress-lines "each job that ends prints one line with the count, a failed one as failed" -body {
+    set jobs {{fet nfet ss a} {passives {} tt b} {fet pfet ff c}}
+    set cmds [list [list sh -c "exit 0"] [list sh -c "exit 3"] [list sh -c "exit 0"]]
+    set out [captured { set results [distil::tables::run_jobs $jobs $cmds 1] }]
+    list [split [string trim $out] \n] [lmap r $results { lindex $r 0 }]
+} -result {{{tables: nfet ss done (1/3)} {tables: passives tt failed (2/3)} {tables: pfet ff done (3/3)}} {0 3 0}}
+
+test tables-collect-failed "a failed job stops the build with its first line and its name" -body {
+    fails { distil::tables::collect {{fet nfet ss a} {fet pfet ss b}} {{0 "wrote = /x/nfet_ss.tab"} {1 "tables: no log\nmore"}} }
+} -result {tables: no log (pfet ss, exit 1)}
+
+test tables-collect-silent "a job that exits 0 and names no file written stops the build" -body {
+    fails { distil::tables::collect {{passives {} tt a}} {{0 "nothing here"}} }
+} -result {nothing here (passives tt, exit 0)}
 
 # ---- passives and mismatch ---------------------------------------------------------
 test tables-passives-tt "res_xhigh_po and cap_mim_m3_1 unit values at tt" -body {

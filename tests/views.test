@@ -1,5 +1,4 @@
-# The views stage: the SPICE subcircuit, the layout's device list and the xschem
-# schematic all come from one device list and agree; a bad device list writes nothing.
+# Cell views
 source [file join [file dirname [info script]] common.tcl]
 
 set fixture [file join $::testdir cases layout cdta_devices.tcl]

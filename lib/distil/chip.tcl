@@ -1,21 +1,16 @@
-# The chip dictionary: one Tcl dict per file under chips/, comment lines starting
-# with # allowed. load reads and validates it; any fault stops with one line that
-# names the key and the reason, and nothing is written (the reader only reads).
+# Chip dictionary
 namespace eval ::distil::chip {
-    # Every key a chip dict has, no more and no fewer.
-    variable keys {name kit supply targets C1 C2 trim_bits pins}
-    variable target_keys {f0 Q H0}
-    # This release is the 3.3 V design on the g5v0d10v5 devices.
-    variable supply 3.3
-    # The fixed pins of the biquad; trim[N-1..0] are added from trim_bits.
-    variable fixed_pins {iin io1 io2 vdd vss}
+    variable keys {name kit supply targets C1 C2 trim_bits pins} ;# every key of a chip dict, no more
+    variable target_keys {f0 Q H0}                              ;# every key of its targets
+    variable supply 3.3                                         ;# the release's supply on the g5v0d10v5 devices, V
+    variable fixed_pins {iin io1 io2 vdd vss}                   ;# the biquad's pins besides trim[N-1..0]
 }
 
 # A plain decimal number: no SPICE suffix (10p), no hex, no NaN or Inf, so a typo
 # such as 1O0k can't pass as a number.
 proc ::distil::chip::is_number {x} {
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $x]} { return 0 }
-    # Tcl reads a value too large for a double (1e400) as Inf; refuse it.
+    # Refuse a value too large for a double (1e400), which Tcl reads as Inf
     return [expr {abs(double($x)) <= 1.7976931348623157e308}]
 }
 
@@ -30,8 +25,8 @@ proc ::distil::chip::fail {where key reason} {
     return -code error -errorcode [list DISTIL CHIP $key] "chip $where: key '$key': $reason"
 }
 
-# The pin set of a biquad with an N-bit trim, in the order of the architecture's
-# cell table (trim MSB first).
+# The pin set of a biquad with an N-bit trim: iin io1 io2, the trim MSB first, vdd
+# vss.
 proc ::distil::chip::expected_pins {bits} {
     variable fixed_pins
     set pins [lrange $fixed_pins 0 2]
@@ -40,7 +35,9 @@ proc ::distil::chip::expected_pins {bits} {
     return $pins
 }
 
-# Read PATH, strip comment lines, and return the validated dict.
+# Read the chip dict in PATH, one Tcl dict with comment lines starting with #, and
+# return it validated. Any fault stops with one line that names the key and the
+# reason, and nothing is written.
 proc ::distil::chip::load {path} {
     set where $path
     if {![file isfile $path] || ![file readable $path]} {
@@ -62,7 +59,9 @@ proc ::distil::chip::validate {d {where dict}} {
     variable keys
     variable target_keys
     variable supply
-    # Structural faults name no key: "dict:" stands in its place.
+
+    # Check the structure
+    # A structural fault names no key, so "dict:" stands in its place.
     if {[string trim $d] eq ""} {
         return -code error -errorcode {DISTIL CHIP dict} "chip $where: dict: the file holds no dict (it is empty)"
     }
@@ -82,6 +81,8 @@ proc ::distil::chip::validate {d {where dict}} {
         return -code error -errorcode {DISTIL CHIP dict} \
             "chip $where: dict: an odd number of words ($n): [show $bad] stands where a key should, so a key before it has no value"
     }
+
+    # Check the keys
     set seen {}
     foreach {k v} $d {
         if {[dict exists $seen $k]} { fail $where $k "is given twice" }
@@ -94,12 +95,13 @@ proc ::distil::chip::validate {d {where dict}} {
         if {$k ni $keys} { fail $where $k "is not a key of a chip dict (it has [join $keys {, }])" }
     }
 
-    # name becomes part of file and cell names.
+    # Check the name, which becomes part of file and cell names
     set name [dict get $d name]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         fail $where name "[show $name] is not a name (a letter, then letters, digits or _)"
     }
 
+    # Check the kit and supply
     set kit [dict get $d kit]
     if {[catch {::distil::util::kit_path $kit} msg]} {
         fail $where kit [regsub {^kit: } $msg {}]
@@ -111,6 +113,7 @@ proc ::distil::chip::validate {d {where dict}} {
         fail $where supply "$v V is not a supply of this release (the 3.3 V design only)"
     }
 
+    # Check the targets
     set t [dict get $d targets]
     if {[catch {llength $t} n] || $n % 2} {
         fail $where targets "[show $t] is not a dict of f0, Q and H0"
@@ -130,13 +133,14 @@ proc ::distil::chip::validate {d {where dict}} {
         set v [dict get $t $k]
         if {$v <= 0} { fail $where targets.$k "$v[expr {$unit eq "" ? "" : " $unit"}] is not above zero" }
     }
-    # Topology 1, case 1 with g1 = gm1 gives BP and LP gains of 1 (Table 1): no other
-    # H0 can be asked of it.
+    # Topology 1, case 1 with g1 = gm1 gives BP and LP gains of 1 (Table 1), so no
+    # other H0 can be asked of it.
     set v [dict get $t H0]
     if {abs($v - 1.0) > 1e-9} {
         fail $where targets.H0 "$v is not a gain of this topology (Table 1, case 1 gives H0 = 1 for BP and LP)"
     }
 
+    # Check the capacitors and the trim
     foreach k {C1 C2} {
         set v [dict get $d $k]
         if {![is_number $v]} { fail $where $k "[show $v] is not a number (farads)" }
@@ -147,9 +151,11 @@ proc ::distil::chip::validate {d {where dict}} {
     if {![regexp {^[+-]?[0-9]{1,6}$} $bits]} { fail $where trim_bits "[show $bits] is not a whole number of bits" }
     set bits [scan $bits %d]
     if {$bits < 1} { fail $where trim_bits "$bits is below 1 (a trim has at least one bit)" }
-    # 2^N unit cells: past 16 bits the pin list and the array are absurd for a filter trim.
+    # A trim is built of 2^N unit cells, so past 16 bits the pin list and the array
+    # are absurd for a filter.
     if {$bits > 16} { fail $where trim_bits "$bits bits is past the 16 that this tool takes" }
 
+    # Check the pins
     set pins [dict get $d pins]
     if {[catch {llength $pins}]} { fail $where pins "[show $pins] is not a list of pin names" }
     set want [expected_pins $bits]
@@ -165,7 +171,7 @@ proc ::distil::chip::validate {d {where dict}} {
         if {$p ni $pins} { fail $where pins "[show $p] is missing (the biquad's pins: [join $want])" }
     }
 
-    # Normalise the numbers so later stages see doubles and an integer width.
+    # Normalise the numbers so that later stages see doubles and an integer width
     set out [dict create name $name kit $kit supply [expr {double([dict get $d supply])}]]
     dict set out targets [dict create f0 [expr {double([dict get $t f0])}] \
         Q [expr {double([dict get $t Q])}] H0 [expr {double([dict get $t H0])}]]

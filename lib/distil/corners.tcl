@@ -1,55 +1,37 @@
-# The specification's corners, read from the locked limits file, and the model
-# lines that load the kit at each corner. The kit pairs its resistor and capacitor
-# corners with typical transistors only, so for a corner with res/cap high or low the
-# section's res_nom/cap_nom files are swapped, as the sign-off simulations do.
+# Corners
 namespace eval ::distil::corners {
-    variable cache {}
+    # The kit's five process corners at 27 C, and tt at -40 C and 125 C, all at 3.3 V.
+    # The high and low resistor and capacitor corners go with ss and ff, the pairing
+    # that moves f0 most.
+    variable columns {name process temp vdd res cap}
+    variable table {
+        {tt       tt   27   3.3  typ   typ}
+        {ss       ss   27   3.3  high  high}
+        {ff       ff   27   3.3  low   low}
+        {sf       sf   27   3.3  typ   typ}
+        {fs       fs   27   3.3  typ   typ}
+        {tt_cold  tt  -40   3.3  typ   typ}
+        {tt_hot   tt  125   3.3  typ   typ}
+    }
 }
 
-# The [[corner]] tables of a limits file, as a dict name -> {process temp vdd res cap}.
-# A line that is neither a table header, a comment, nor key = value stops the read.
-proc ::distil::corners::read_limits {path} {
-    set text [::distil::util::read $path]
-    set corners {}
-    set in 0
-    set n 0
-    foreach line [split $text \n] {
-        incr n
-        set l [string trim $line]
-        if {$l eq "" || [string index $l 0] eq "#"} { continue }
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $l -> table]} {
-            if {$in} { dict set corners [dict get $cur name] $cur }
-            set in [expr {$table eq "corner"}]
-            set cur {res typ cap typ}
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $l -> key value]} {
-            error "corners: $path line $n is not 'key = value': $l"
-        }
-        if {!$in} { continue }
-        set value [string trim $value]
-        if {[regexp {^"(.*)"$} $value -> s]} { set value $s }
-        dict set cur $key $value
-    }
-    if {$in} { dict set corners [dict get $cur name] $cur }
-    dict for {name c} $corners {
-        foreach key {process temp vdd} {
-            if {![dict exists $c $key]} { error "corners: corner $name in $path has no $key" }
-        }
-    }
-    if {[dict size $corners] == 0} { error "corners: $path names no corner" }
-    return $corners
-}
-
+# Every corner as a dict name -> {process temp vdd res cap}, in the table's order.
 proc ::distil::corners::all {} {
-    variable cache
-    if {[dict size $cache] == 0} {
-        set cache [read_limits [file join $::distil::root signoff cdta.limits.toml]]
+    variable columns
+    variable table
+    set out {}
+    foreach row $table {
+        set corner {}
+        foreach key [lrange $columns 1 end] value [lrange $row 1 end] { dict set corner $key $value }
+        dict set out [lindex $row 0] $corner
     }
-    return $cache
+    return $out
 }
 
-proc ::distil::corners::names {} { return [dict keys [all]] }
+proc ::distil::corners::names {} {
+    variable table
+    return [lmap row $table { lindex $row 0 }]
+}
 
 proc ::distil::corners::get {name} {
     set all [all]
@@ -85,7 +67,10 @@ proc ::distil::corners::section {libfile name} {
     return $out
 }
 
-# Model lines for a corner; mismatch selects the kit's *_mm section.
+# Model lines for a corner; mismatch selects the kit's *_mm section. The kit pairs its
+# resistor and capacitor corners with typical transistors only, so for a corner with
+# res/cap high or low the section's res_nom and cap_nom files are swapped, as the
+# sign-off simulations do.
 proc ::distil::corners::models {name {mismatch 0}} {
     set c [get $name]
     set lib [file join [::distil::util::kit_path sky130A] libs.tech combined sky130.lib.spice]

@@ -1,57 +1,173 @@
-# measure: figures of an AC response, shared by the ideal biquad and the later
-# benches. A response is a list of {f_hz gain_db} with f rising. Each figure stops
-# with one line naming the file or the figure and the reason when it can't be taken:
-# no peak inside the sweep, no -3 dB crossing on one side, a frequency outside the
-# sweep, an empty file, a garbled line.
+# Measurement of ngspice results
 namespace eval ::distil::measure {
-    # Half power: 10 log10(1/2) dB below the peak.
-    variable half_power_db [expr {10.0 * log10(0.5)}]
+    variable half_power_db [expr {10.0 * log10(0.5)}] ;# -3 dB band edge below the peak
+    variable f_low         1e3                        ;# static gains and impedances, Hz
+    variable f_high        159.155e3                  ;# phase lags at the reference f0, Hz
+    variable hold_tol_v    1e-3                       ;# xp1, xp2 off v(p) past this: the alter failed
 }
 
-# A finite decimal number as ngspice writes it; Tcl's own test would also take
-# nan, inf and hex, which are no measurement.
-proc ::distil::measure::number {x} {
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $x]} { return 0 }
-    return [expr {abs(double($x)) <= 1.7976931348623157e308}]
+# ---------------------------------------------------------------- numbers
+
+# Tcl's own 'string is double' takes NaN, Inf and hex, which are no measurement.
+proc ::distil::measure::is_number {x} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $x]} { return 0 }
+    return [expr {abs(double($x)) < 1e300}]
 }
 
-proc ::distil::measure::readfile {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "measure: $path is missing or unreadable"
+# A complex value is a list {real imag}; a plain number counts as real.
+proc ::distil::measure::complex {z} {
+    switch [llength $z] {
+        1 { set z [list $z 0.0] }
+        2 { }
+        default { error "measure: '$z' is not a complex number {re im}" }
     }
+    foreach x $z {
+        if {![string is double -strict $x] || $x != $x} { error "measure: '$z' is not a complex number {re im}" }
+    }
+    return $z
+}
+
+proc ::distil::measure::real_part {z} { return [lindex [complex $z] 0] }
+proc ::distil::measure::imag_part {z} { return [lindex [complex $z] 1] }
+proc ::distil::measure::magnitude {z} { lassign [complex $z] a b; return [expr {hypot($a, $b)}] }
+
+proc ::distil::measure::complex_negate {z} {
+    lassign [complex $z] a b
+    return [list [expr {-$a}] [expr {-$b}]]
+}
+
+proc ::distil::measure::complex_subtract {x y} {
+    lassign [complex $x] a b; lassign [complex $y] p q
+    return [list [expr {$a - $p}] [expr {$b - $q}]]
+}
+
+# (a + jb) / (p + jq) = ((a p + b q) + j (b p - a q)) / (p^2 + q^2)
+proc ::distil::measure::complex_divide {x y} {
+    lassign [complex $x] a b; lassign [complex $y] p q
+    set d [expr {$p * $p + $q * $q}]
+    if {$d == 0} { error "measure: division by a zero complex value" }
+    return [list [expr {($a * $p + $b * $q) / $d}] [expr {($b * $p - $a * $q) / $d}]]
+}
+
+# The lag is taken in (-90, 270]. A lead reads as a negative lag, and a gain that
+# comes out inverted reads near 180 degrees from either side, past any small limit.
+proc ::distil::measure::phase_lag_deg {z} {
+    lassign [complex $z] a b
+    if {$a == 0 && $b == 0} { error "measure: the phase of a zero value is undefined" }
+    set lag [expr {-atan2($b, $a) * 45.0 / atan(1.0)}]
+    if {$lag <= -90.0} { set lag [expr {$lag + 360.0}] }
+    return $lag
+}
+
+# ---------------------------------------------------------------- wrdata files
+
+# Rows of a wrdata file: a dict of path, names (the header's words, empty without
+# one), header_line, rows (lists of numbers) and lines (the file line of each row).
+# Every row must hold as many finite numbers as the header, or as the first row
+# without a header.
+proc ::distil::measure::read_columns {path {header 1}} {
+    if {![file exists $path]} { error "measure: results file $path is missing" }
+    if {![file readable $path]} { error "measure: results file $path is unreadable" }
     set f [open $path r]
     set text [read $f]
     close $f
-    return $text
-}
 
-# wrdata of an AC analysis: per line the frequency and for each complex vector its
-# real and imaginary part. With 'set wr_singlescale' the frequency comes once
-# (1 + 2n columns); without it each vector repeats it (3n columns). Returns the
-# rows of vector VEC (0 = first) as {f re im}.
-proc ::distil::measure::read_wrdata {path {vec 0}} {
-    set text [readfile $path]
-    set rows {}
+    # Split into numbered lines
+    set lines {}
     set n 0
-    set ncol 0
     foreach line [split $text \n] {
         incr n
-        if {[string trim $line] eq ""} continue
+        if {[string trim $line] ne ""} { lappend lines $n $line }
+    }
+    if {![llength $lines]} { error "measure: results file $path is empty" }
+
+    # Read the header
+    set names {}
+    set n0 0
+    set ncol 0
+    if {$header} {
+        set lines [lassign $lines n0 head]
+        set names [regexp -all -inline {\S+} $head]
+        if {[llength $names] < 2 || [is_number [lindex $names 0]]} {
+            error "measure: results file $path line $n0 is not a header of vector names (wr_vecnames)"
+        }
+        if {![llength $lines]} { error "measure: results file $path has a header and no data" }
+        set ncol [llength $names]
+    }
+
+    # Check every row
+    set number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+    set shape "^\\s*($number\\s+)*$number\\s*\$"
+    set rows {}
+    set line_numbers {}
+    foreach {n line} $lines {
         set words [regexp -all -inline {\S+} $line]
-        foreach w $words {
-            if {![number $w]} {
-                error "measure: $path line $n is garbled ('[string range [string trim $line] 0 59]'): '$w' is not a number"
+        if {![regexp $shape $line] || [regexp {[eE]\+?0*[1-9][0-9][0-9]} $line]} {
+            foreach x $words {
+                if {![is_number $x]} {
+                    error "measure: results file $path line $n is garbled: '$x' is not a finite number"
+                }
             }
         }
         if {$ncol == 0} {
             set ncol [llength $words]
         } elseif {[llength $words] != $ncol} {
-            error "measure: $path line $n is garbled: [llength $words] columns where the first line has $ncol"
+            set against [expr {$header ? "the header names" : "the first line has"}]
+            error "measure: results file $path line $n is garbled: [llength $words] columns where $against $ncol"
         }
         lappend rows $words
+        lappend line_numbers $n
     }
-    if {![llength $rows]} { error "measure: $path is empty (no AC data)" }
-    # Repeated scale: column 3k equals column 0 on every line.
+    return [dict create path $path names $names header_line $n0 rows $rows lines $line_numbers]
+}
+
+# A wrdata file written with wr_vecnames and wr_singlescale, as a dict: path, scale
+# (its name), f (the scale values), vectors (name -> list of complex values). A
+# complex vector fills two columns and its name stands twice in the header.
+proc ::distil::measure::read_results {path} {
+    set data [read_columns $path]
+    set names [dict get $data names]
+
+    # Lay out the columns
+    set layout {}
+    set i 1
+    while {$i < [llength $names]} {
+        set name [lindex $names $i]
+        if {[dict exists $layout $name]} {
+            error "measure: results file $path line [dict get $data header_line] names $name twice apart"
+        }
+        if {[lindex $names $i+1] eq $name} {
+            dict set layout $name [list $i [expr {$i + 1}]]
+            incr i 2
+        } else {
+            dict set layout $name [list $i]
+            incr i
+        }
+    }
+
+    # Gather each vector
+    set fs {}
+    set vectors {}
+    dict for {name cols} $layout { dict set vectors $name {} }
+    foreach w [dict get $data rows] {
+        lappend fs [lindex $w 0]
+        dict for {name cols} $layout {
+            set z [list [expr {double([lindex $w [lindex $cols 0]])}] 0.0]
+            if {[llength $cols] == 2} { lset z 1 [expr {double([lindex $w [lindex $cols 1]])}] }
+            dict lappend vectors $name $z
+        }
+    }
+    return [dict create path $path scale [lindex $names 0] f $fs vectors $vectors]
+}
+
+# An AC wrdata file without a header: the frequency and the real and imaginary part
+# of each vector, the frequency once (wr_singlescale, 1 + 2n columns) or before each
+# vector (3n columns). Returns the rows of vector VEC (0 = first) as {f re im}.
+proc ::distil::measure::read_wrdata {path {vec 0}} {
+    set rows [dict get [read_columns $path 0] rows]
+    set ncol [llength [lindex $rows 0]]
+
+    # Tell a repeated scale from a single one
     set repeated [expr {$ncol % 3 == 0}]
     if {$repeated} {
         foreach r $rows {
@@ -68,15 +184,14 @@ proc ::distil::measure::read_wrdata {path {vec 0}} {
         set nvec [expr {($ncol - 1) / 2}]
         set cols [list 0 [expr {1 + 2 * $vec}] [expr {2 + 2 * $vec}]]
     } else {
-        error "measure: $path has $ncol columns, which is not frequency with complex vectors (1 + 2n or 3n)"
+        error "measure: results file $path has $ncol columns, which is not frequency with complex vectors (1 + 2n or 3n)"
     }
     if {![string is integer -strict $vec] || $vec < 0 || $vec >= $nvec} {
-        error "measure: $path holds $nvec vector(s); there is no vector $vec"
+        error "measure: results file $path holds $nvec vector(s); there is no vector $vec"
     }
+
     set out {}
-    foreach r $rows {
-        lappend out [list [lindex $r [lindex $cols 0]] [lindex $r [lindex $cols 1]] [lindex $r [lindex $cols 2]]]
-    }
+    foreach r $rows { lappend out [lmap c $cols { lindex $r $c }] }
     return $out
 }
 
@@ -87,7 +202,7 @@ proc ::distil::measure::read_wrdata {path {vec 0}} {
 # parse is garbled. Rows must run 0, 1, 2 ... without a gap, and their count must
 # be the "No. of Data Rows" that ngspice announced for the run.
 proc ::distil::measure::read_print {path name} {
-    set text [readfile $path]
+    set text [::distil::util::read $path]
     if {[string trim $text] eq ""} { error "measure: $path is empty (no AC data)" }
     set rows {}
     set in 0
@@ -113,13 +228,13 @@ proc ::distil::measure::read_print {path name} {
         } elseif {[regexp {^\d} $l]} {
             error "measure: $path line $n is garbled inside the table of $name ('$show')"
         } else {
-            # Not a row: the table ends here (ngspice's notes follow the last row).
+            # ngspice's notes follow the last row, so a line that is no row ends the table.
             set in 0
             set broke " (the table broke off at line $n: '$show')"
             continue
         }
         foreach w [list $f $re $im] {
-            if {![number $w]} {
+            if {![is_number $w]} {
                 error "measure: $path line $n is garbled ('$show'): '$w' is not a number"
             }
         }
@@ -139,7 +254,162 @@ proc ::distil::measure::read_print {path name} {
     return $rows
 }
 
-# {f re im} rows to a response {f gain_db}; f must rise and the gain be nonzero.
+# ---------------------------------------------------------------- values of vectors
+
+# The value of vector VEC at scale value F, within 1 ppm (ngspice's lin steps land on
+# the end points). A leading '-' turns its sign; with F empty, the only point (an
+# operating point).
+proc ::distil::measure::value_at {data vec {f ""}} {
+    set neg [string match -* $vec]
+    set name [string range $vec $neg end]
+    set path [dict get $data path]
+    if {![dict exists $data vectors $name]} {
+        error "measure: results file $path has no vector $name (it has [join [dict keys [dict get $data vectors]] {, }])"
+    }
+    set fs [dict get $data f]
+    if {$f eq ""} {
+        if {[llength $fs] != 1} { error "measure: results file $path has [llength $fs] points where one was due" }
+        set i 0
+    } else {
+        set i -1
+        set k 0
+        foreach x $fs {
+            if {abs($x - $f) <= 1e-6 * abs($f)} { set i $k; break }
+            incr k
+        }
+        if {$i < 0} { error "measure: results file $path has no point at $f Hz (it has [join $fs {, }])" }
+    }
+    set z [lindex [dict get $data vectors $name] $i]
+    return [expr {$neg ? [complex_negate $z] : $z}]
+}
+
+# A current gain is current over current, an impedance voltage over the current into
+# the node, an admittance that current over the voltage.
+proc ::distil::measure::ratio {data num den f} {
+    set d [value_at $data $den $f]
+    if {[magnitude $d] == 0} { error "measure: [dict get $data path]: $den is zero at $f Hz, no ratio to it" }
+    return [complex_divide [value_at $data $num $f] $d]
+}
+
+proc ::distil::measure::gain {data out in f} { return [ratio $data $out $in $f] }
+proc ::distil::measure::impedance {data v i f} { return [ratio $data $v $i $f] }
+proc ::distil::measure::admittance {data i v f} { return [ratio $data $i $v $f] }
+
+# ---------------------------------------------------------------- cell figures
+
+# The measured gm is the reference of the row.
+proc ::distil::measure::pred_err_pct {gm pred} {
+    if {$gm == 0} { error "measure: gm is zero, so no error of the prediction can be taken" }
+    return [expr {100.0 * abs($gm - $pred) / abs($gm)}]
+}
+
+# The worse of the two other copies against xp1, the inverted one with its sign
+# turned; a phase difference of the copies counts as well.
+proc ::distil::measure::x_copy_err_pct {gm1 gm2 gmm} {
+    if {[magnitude $gm1] == 0} { error "measure: gm of xp1 is zero, so no copy error can be taken" }
+    set e2 [magnitude [complex_subtract [complex_divide $gm2 $gm1] 1.0]]
+    set em [magnitude [complex_subtract [complex_divide [complex_negate $gmm] $gm1] 1.0]]
+    return [expr {100.0 * max($e2, $em)}]
+}
+
+proc ::distil::measure::worst_lag_deg {args} {
+    if {![llength $args]} { error "measure: no phase lag given" }
+    set worst ""
+    foreach z $args {
+        set lag [phase_lag_deg $z]
+        if {$worst eq "" || $lag > $worst} { set worst $lag }
+    }
+    return $worst
+}
+
+# The cell's figures from the results of its deck (a dict of read_results dicts: op,
+# p, n, z, x, z2) and the predicted gm at the corner (S). i(vNAME) of a holding source
+# is the current out of the DUT pin into that source; i(vip), i(vin) the AC current
+# into p and n. No figure is judged against its limit here; the sign-off does that.
+proc ::distil::measure::cell_figures {results gm_pred} {
+    variable f_low
+    variable f_high
+    foreach k {op p n z x z2} {
+        if {![dict exists $results $k]} { error "measure: the results of analysis '$k' are missing" }
+    }
+    foreach k {op p n z x z2} { set $k [dict get $results $k] }
+    set figures {}
+
+    # Take the current gains into z
+    # n's gain is negative by design, so its signed value is turned and a wrong sign
+    # reads near -1.
+    dict set figures alpha_p [real_part [gain $p i(vz) i(vip) $f_low]]
+    dict set figures alpha_n [real_part [gain $n -i(vz) i(vin) $f_low]]
+
+    # Take gm of z to the x outputs
+    set y1  [admittance $z i(vx1) v(z) $f_low]
+    set y2  [admittance $z i(vx2) v(z) $f_low]
+    set ym  [admittance $z i(vxm) v(z) $f_low]
+    set gm  [real_part $y1]
+    set gm2 [real_part [admittance $z2 i(vx1) v(z) $f_low]]
+    if {$gm == 0} { error "measure: gm of z to xp1 is zero" }
+    dict set figures gm_pred_err_pct [pred_err_pct $gm $gm_pred]
+    dict set figures gm_ratio [expr {$gm2 / $gm}]
+    dict set figures x_copy_err_pct [x_copy_err_pct $y1 $y2 $ym]
+
+    # Take the impedances and the supply
+    # The current into z from its source is -i(vz); rz = 1 / Re(Y).
+    set yz [real_part [admittance $z -i(vz) v(z) $f_low]]
+    if {$yz == 0} { error "measure: Re(Y) at z is zero" }
+    dict set figures rz_mohm [expr {1e-6 / $yz}]
+    dict set figures isupply_ua [expr {-1e6 * [real_part [value_at $op i(vdd)]]}]
+    dict set figures zin_p_kohm [expr {1e-3 * [magnitude [impedance $p v(p) i(vip) $f_low]]}]
+    set yx [magnitude [admittance $x -i(vx1) v(xp1) $f_low]]
+    if {$yx == 0} { error "measure: Y at xp1 is zero" }
+    dict set figures zout_x_mohm [expr {1e-6 / $yx}]
+
+    # Take the phase lags at f0
+    dict set figures gm_phase_deg [phase_lag_deg [admittance $z i(vx1) v(z) $f_high]]
+    dict set figures alpha_phase_deg [worst_lag_deg \
+        [gain $p i(vz) i(vip) $f_high] [gain $n -i(vz) i(vin) $f_high]]
+    return $figures
+}
+
+# Values that explain the figures: the op voltages and the two gm.
+proc ::distil::measure::cell_details {results} {
+    variable f_low
+    set op [dict get $results op]
+    set details {}
+    foreach v {v(p) v(n) v(z) v(xp1) v(xp2) v(xm)} { dict set details $v [real_part [value_at $op $v]] }
+    dict set details gm_s [real_part [admittance [dict get $results z] i(vx1) v(z) $f_low]]
+    dict set details gm_2ib_s [real_part [admittance [dict get $results z2] i(vx1) v(z) $f_low]]
+    return $details
+}
+
+# xp1 and xp2 must sit at the op voltage of p, where the alter after the first op
+# put them.
+proc ::distil::measure::check_hold {op} {
+    variable hold_tol_v
+    set vp [real_part [value_at $op v(p)]]
+    foreach pin {xp1 xp2} {
+        set v [real_part [value_at $op v($pin)]]
+        if {abs($v - $vp) > $hold_tol_v} {
+            error "measure: $pin is held at $v V, not at v(p) = $vp V: the alter of its source did not take"
+        }
+    }
+    return $vp
+}
+
+# Six significant digits, so that a value just past a limit is not rounded onto it.
+proc ::distil::measure::format_figures {figures} {
+    set out {}
+    dict for {name value} $figures {
+        if {![string is double -strict $value] || $value != $value} {
+            error "measure: figure $name has no number ('$value')"
+        }
+        lappend out [format "%s = %.6g" $name $value]
+    }
+    return [join $out \n]
+}
+
+# ---------------------------------------------------------------- AC response figures
+
+# A response is a list of {f_hz gain_db} with f rising; the gain must be nonzero.
 proc ::distil::measure::to_db {rows {what response}} {
     set out {}
     set last -1
@@ -147,7 +417,7 @@ proc ::distil::measure::to_db {rows {what response}} {
     foreach r $rows {
         lassign $r f re im
         foreach w [list $f $re $im] {
-            if {![number $w]} { error "measure: $what: point $i holds '$w', not a number" }
+            if {![is_number $w]} { error "measure: $what: point $i holds '$w', not a number" }
         }
         if {!($f > $last)} { error "measure: $what: frequency does not rise at point $i (f = $f Hz)" }
         set m [expr {hypot($re, $im)}]
@@ -159,12 +429,12 @@ proc ::distil::measure::to_db {rows {what response}} {
     return $out
 }
 
-proc ::distil::measure::check {resp what} {
-    if {[llength $resp] < 3} { error "measure: $what: [llength $resp] point(s), at least 3 are needed" }
+proc ::distil::measure::check_response {response what} {
+    if {[llength $response] < 3} { error "measure: $what: [llength $response] point(s), at least 3 are needed" }
     set last -1
     set i 0
-    foreach p $resp {
-        if {[llength $p] != 2 || ![number [lindex $p 0]] || ![number [lindex $p 1]]} {
+    foreach p $response {
+        if {[llength $p] != 2 || ![is_number [lindex $p 0]] || ![is_number [lindex $p 1]]} {
             error "measure: $what: point $i is not {f gain_db}: '$p'"
         }
         if {!([lindex $p 0] > $last)} { error "measure: $what: frequency does not rise at point $i" }
@@ -173,34 +443,34 @@ proc ::distil::measure::check {resp what} {
     }
 }
 
-# BP peak: the greatest sampled gain, refined by a parabola through it and its two
-# neighbours in (log f, dB), which near the peak of a second-order response is close
-# to exact. A greatest gain at either end of the sweep is no peak.
-proc ::distil::measure::bp_peak {resp} {
-    check $resp "BP peak"
+# The greatest sampled gain, refined by a parabola through it and its two neighbours
+# in (log f, dB), which near the peak of a second-order response is close to exact. A
+# greatest gain at either end of the sweep is no peak.
+proc ::distil::measure::bp_peak {response} {
+    check_response $response "BP peak"
     set imax 0
-    set gmax [lindex $resp 0 1]
+    set gmax [lindex $response 0 1]
     set i 0
-    foreach p $resp {
+    foreach p $response {
         if {[lindex $p 1] > $gmax} { set gmax [lindex $p 1]; set imax $i }
         incr i
     }
-    set n [llength $resp]
+    set n [llength $response]
     if {$imax == 0 || $imax == $n - 1} {
-        error "measure: BP peak: the greatest gain ([format %.4g $gmax] dB) lies at the sweep's [expr {$imax == 0 ? "start" : "end"}] (f = [format %.6g [lindex $resp $imax 0]] Hz): no peak inside the sweep"
+        error "measure: BP peak: the greatest gain ([format %.4g $gmax] dB) lies at the sweep's [expr {$imax == 0 ? "start" : "end"}] (f = [format %.6g [lindex $response $imax 0]] Hz): no peak inside the sweep"
     }
-    lassign [lindex $resp [expr {$imax - 1}]] fa ya
-    lassign [lindex $resp $imax] fb yb
-    lassign [lindex $resp [expr {$imax + 1}]] fc yc
+    lassign [lindex $response [expr {$imax - 1}]] fa ya
+    lassign [lindex $response $imax] fb yb
+    lassign [lindex $response [expr {$imax + 1}]] fc yc
     set xa [expr {log10($fa)}]; set xb [expr {log10($fb)}]; set xc [expr {log10($fc)}]
-    # Vertex of the parabola through the three points.
+
+    # Find the vertex between the neighbours
     set num [expr {($xb - $xa)**2 * ($yb - $yc) - ($xb - $xc)**2 * ($yb - $ya)}]
     set den [expr {($xb - $xa) * ($yb - $yc) - ($xb - $xc) * ($yb - $ya)}]
     if {$den == 0} {
         set x $xb; set y $yb
     } else {
         set x [expr {$xb - 0.5 * $num / $den}]
-        # The vertex stays between the neighbours; the parabola's height there.
         if {$x < $xa || $x > $xc} { set x $xb }
         set y [expr {$ya * ($x - $xb) * ($x - $xc) / (($xa - $xb) * ($xa - $xc))
                    + $yb * ($x - $xa) * ($x - $xc) / (($xb - $xa) * ($xb - $xc))
@@ -209,17 +479,17 @@ proc ::distil::measure::bp_peak {resp} {
     return [dict create f0_hz [expr {10.0 ** $x}] gain_db $y index $imax]
 }
 
-# Gain (dB) at F, linear in (log f, dB) between the two points around it.
-proc ::distil::measure::gain_at {resp f {what "gain"}} {
-    check $resp $what
-    if {![number $f] || !($f > 0)} { error "measure: $what: '$f' is not a frequency" }
-    set f0 [lindex $resp 0 0]
-    set f1 [lindex $resp end 0]
+# Linear in (log f, dB) between the two points around F.
+proc ::distil::measure::gain_at {response f {what "gain"}} {
+    check_response $response $what
+    if {![is_number $f] || !($f > 0)} { error "measure: $what: '$f' is not a frequency" }
+    set f0 [lindex $response 0 0]
+    set f1 [lindex $response end 0]
     if {$f < $f0 || $f > $f1} {
         error "measure: $what: f = [format %.6g $f] Hz lies outside the sweep ([format %.6g $f0] to [format %.6g $f1] Hz)"
     }
-    set prev [lindex $resp 0]
-    foreach p [lrange $resp 1 end] {
+    set prev [lindex $response 0]
+    foreach p [lrange $response 1 end] {
         if {[lindex $p 0] >= $f} {
             lassign $prev fa ya
             lassign $p fb yb
@@ -228,17 +498,17 @@ proc ::distil::measure::gain_at {resp f {what "gain"}} {
         }
         set prev $p
     }
-    return [lindex $resp end 1]
+    return [lindex $response end 1]
 }
 
 # Where the gain, walking from index I in direction DIR (-1 or +1), first falls to
-# LEVEL dB: interpolated linearly in (log f, dB). Empty if it never does.
-proc ::distil::measure::crossing {resp i dir level} {
-    set n [llength $resp]
+# LEVEL dB, linear in (log f, dB). Empty if it never does.
+proc ::distil::measure::crossing {response i dir level} {
+    set n [llength $response]
     for {set j [expr {$i + $dir}]} {$j >= 0 && $j < $n} {incr j $dir} {
-        lassign [lindex $resp $j] fb yb
+        lassign [lindex $response $j] fb yb
         if {$yb <= $level} {
-            lassign [lindex $resp [expr {$j - $dir}]] fa ya
+            lassign [lindex $response [expr {$j - $dir}]] fa ya
             set t [expr {($level - $ya) / ($yb - $ya)}]
             return [expr {10.0 ** (log10($fa) + $t * (log10($fb) - log10($fa)))}]
         }
@@ -246,34 +516,34 @@ proc ::distil::measure::crossing {resp i dir level} {
     return ""
 }
 
-# Q of a band-pass from its -3 dB band: f0 / (fhi - flo), f0 the peak.
-proc ::distil::measure::q_band {resp} {
+# Q of a band-pass is f0 / (fhi - flo) of its -3 dB band, f0 the peak.
+proc ::distil::measure::q_band {response} {
     variable half_power_db
-    set pk [bp_peak $resp]
-    set level [expr {[dict get $pk gain_db] + $half_power_db}]
-    set i [dict get $pk index]
-    set flo [crossing $resp $i -1 $level]
-    set fhi [crossing $resp $i 1 $level]
+    set peak [bp_peak $response]
+    set level [expr {[dict get $peak gain_db] + $half_power_db}]
+    set i [dict get $peak index]
+    set flo [crossing $response $i -1 $level]
+    set fhi [crossing $response $i 1 $level]
     foreach {side fx} [list below $flo above $fhi] {
         if {$fx eq ""} {
-            error "measure: Q: no -3 dB crossing $side the peak at [format %.6g [dict get $pk f0_hz]] Hz (the gain stays above [format %.4g $level] dB to the sweep's [expr {$side eq "below" ? "start" : "end"}])"
+            error "measure: Q: no -3 dB crossing $side the peak at [format %.6g [dict get $peak f0_hz]] Hz (the gain stays above [format %.4g $level] dB to the sweep's [expr {$side eq "below" ? "start" : "end"}])"
         }
     }
-    set f0 [dict get $pk f0_hz]
-    return [dict create q [expr {$f0 / ($fhi - $flo)}] f0_hz $f0 gain_db [dict get $pk gain_db] flo_hz $flo fhi_hz $fhi]
+    set f0 [dict get $peak f0_hz]
+    return [dict create q [expr {$f0 / ($fhi - $flo)}] f0_hz $f0 gain_db [dict get $peak gain_db] flo_hz $flo fhi_hz $fhi]
 }
 
-# LP gain (dB) at f0/100, well inside the pass band.
-proc ::distil::measure::lp_gain_db {resp f0} {
-    if {![number $f0] || !($f0 > 0)} { error "measure: LP gain: f0 '$f0' is not a frequency" }
-    return [gain_at $resp [expr {$f0 / 100.0}] "LP gain at f0/100"]
+# The LP gain is read at f0/100, well inside the pass band.
+proc ::distil::measure::lp_gain_db {response f0} {
+    if {![is_number $f0] || !($f0 > 0)} { error "measure: LP gain: f0 '$f0' is not a frequency" }
+    return [gain_at $response [expr {$f0 / 100.0}] "LP gain at f0/100"]
 }
 
-# All figures of a BP and an LP response: {bp_f0_hz q bp_peak_gain_db lp_gain_db}.
+# Every figure of a BP and an LP response.
 proc ::distil::measure::biquad {bp lp} {
-    set qb [q_band $bp]
-    return [dict create bp_f0_hz [dict get $qb f0_hz] q [dict get $qb q] \
-        bp_peak_gain_db [dict get $qb gain_db] \
-        lp_gain_db [lp_gain_db $lp [dict get $qb f0_hz]] \
-        flo_hz [dict get $qb flo_hz] fhi_hz [dict get $qb fhi_hz]]
+    set band [q_band $bp]
+    return [dict create bp_f0_hz [dict get $band f0_hz] q [dict get $band q] \
+        bp_peak_gain_db [dict get $band gain_db] \
+        lp_gain_db [lp_gain_db $lp [dict get $band f0_hz]] \
+        flo_hz [dict get $band flo_hz] fhi_hz [dict get $band fhi_hz]]
 }

@@ -1,65 +1,38 @@
-# size: one CDTA sized from the gm/ID tables at the chip's design point, with its
-# three budgets (supply current, Pelgrom mismatch, excess phase) and the gm it
-# predicts at every corner for the cell bench.
-#
-# Cell topology (cells/cdta.spice is written from the device list made here):
-#   CDU: p and n are nfet diodes (mp1, mn1) under nfet cascodes (mp1c, mn1c) whose
-#   gates sit on vref, so the diode and its copies see the same VDS = vref - VGS(casc);
-#   each is fed ibc by a pfet source (mcp, mcn) mirrored from the ibc port diode (mrc).
-#   p is copied by mp2/mp2c into the pfet diode mpa/mpac and by mpb/mpbc into z; n is
-#   copied by mn2/mn2c out of z: iz = ip - in.
-#   Transconductor: pfet pair m1 (gate z), m2 (gate vref) in an n-well tied to its
-#   source cs, tail mt mirrored from the ib port diode (mrb); drain currents I1, I2 into
-#   nfet diodes md1, md2; me1/mf1 (at half current) and me2/mf2 fold them to pfet
-#   gates; xp = copy(I2) - copy(I1) = +gm vz, xm = copy(I1) - copy(I2) = -gm vz.
+# CDTA sizing
 namespace eval ::distil::size {
-    # Design constants, each with its reason.
-    # vref: gate of every cascode and the pair's reference input. nfet mirrors then run
-    # at VDS = vref - VGS(casc) ~ 0.7 V and pfet mirrors at VSD = vdd - vref - VSG(casc)
-    # ~ 0.8 V, both above saturation; the pair's common source sits near 2.4 V, leaving
-    # the tail ~0.9 V.
-    variable vref 1.5
-    # ibc: CDU branch current. Class A: the signal current must stay below it; 0.25 uA
-    # is five times the 50 nA THD level and costs 1 uA in the four CDU branches.
-    variable ibc 0.25e-6
-    # Reference diodes run at 1/8 of the branch they set (kb, kc): the bias generator's
-    # share of the supply stays small, and the 8 unit copies match the diode.
-    variable kb 8
-    variable kc 8
-    # Pair: L = 1 um, current density picked so that gm/ID at twice the current is at
-    # least 98 % of gm/ID at the current (gm doubles to within 2 %: row 1.8..2.2).
-    variable pair_l 1.0
-    variable pair_doubling 0.98
-    variable pair_finger_w 10.0
-    # Mirrors: lengths trade matching (Pelgrom, area) against the pole gm/Cgg.
-    variable cdu_n_l 4.0
-    variable cdu_p_l 4.0
-    variable gm_n_l 4.0
-    variable gm_p_l 4.0
-    variable src_l 8.0
-    variable casc_l 1.0
-    # gm/ID of the mirror devices (strong inversion for matching and ro) and of the
-    # cascodes (weak inversion, low VGS for headroom).
-    variable mirror_gmid 10.0
-    variable casc_gmid 18.0
-    variable src_gmid 8.0
-    # Supply row of the cell (cdta.limits.toml isupply_ua).
-    variable isupply_max 5.0e-6
-    # Width grid and the kit's smallest width of the 5 V devices.
-    variable w_grid 0.01
-    variable w_min 0.42
-    variable f_phase 159.155e3
+    # The cascodes' gates sit on vref, so nfet mirrors run at VDS = vref - VGS(casc),
+    # about 0.7 V, and pfet mirrors at VSD = vdd - vref - VSG(casc), about 0.8 V; the
+    # pair's common source then sits near 2.4 V, leaving the tail about 0.9 V.
+    variable vref 1.5             ;# cascode gates and the pair's reference input, V
+    variable ibc 0.25e-6          ;# CDU branch current, five times the 50 nA THD level, A
+    variable kb 8                 ;# tail over its reference diode
+    variable kc 8                 ;# CDU source over its reference diode
+    variable pair_l 1.0           ;# pair length, um
+    variable pair_doubling 0.98   ;# least gm/ID at 2 ID over gm/ID at ID (gm doubles within 2 %)
+    variable pair_finger_w 10.0   ;# widest pair finger, um
+    variable cdu_n_l 4.0          ;# CDU nfet mirror length, um
+    variable cdu_p_l 4.0          ;# CDU pfet mirror length, um
+    variable gm_n_l 4.0           ;# transconductor nfet mirror length, um
+    variable gm_p_l 4.0           ;# transconductor pfet mirror length, um
+    variable src_l 8.0            ;# current source and reference diode length, um
+    variable casc_l 1.0           ;# cascode length, um
+    variable mirror_gmid 10.0     ;# mirrors in strong inversion for matching and ro, 1/V
+    variable casc_gmid 18.0       ;# cascodes in weak inversion for headroom, 1/V
+    variable src_gmid 8.0         ;# current sources, 1/V
+    variable isupply_max 5.0e-6   ;# the cell's isupply_ua row, A
+    variable w_grid 0.01          ;# width grid, um
+    variable w_min 0.42           ;# the kit's least width of the 5 V devices, um
+    variable f_phase 159.155e3    ;# where the lags are taken (the chip's f0), Hz
 }
 
-proc ::distil::size::roundw {w} {
+proc ::distil::size::round_width {w} {
     variable w_grid; variable w_min
     set w [expr {ceil($w / $w_grid - 1e-9) * $w_grid}]
     if {$w < $w_min} { set w $w_min }
     return [format %.2f $w]
 }
 
-# The worst (largest) of a dict's values, with its key. Used by every budget that
-# reports a worst corner; ties keep the first key.
+# The worst (largest) of a dict's values, with its key; ties keep the first key.
 proc ::distil::size::worst {d} {
     if {[dict size $d] == 0} { error "size: no values to pick a worst from" }
     set key ""; set best ""
@@ -82,7 +55,7 @@ proc ::distil::size::pair_point {corner} {
 # Width of one device of total current id at gm/ID target gmid.
 proc ::distil::size::width_for {dev corner l vds vsb id gmid} {
     set p [::distil::tables::lookup $dev $corner -L $l -vds $vds -vsb $vsb -gmid $gmid]
-    return [list [roundw [expr {$id / [dict get $p idw]}]] $p]
+    return [list [round_width [expr {$id / [dict get $p idw]}]] $p]
 }
 
 # Pair current density: the largest ID/W whose gm/ID at 2 ID/W keeps pair_doubling.
@@ -92,7 +65,7 @@ proc ::distil::size::pair_density {corner vsd} {
     set lo [expr {log([dict get $pk idw])}]
     set hi [expr {log([dict get $pk idw] * 1e3)}]
     set ok [dict get $pk idw]
-    # Bisection on log(ID/W): the ratio falls monotonically as the density rises.
+    # Bisect on log(ID/W), where the ratio falls monotonically as the density rises
     for {set i 0} {$i < 40} {incr i} {
         set mid [expr {($lo + $hi) / 2.0}]
         set x [expr {exp($mid)}]
@@ -103,7 +76,7 @@ proc ::distil::size::pair_density {corner vsd} {
     return $ok
 }
 
-proc ::distil::size::dev {kind d g s b w l {nf 1} {m 1}} {
+proc ::distil::size::device {kind d g s b w l {nf 1} {m 1}} {
     return [dict create kind $kind d $d g $g s $s b $b w $w l $l nf $nf m $m]
 }
 
@@ -117,74 +90,81 @@ proc ::distil::size::cdta {gm} {
     variable isupply_max
     if {![string is double -strict $gm] || $gm <= 0} { error "size: gm '$gm' is not a positive number" }
     set corner tt
-    # Mirror VDS at tt, set by the cascodes on vref: vref - VGS(casc) for the nfets,
-    # vdd - vref - VSG(casc) for the pfets (about 0.7 and 0.8 V in the simulated cell;
-    # fixed values, not refined from the picked devices).
+
+    # The mirrors' VDS are fixed values from the simulated cell, not refined from the
+    # picked devices.
     set vds_n 0.7; set vsd_p 0.8
-    # Pair: source at vref + VSG, drains on nfet diodes at about 0.95 V.
+
+    # Size the pair
     lassign [pair_point $corner] idw_pair gmid_pair
     set ihalf [expr {$gm / $gmid_pair}]
     set ib [expr {2 * $ihalf}]
     set nf_pair [expr {max(1, int(ceil($ihalf / $idw_pair / $pair_finger_w)))}]
     # Each finger on the 10 nm grid, so the generator draws exactly W/nf.
-    set w_pair [format %.2f [expr {$nf_pair * [roundw [expr {$ihalf / $idw_pair / $nf_pair}]]}]]
-    # Budget check before any device: the supply current is linear in IB.
+    set w_pair [format %.2f [expr {$nf_pair * [round_width [expr {$ihalf / $idw_pair / $nf_pair}]]}]]
+
+    # Check the supply budget
     set isup [supply_formula $ib $ibc]
     if {$isup > $isupply_max} {
         error "size: gm [format %.3g [expr {$gm * 1e6}]] uS needs IB = [format %.3f [expr {$ib * 1e6}]] uA and a cell supply of [format %.3f [expr {$isup * 1e6}]] uA, over the budget of [format %.2f [expr {$isupply_max * 1e6}]] uA (largest gm within it: [format %.3f [expr {[gm_max $gmid_pair] * 1e6}]] uS)"
     }
-    # Mirrors.
+
+    # Size the mirrors and cascodes
+    # A cascode's source sits at the mirror's VDS above its rail.
     lassign [width_for nfet $corner $cdu_n_l $vds_n 0 $ibc $mirror_gmid] w_cn p_cn
     lassign [width_for pfet $corner $cdu_p_l $vsd_p 0 $ibc $mirror_gmid] w_cp p_cp
-    # Cascodes: source at the mirror's VDS above their rail.
     lassign [width_for nfet $corner $casc_l 0.3 $vds_n $ibc $casc_gmid] w_kn p_kn
     lassign [width_for pfet $corner $casc_l 0.3 $vsd_p $ibc $casc_gmid] w_kp p_kp
-    # Transconductor mirrors are built of unit devices at ihalf/2: m = 2 carries a
-    # branch of ihalf, m = 1 the half-current e1 branch.
+
+    # Size the transconductor's mirrors
+    # They are built of unit devices at ihalf/2: m = 2 carries a branch of ihalf, m = 1
+    # the half-current e1 branch.
     set iunit [expr {$ihalf / 2.0}]
     lassign [width_for nfet $corner $gm_n_l 0.95 0 $iunit $mirror_gmid] w_tn p_tn
     lassign [width_for pfet $corner $gm_p_l 1.2 0 $iunit $mirror_gmid] w_tp p_tp
-    # Current sources and reference diodes: unit at the reference current.
+
+    # Size the sources and reference diodes
     lassign [width_for pfet $corner $src_l 1.2 0 [expr {$ibc / $kc}] $src_gmid] w_sc p_sc
     lassign [width_for pfet $corner $src_l 1.2 0 [expr {$ib / $kb}] $src_gmid] w_sb p_sb
 
-    set D [dict create]
-    dict set D mrc  [dev pfet ibc ibc vdd vdd $w_sc $src_l 1 1]
-    dict set D mcp  [dev pfet p ibc vdd vdd $w_sc $src_l 1 $kc]
-    dict set D mcn  [dev pfet n ibc vdd vdd $w_sc $src_l 1 $kc]
-    dict set D mp1  [dev nfet p1c p vss vss $w_cn $cdu_n_l]
-    dict set D mp1c [dev nfet p vref p1c vss $w_kn $casc_l]
-    dict set D mp2  [dev nfet p2c p vss vss $w_cn $cdu_n_l]
-    dict set D mp2c [dev nfet a vref p2c vss $w_kn $casc_l]
-    dict set D mpa  [dev pfet a1c a vdd vdd $w_cp $cdu_p_l]
-    dict set D mpac [dev pfet a vref a1c vdd $w_kp $casc_l]
-    dict set D mpb  [dev pfet b1c a vdd vdd $w_cp $cdu_p_l]
-    dict set D mpbc [dev pfet z vref b1c vdd $w_kp $casc_l]
-    dict set D mn1  [dev nfet n1c n vss vss $w_cn $cdu_n_l]
-    dict set D mn1c [dev nfet n vref n1c vss $w_kn $casc_l]
-    dict set D mn2  [dev nfet n2c n vss vss $w_cn $cdu_n_l]
-    dict set D mn2c [dev nfet z vref n2c vss $w_kn $casc_l]
-    dict set D mrb  [dev pfet ib ib vdd vdd $w_sb $src_l 1 1]
-    dict set D mt   [dev pfet cs ib vdd vdd $w_sb $src_l 1 $kb]
-    dict set D m1   [dev pfet d1 z cs cs $w_pair $pair_l $nf_pair 1]
-    dict set D m2   [dev pfet d2 vref cs cs $w_pair $pair_l $nf_pair 1]
-    dict set D md1  [dev nfet d1 d1 vss vss $w_tn $gm_n_l 1 2]
-    dict set D md2  [dev nfet d2 d2 vss vss $w_tn $gm_n_l 1 2]
-    dict set D me1  [dev nfet e1 d1 vss vss $w_tn $gm_n_l 1 1]
-    dict set D mf1  [dev pfet e1 e1 vdd vdd $w_tp $gm_p_l 1 1]
-    dict set D me2  [dev nfet e2 d2 vss vss $w_tn $gm_n_l 1 2]
-    dict set D mf2  [dev pfet e2 e2 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set D mx1p [dev pfet xp1 e2 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set D mx1n [dev nfet xp1 d1 vss vss $w_tn $gm_n_l 1 2]
-    dict set D mx2p [dev pfet xp2 e2 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set D mx2n [dev nfet xp2 d1 vss vss $w_tn $gm_n_l 1 2]
-    dict set D mxmp [dev pfet xm e1 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set D mxmn [dev nfet xm d2 vss vss $w_tn $gm_n_l 1 2]
+    # List the devices
+    set devices [dict create]
+    dict set devices mrc  [device pfet ibc ibc vdd vdd $w_sc $src_l 1 1]
+    dict set devices mcp  [device pfet p ibc vdd vdd $w_sc $src_l 1 $kc]
+    dict set devices mcn  [device pfet n ibc vdd vdd $w_sc $src_l 1 $kc]
+    dict set devices mp1  [device nfet p1c p vss vss $w_cn $cdu_n_l]
+    dict set devices mp1c [device nfet p vref p1c vss $w_kn $casc_l]
+    dict set devices mp2  [device nfet p2c p vss vss $w_cn $cdu_n_l]
+    dict set devices mp2c [device nfet a vref p2c vss $w_kn $casc_l]
+    dict set devices mpa  [device pfet a1c a vdd vdd $w_cp $cdu_p_l]
+    dict set devices mpac [device pfet a vref a1c vdd $w_kp $casc_l]
+    dict set devices mpb  [device pfet b1c a vdd vdd $w_cp $cdu_p_l]
+    dict set devices mpbc [device pfet z vref b1c vdd $w_kp $casc_l]
+    dict set devices mn1  [device nfet n1c n vss vss $w_cn $cdu_n_l]
+    dict set devices mn1c [device nfet n vref n1c vss $w_kn $casc_l]
+    dict set devices mn2  [device nfet n2c n vss vss $w_cn $cdu_n_l]
+    dict set devices mn2c [device nfet z vref n2c vss $w_kn $casc_l]
+    dict set devices mrb  [device pfet ib ib vdd vdd $w_sb $src_l 1 1]
+    dict set devices mt   [device pfet cs ib vdd vdd $w_sb $src_l 1 $kb]
+    dict set devices m1   [device pfet d1 z cs cs $w_pair $pair_l $nf_pair 1]
+    dict set devices m2   [device pfet d2 vref cs cs $w_pair $pair_l $nf_pair 1]
+    dict set devices md1  [device nfet d1 d1 vss vss $w_tn $gm_n_l 1 2]
+    dict set devices md2  [device nfet d2 d2 vss vss $w_tn $gm_n_l 1 2]
+    dict set devices me1  [device nfet e1 d1 vss vss $w_tn $gm_n_l 1 1]
+    dict set devices mf1  [device pfet e1 e1 vdd vdd $w_tp $gm_p_l 1 1]
+    dict set devices me2  [device nfet e2 d2 vss vss $w_tn $gm_n_l 1 2]
+    dict set devices mf2  [device pfet e2 e2 vdd vdd $w_tp $gm_p_l 1 2]
+    dict set devices mx1p [device pfet xp1 e2 vdd vdd $w_tp $gm_p_l 1 2]
+    dict set devices mx1n [device nfet xp1 d1 vss vss $w_tn $gm_n_l 1 2]
+    dict set devices mx2p [device pfet xp2 e2 vdd vdd $w_tp $gm_p_l 1 2]
+    dict set devices mx2n [device nfet xp2 d1 vss vss $w_tn $gm_n_l 1 2]
+    dict set devices mxmp [device pfet xm e1 vdd vdd $w_tp $gm_p_l 1 2]
+    dict set devices mxmn [device nfet xm d2 vss vss $w_tn $gm_n_l 1 2]
 
     set r [dict create cell cdta gm_target_s $gm ib_tail_a $ib ib_port_a [expr {$ib / $kb}] \
         ibc_a $ibc ibc_port_a [expr {$ibc / $kc}] vref_v $vref gmid_pair $gmid_pair \
         idw_pair $idw_pair ihalf_a $ihalf \
-        ports {p n z xp1 xp2 xm ib ibc vref vdd vss} devices $D]
+        ports {p n z xp1 xp2 xm ib ibc vref vdd vss} devices $devices]
     dict set r budget supply [supply_budget $ib $ibc]
     dict set r budget phase [phase_budget $r]
     dict set r budget mismatch [mismatch_budget $r]
@@ -203,14 +183,14 @@ proc ::distil::size::supply_formula {ib ibc} {
 # The largest gm whose cell supply stays within the row, at pair gm/ID gmid.
 proc ::distil::size::gm_max {gmid} {
     variable isupply_max; variable ibc
-    # supply_formula is linear in IB: IB_max = (max - supply(0, ibc)) / supply(1, 0).
+    # IB_max = (max - supply(0, ibc)) / supply(1, 0), as the supply is linear in IB.
     set ib [expr {($isupply_max - [supply_formula 0.0 $ibc]) / [supply_formula 1.0 0.0]}]
     return [expr {$gmid * $ib / 2.0}]
 }
 
 # Supply budget: nominal at 27 C, and at each corner where every current follows a
 # constant-gm core (IB proportional to absolute temperature, x1.33 at 125 C as the
-# kit simulates the resistor): the biquad's worst corner is tt_hot (design review R2).
+# kit simulates the resistor), so that the biquad's worst corner is tt_hot.
 proc ::distil::size::supply_budget {ib ibc} {
     set nominal [supply_formula $ib $ibc]
     set per {}
@@ -245,22 +225,22 @@ proc ::distil::size::lag_deg {f fp} { return [expr {atan($f / $fp) * 180.0 / aco
 # n-to-z and two z-to-x paths.
 proc ::distil::size::phase_budget {r} {
     variable f_phase
-    set D [dict get $r devices]
+    set devices [dict get $r devices]
     set ihalf [dict get $r ihalf_a]; set ibc [dict get $r ibc_a]
     set gm {}; set al {}; set loop {}
     foreach c [::distil::corners::names] {
-        set d [dict get $D mp1]; dict set d id $ibc
-        set fp_p [node_pole $c $d [list [dict get $D mp2]] 0.7]
-        set d [dict get $D mn1]; dict set d id $ibc
-        set fp_n [node_pole $c $d [list [dict get $D mn2]] 0.7]
-        set d [dict get $D mpa]; dict set d id $ibc
-        set fp_a [node_pole $c $d [list [dict get $D mpb]] 0.8]
-        set d [dict get $D md1]; dict set d id $ihalf
-        set fp_d1 [node_pole $c $d [list [dict get $D me1] [dict get $D mx1n] [dict get $D mx2n]] 0.95]
-        set d [dict get $D md2]; dict set d id $ihalf
-        set fp_d2 [node_pole $c $d [list [dict get $D me2] [dict get $D mxmn]] 0.95]
-        set d [dict get $D mf2]; dict set d id $ihalf
-        set fp_e2 [node_pole $c $d [list [dict get $D mx1p] [dict get $D mx2p]] 1.2]
+        set d [dict get $devices mp1]; dict set d id $ibc
+        set fp_p [node_pole $c $d [list [dict get $devices mp2]] 0.7]
+        set d [dict get $devices mn1]; dict set d id $ibc
+        set fp_n [node_pole $c $d [list [dict get $devices mn2]] 0.7]
+        set d [dict get $devices mpa]; dict set d id $ibc
+        set fp_a [node_pole $c $d [list [dict get $devices mpb]] 0.8]
+        set d [dict get $devices md1]; dict set d id $ihalf
+        set fp_d1 [node_pole $c $d [list [dict get $devices me1] [dict get $devices mx1n] [dict get $devices mx2n]] 0.95]
+        set d [dict get $devices md2]; dict set d id $ihalf
+        set fp_d2 [node_pole $c $d [list [dict get $devices me2] [dict get $devices mxmn]] 0.95]
+        set d [dict get $devices mf2]; dict set d id $ihalf
+        set fp_e2 [node_pole $c $d [list [dict get $devices mx1p] [dict get $devices mx2p]] 1.2]
         set f $f_phase
         set g [expr {([lag_deg $f $fp_d1] + [lag_deg $f $fp_d2] + [lag_deg $f $fp_e2]) / 2.0}]
         set ap [expr {[lag_deg $f $fp_p] + [lag_deg $f $fp_a]}]
@@ -290,16 +270,16 @@ proc ::distil::size::mirror_sigma {corner dev id vds} {
 
 # sigma of alpha_p (two mirrors), alpha_n (one), an x copy (its nfet and pfet halves
 # each carry half of gm), and their share of sigma(f0)/f0 in the biquad: f0 goes with
-# the square root of the loop product ap1 an1 k1 k2 ap2 (design review R3), so each
-# loop factor enters with weight 1/2.
+# the square root of the loop product ap1 an1 k1 k2 ap2, so each loop factor enters
+# with weight 1/2.
 proc ::distil::size::mismatch_budget {r} {
-    set D [dict get $r devices]
+    set devices [dict get $r devices]
     set ihalf [dict get $r ihalf_a]; set ibc [dict get $r ibc_a]
-    set s_cn [mirror_sigma tt [dict get $D mp1] $ibc 0.7]
-    set s_cp [mirror_sigma tt [dict get $D mpa] $ibc 0.8]
-    set s_tn [mirror_sigma tt [dict get $D md1] $ihalf 0.95]
-    set s_fold [mirror_sigma tt [dict get $D me2] $ihalf 0.95]
-    set s_tp [mirror_sigma tt [dict get $D mf2] $ihalf 1.2]
+    set s_cn [mirror_sigma tt [dict get $devices mp1] $ibc 0.7]
+    set s_cp [mirror_sigma tt [dict get $devices mpa] $ibc 0.8]
+    set s_tn [mirror_sigma tt [dict get $devices md1] $ihalf 0.95]
+    set s_fold [mirror_sigma tt [dict get $devices me2] $ihalf 0.95]
+    set s_tp [mirror_sigma tt [dict get $devices mf2] $ihalf 1.2]
     set ap [expr {sqrt($s_cn ** 2 + $s_cp ** 2)}]
     set an $s_cn
     set xcopy [expr {0.5 * sqrt($s_tn ** 2 + $s_fold ** 2 + $s_tp ** 2)}]
@@ -312,20 +292,21 @@ proc ::distil::size::mismatch_budget {r} {
 # gds/ID corrects the ratio. gm = gm/ID(pair) x I(tail)/2.
 proc ::distil::size::predict_gm {r} {
     variable vref; variable pair_l; variable src_l
-    set D [dict get $r devices]
+    set devices [dict get $r devices]
     set out {}
     set ihalf0 [dict get $r ihalf_a]
-    set wpair [dict get $D m1 w]
+    set wpair [dict get $devices m1 w]
     set iport [dict get $r ib_port_a]
-    set wsrc [dict get $D mrb w]
+    set wsrc [dict get $devices mrb w]
     foreach c [::distil::corners::names] {
         set vdd [dict get [::distil::corners::get $c] vdd]
         set ref [::distil::tables::lookup pfet $c -L $src_l -vds 1.2 -vsb 0 -idw [expr {$iport / $wsrc}]]
         set vsg_ref [dict get $ref vgs]
         set ref [::distil::tables::lookup pfet $c -L $src_l -vds $vsg_ref -vsb 0 -idw [expr {$iport / $wsrc}]]
         set ihalf $ihalf0
-        # Fixed-point passes: the pair's VSG sets the tail's VSD, which sets the tail
-        # current, which sets the pair's VSG.
+        # Iterate the tail current
+        # The pair's VSG sets the tail's VSD, which sets the tail current, which sets
+        # the pair's VSG.
         for {set i 0} {$i < 3} {incr i} {
             set pp [::distil::tables::lookup pfet $c -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
             set vsd_tail [expr {$vdd - $vref - [dict get $pp vgs]}]
@@ -340,8 +321,8 @@ proc ::distil::size::predict_gm {r} {
 
 # The sizing result of a chip: CDTA1 at gm1 of the chip's Table 1 solution, with its
 # phase estimated at the chip's f0. The loop's lag phi gives 1/Q_eff = 1/Q - phi, so
-# the estimate at every corner is held to the solver's budget, which scales with 1/Q
-# (issue 5, case 2); Q_eff per corner goes into the result.
+# the estimate at every corner is held to the solver's budget, which scales with 1/Q;
+# Q_eff per corner goes into the result.
 proc ::distil::size::chip {chip} {
     variable f_phase
     set c [::distil::chip::load $chip]
@@ -402,10 +383,4 @@ proc ::distil::size::report {r} {
     }
     dict for {c g} [dict get $r gm_pred_s] { lappend out [format "gm_pred_us_%s = %.4g" $c [expr {$g * 1e6}]] }
     return [join $out \n]
-}
-
-proc ::distil::cli::size {chip} {
-    set r [::distil::size::chip $chip]
-    ::distil::util::write [::distil::size::result_path] $r
-    puts [::distil::size::report $r]
 }

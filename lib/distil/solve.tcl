@@ -1,45 +1,28 @@
-# solve: topology 1, case 1 of Table 1 in "Cascadable current-mode filters using
-# CDTAs" (section III.A). Two CDTAs, Y1 = g1 + sC1 at z1, Y2 = sC2 at z2:
-#   Io1/Iin = gm1 sC2 / (s^2 C1 C2 + s g1 C2 + gm1 gm2)       (3), band-pass
-#   Io2/Iin = gm1 gm2 / (s^2 C1 C2 + s g1 C2 + gm1 gm2)       (4), low-pass
-# With g1 = gm1 (the x- copy of CDTA1 tied back to z1): gm1 = g1 = w0 C1 / Q and
-# gm2 = w0 Q C2. Units are SI throughout (S, F, Hz); the CLI prints uS, pF, kHz.
+# Table 1 solver
 namespace eval ::distil::solve {
-    # Reach of one transconductor. The design point's gm (architecture section 1)
-    # is set by IB at trim code 16; the trim moves IB in half-unit counts as
-    # (31 + 2 code)/63 of the nominal (architecture 2.2), so code 0 gives 31/63
-    # (0.492x) and code 31 gives 93/63 (1.476x). gm follows IB one to one in weak
-    # inversion. The bias generator of this release has a 5-bit trim.
-    variable gm_nominal 10e-6
-    variable trim_bits  5
-    variable trim_low   [expr {31.0 / 63.0}]
-    variable trim_high  [expr {93.0 / 63.0}]
+    # The trim moves IB in half-unit counts as (31 + 2 code)/63 of the nominal, and gm
+    # follows IB one to one in weak inversion.
+    variable gm_nominal 10e-6                  ;# gm at trim code 16, S
+    variable trim_bits  5                      ;# width of the bias generator's trim
+    variable trim_low   [expr {31.0 / 63.0}]   ;# gm at code 0 over the nominal
+    variable trim_high  [expr {93.0 / 63.0}]   ;# gm at code 31 over the nominal
 
-    # Supply budget: the current table of architecture 2.3 (uA at 27 C, code 16, at
-    # gm = 10 uS), each CDTA's share scaled with its own gm, the bias share fixed;
-    # every current follows UT, x1.33 from 27 C to 125 C (design review R2), and
-    # the biquad's isupply_ua row allows 20 uA. An estimate until size gives its
-    # own figures.
-    variable isupply_cdta1_ua   4.7
-    variable isupply_cdta2_ua   4.2
-    variable isupply_bias_ua    2.9
-    variable isupply_hot_factor 1.33
-    variable isupply_max_ua     20.0
+    # Each CDTA's share scales with its own gm and the bias share is fixed; every
+    # current follows UT from 27 C to 125 C. The size stage gives its own figures.
+    variable isupply_cdta1_ua   4.7            ;# CDTA1 at 10 uS, 27 C, code 16
+    variable isupply_cdta2_ua   4.2            ;# CDTA2 at 10 uS, 27 C, code 16
+    variable isupply_bias_ua    2.9            ;# bias generator, 27 C, code 16
+    variable isupply_hot_factor 1.33           ;# UT from 27 C to 125 C
+    variable isupply_max_ua     20.0           ;# the biquad's isupply_ua row
 
-    # The biquad's Q row: 0.85 to 1.15 of the target.
-    variable q_tol_low  0.85
-    variable q_tol_high 1.15
-    # The biquad's BP peak row: at most +1 dB. A lag raises the BP peak about as much
-    # as Q (peak ~ Qeff/Q), so it bounds Qeff/Q at 10^(1/20) = 1.122, tighter than the
-    # Q row's 1.15: at Q's edge the peak would read +1.2 dB (tests/lag.test).
-    variable bp_peak_db_max 1.0
-    # Loop lag assumed until size gives its own estimate: the first sizing's six
-    # mirror poles gave 5.6 degrees at 159 kHz (design review R4).
-    variable loop_lag_deg 5.6
+    # A lag raises the BP peak about as much as Q (peak ~ Qeff/Q), so the +1 dB row
+    # bounds Qeff/Q at 10^(1/20) = 1.122, tighter than the Q row's 1.15.
+    variable q_tol_high 1.15                   ;# greatest Q over the target
+    variable bp_peak_db_max 1.0                ;# greatest BP peak gain, dB
+    variable loop_lag_deg 5.6                  ;# loop lag assumed at f0 until size gives its own, deg
 
     variable pi [expr {acos(-1.0)}]
 }
-namespace eval ::distil::cli {}
 
 # Every closed form takes positive numbers; anything else is a caller's bug or a
 # garbled input, named here rather than turned into NaN.
@@ -51,7 +34,8 @@ proc ::distil::solve::positive {proc args} {
     }
 }
 
-# w0 = sqrt(gm1 gm2 / (C1 C2)), from the denominator of (3) and (4).
+# w0 = sqrt(gm1 gm2 / (C1 C2)), from the common denominator of the BP and LP
+# responses, s^2 C1 C2 + s g1 C2 + gm1 gm2.
 proc ::distil::solve::f0 {gm1 gm2 g1 C1 C2} {
     variable pi
     positive f0 gm1 $gm1 gm2 $gm2 g1 $g1 C1 $C1 C2 $C2
@@ -67,7 +51,7 @@ proc ::distil::solve::q {gm1 gm2 g1 C1 C2} {
 
 # Table 1's Q of case 1, with g1 = gm1 put in: Q = sqrt(gm2 C1 / (gm1 C2)). Unlike
 # the general form it is not symmetric in gm1 and gm2, so an exchange of the two
-# shows on a chip with C1 != C2 and only there (design review R6).
+# shows on a chip with C1 != C2 and only there.
 proc ::distil::solve::q_case1 {gm1 gm2 C1 C2} {
     positive q_case1 gm1 $gm1 gm2 $gm2 C1 $C1 C2 $C2
     return [expr {sqrt($gm2 * $C1 / ($gm1 * $C2))}]
@@ -85,8 +69,8 @@ proc ::distil::solve::h0_lp {gm1 gm2 g1 C1 C2} {
     return 1.0
 }
 
-# A loop lag phi (rad) in the two-integrator loop gives 1/Qeff = 1/Q - phi (issue 5,
-# case 2; it reproduces design review R4: 5.6 degrees turn Q = 1 into 1.11).
+# A loop lag phi (rad) in the two-integrator loop gives 1/Qeff = 1/Q - phi: 5.6
+# degrees turn Q = 1 into 1.11.
 proc ::distil::solve::q_with_lag {Q phi_rad} {
     positive q_with_lag Q $Q
     if {![string is double -strict $phi_rad] || [catch {expr {abs($phi_rad) <= 1.7976931348623157e308}} ok] || !$ok} {
@@ -115,7 +99,7 @@ proc ::distil::solve::phase_budget {Q} {
     return [expr {(1.0 - 1.0 / [q_rise_max]) / $Q * 180.0 / $pi}]
 }
 
-# Supply at tt_hot estimated from the two gm (see the variables above), in uA.
+# Supply at tt_hot estimated from the two gm, in uA.
 proc ::distil::solve::isupply_hot_ua {gm1 gm2} {
     variable gm_nominal
     variable isupply_cdta1_ua
@@ -126,7 +110,7 @@ proc ::distil::solve::isupply_hot_ua {gm1 gm2} {
         + $isupply_cdta1_ua * $gm1 / $gm_nominal + $isupply_cdta2_ua * $gm2 / $gm_nominal)}]
 }
 
-proc ::distil::solve::us {x} { return [format %.4g [expr {$x * 1e6}]] }
+proc ::distil::solve::microsiemens {x} { return [format %.4g [expr {$x * 1e6}]] }
 
 # Refuse a gm that the trim can't reach, naming the gm and what set it.
 proc ::distil::solve::reach {name gm why} {
@@ -136,14 +120,16 @@ proc ::distil::solve::reach {name gm why} {
     set lo [expr {$gm_nominal * $trim_low}]
     set hi [expr {$gm_nominal * $trim_high}]
     if {$gm > $hi} {
-        error "solve: $name = [us $gm] uS is above the trim's reach of [us $hi] uS ([us $gm_nominal] uS x [format %.3f $trim_high] at code 31); $why"
+        error "solve: $name = [microsiemens $gm] uS is above the trim's reach of [microsiemens $hi] uS ([microsiemens $gm_nominal] uS x [format %.3f $trim_high] at code 31); $why"
     }
     if {$gm < $lo} {
-        error "solve: $name = [us $gm] uS is below the trim's reach of [us $lo] uS ([us $gm_nominal] uS x [format %.3f $trim_low] at code 0); $why"
+        error "solve: $name = [microsiemens $gm] uS is below the trim's reach of [microsiemens $lo] uS ([microsiemens $gm_nominal] uS x [format %.3f $trim_low] at code 0); $why"
     }
 }
 
-# Table 1, topology 1, case 1 for a validated chip dict. LAG_DEG is the loop's
+# Topology 1, case 1 of Table 1 in "Cascadable current-mode filters using CDTAs"
+# (section III.A) for a validated chip dict: two CDTAs, Y1 = g1 + sC1 at z1, Y2 = sC2
+# at z2, and g1 = gm1 from CDTA1's x- copy tied back to z1. LAG_DEG is the loop's
 # excess phase at f0 in degrees (default: the assumed loop_lag_deg). Returns a dict
 # of conductances (S), the closed forms they give back, and the budgets.
 proc ::distil::solve::table1 {chip {lag_deg ""}} {
@@ -153,9 +139,9 @@ proc ::distil::solve::table1 {chip {lag_deg ""}} {
     variable trim_high
     variable gm_nominal
     variable loop_lag_deg
-    variable q_tol_high
     variable isupply_max_ua
-    variable isupply_hot_factor
+
+    # Check the inputs
     foreach key {targets C1 C2 trim_bits} {
         if {![dict exists $chip $key]} { error "solve: the chip dict has no $key (load it with distil::chip::load)" }
     }
@@ -171,22 +157,25 @@ proc ::distil::solve::table1 {chip {lag_deg ""}} {
     if {[dict get $chip trim_bits] != $trim_bits} {
         error "solve: trim_bits = [dict get $chip trim_bits]: the bias generator of this release has a $trim_bits-bit trim (reach [format %.3f $trim_low]x to [format %.3f $trim_high]x); no other width is built"
     }
+
+    # Solve the conductances
     set w0 [expr {2.0 * $pi * $f0}]
     set gm1 [expr {$w0 * $C1 / $Q}]
     set gm2 [expr {$w0 * $Q * $C2}]
     set g1 $gm1
 
+    # Check the trim's reach
     set targets "f0 = [format %.6g [expr {$f0 / 1e3}]] kHz, Q = [format %.4g $Q]"
     reach gm1 $gm1 "gm1 = w0 C1 / Q with $targets and C1 = [format %.4g [expr {$C1 * 1e12}]] pF"
     reach gm2 $gm2 "gm2 = w0 Q C2 with $targets and C2 = [format %.4g [expr {$C2 * 1e12}]] pF"
 
+    # Check the supply budget
     set isup [isupply_hot_ua $gm1 $gm2]
     if {$isup > $isupply_max_ua} {
-        error "solve: supply at tt_hot estimated [format %.3g $isup] uA (gm1 = [us $gm1] uS, gm2 = [us $gm2] uS) is over the $isupply_max_ua uA budget"
+        error "solve: supply at tt_hot estimated [format %.3g $isup] uA (gm1 = [microsiemens $gm1] uS, gm2 = [microsiemens $gm2] uS) is over the $isupply_max_ua uA budget"
     }
 
-    # Excess phase raises Q as 1/Qeff = 1/Q - phi; refuse a Q whose lag budget the
-    # assumed lag exceeds (issue 5, case 2).
+    # Refuse a Q whose lag budget the assumed lag exceeds
     set budget [phase_budget $Q]
     set phi [expr {$lag_deg * $pi / 180.0}]
     if {[catch {q_with_lag $Q $phi} qeff]} {
@@ -209,33 +198,4 @@ proc ::distil::solve::table1 {chip {lag_deg ""}} {
         loop_lag_budget_deg $budget \
         q_with_lag $qeff \
         isupply_hot_est_ua $isup]
-}
-
-# bin/distil-gm solve CHIP: the result as name = value lines, units in the names.
-proc ::distil::cli::solve {chip} {
-    set d [::distil::chip::load $chip]
-    set r [::distil::solve::table1 $d]
-    set lo [expr {$::distil::solve::gm_nominal * $::distil::solve::trim_low}]
-    set hi [expr {$::distil::solve::gm_nominal * $::distil::solve::trim_high}]
-    puts "# distil-gm solve: chip [dict get $d name] ($chip), topology 1 case 1 of Table 1, g1 = gm1"
-    foreach {name value} [list \
-        gm1_us     [expr {[dict get $r gm1] * 1e6}] \
-        gm2_us     [expr {[dict get $r gm2] * 1e6}] \
-        g1_us      [expr {[dict get $r g1] * 1e6}] \
-        c1_pf      [expr {[dict get $r C1] * 1e12}] \
-        c2_pf      [expr {[dict get $r C2] * 1e12}] \
-        f0_khz     [expr {[dict get $r f0] / 1e3}] \
-        q          [dict get $r q] \
-        h0_bp      [dict get $r h0_bp] \
-        h0_lp      [dict get $r h0_lp] \
-        ib1_ratio  [dict get $r ib_ratio1] \
-        ib2_ratio  [dict get $r ib_ratio2] \
-        gm_reach_low_us  [expr {$lo * 1e6}] \
-        gm_reach_high_us [expr {$hi * 1e6}] \
-        loop_lag_budget_deg [dict get $r loop_lag_budget_deg] \
-        loop_lag_assumed_deg [dict get $r loop_lag_deg] \
-        q_with_assumed_lag [dict get $r q_with_lag] \
-        isupply_tt_hot_est_ua [dict get $r isupply_hot_est_ua]] {
-        puts "$name = [format %.6g $value]"
-    }
 }

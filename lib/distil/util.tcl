@@ -1,5 +1,4 @@
-# Shared helpers: the kit's location, ngspice runs with one thread each, a job pool
-# that spreads runs over the cores, and the reader of "name = value" lines.
+# Shared helpers
 namespace eval ::distil::util {
     namespace export *
 }
@@ -85,51 +84,57 @@ proc ::distil::util::ngspice {deck {log ""}} {
 
 # Run shell commands (each a list) at most $jobs at once. Returns a list of
 # {exit-code output} in the order given; the caller decides what a failure means.
-proc ::distil::util::pool {cmds {jobs 0}} {
+# ENDED, if given, is a command prefix called with the index, exit code and output of
+# each command as it ends.
+proc ::distil::util::pool {cmds {jobs 0} {ended {}}} {
     if {$jobs <= 0} { set jobs [nproc] }
-    variable P
-    array unset P
-    set P(next) 0; set P(running) 0; set P(done) 0
-    set P(n) [llength $cmds]
-    set P(cmds) $cmds
-    if {$P(n) == 0} { return {} }
-    for {set i 0} {$i < $jobs && $P(next) < $P(n)} {incr i} { _start }
-    while {$P(done) < $P(n)} { vwait ::distil::util::P(done) }
+    variable pool_state
+    array unset pool_state
+    set pool_state(next) 0; set pool_state(running) 0; set pool_state(done) 0
+    set pool_state(n) [llength $cmds]
+    set pool_state(cmds) $cmds
+    set pool_state(ended) $ended
+    if {$pool_state(n) == 0} { return {} }
+    for {set i 0} {$i < $jobs && $pool_state(next) < $pool_state(n)} {incr i} { _start }
+    while {$pool_state(done) < $pool_state(n)} { vwait ::distil::util::pool_state(done) }
     set out {}
-    for {set i 0} {$i < $P(n)} {incr i} { lappend out [list $P(rc,$i) $P(out,$i)] }
+    for {set i 0} {$i < $pool_state(n)} {incr i} { lappend out [list $pool_state(rc,$i) $pool_state(out,$i)] }
     return $out
 }
 
 proc ::distil::util::_start {} {
-    variable P
-    set i $P(next); incr P(next)
-    set cmd [lindex $P(cmds) $i]
-    set P(out,$i) ""
+    variable pool_state
+    set i $pool_state(next); incr pool_state(next)
+    set cmd [lindex $pool_state(cmds) $i]
+    set pool_state(out,$i) ""
     if {[catch {open |[concat $cmd [list 2>@1]] r} ch]} {
-        set P(rc,$i) 127; set P(out,$i) $ch; incr P(done)
-        if {$P(next) < $P(n)} { _start }
+        set pool_state(rc,$i) 127; set pool_state(out,$i) $ch
+        if {$pool_state(ended) ne ""} { {*}$pool_state(ended) $i 127 $ch }
+        incr pool_state(done)
+        if {$pool_state(next) < $pool_state(n)} { _start }
         return
     }
     fconfigure $ch -blocking 0
-    incr P(running)
+    incr pool_state(running)
     fileevent $ch readable [list ::distil::util::_read $ch $i]
 }
 
 proc ::distil::util::_read {ch i} {
-    variable P
-    append P(out,$i) [::read $ch]
+    variable pool_state
+    append pool_state(out,$i) [::read $ch]
     if {![eof $ch]} { return }
     fconfigure $ch -blocking 1
     set rc 0
     if {[catch {close $ch} msg opts]} {
         set code [dict get $opts -errorcode]
         set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-        append P(out,$i) $msg
+        append pool_state(out,$i) $msg
     }
-    set P(rc,$i) $rc
-    incr P(running) -1
-    if {$P(next) < $P(n)} { _start }
-    incr P(done)
+    set pool_state(rc,$i) $rc
+    incr pool_state(running) -1
+    if {$pool_state(ended) ne ""} { {*}$pool_state(ended) $i $rc $pool_state(out,$i) }
+    if {$pool_state(next) < $pool_state(n)} { _start }
+    incr pool_state(done)
 }
 
 # "name = value" lines (as .control print/echo and .meas write them) into a dict.

@@ -1,8 +1,6 @@
-# views: the sized cell as a SPICE subcircuit, the device list that the Magic layout
-# script draws from, and the xschem schematic and symbol. Every file is written to a
-# temporary folder first and moved into place whole, so a failed stage leaves nothing.
+# Cell views
 namespace eval ::distil::views {
-    variable model {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
+    variable model {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5} ;# kit device of each kind
 }
 
 # Device-list text (the form tests/cases/layout/cdta_devices.tcl shows) into a dict
@@ -60,7 +58,8 @@ proc ::distil::views::spice {name d {header ""}} {
     return "[join $out \n]\n"
 }
 
-# Write a set of files {relative-path text} under root through a temporary folder.
+# Write a set of files {relative-path text} under root through a temporary folder,
+# so that a failed stage leaves nothing half written.
 proc ::distil::views::write_all {root files} {
     set tmp [file join $root .views-tmp-[pid]]
     file delete -force $tmp
@@ -148,16 +147,4 @@ proc ::distil::views::write_cell {root name r} {
         views/$name.devices.tcl [devices_text $name $d] \
         xschem/$name.sch [xschem_sch $name $d] \
         xschem/$name.sym [xschem_sym $name $d]]
-}
-
-proc ::distil::cli::views {chip} {
-    # The chip is validated again, so a bad dict writes nothing.
-    set c [::distil::chip::load $chip]
-    set r [::distil::size::result]
-    # The saved sizing must be this chip's, or the views would carry another's sizes.
-    if {![dict exists $r chip] || [dict get $r chip] ne [dict get $c name]} {
-        error "the sizing result is not chip [dict get $c name]'s (run distil-gm size $chip first)"
-    }
-    ::distil::views::write_cell [file join $::distil::root build] cdta $r
-    puts "views: build/cells/cdta.spice build/views/cdta.devices.tcl build/xschem/cdta.sch build/xschem/cdta.sym"
 }

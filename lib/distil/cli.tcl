@@ -1,0 +1,101 @@
+# distil-gm commands
+namespace eval ::distil::cli {
+    variable commands {
+        tables {?-jobs N? ?-corners {NAMES}?}  "gm/ID tables at every corner into build/tables/"
+        solve  CHIP                            "Table 1 conductances of a chip dict"
+        size   CHIP                            "sizes of one CDTA and its budgets"
+        views  CHIP                            "SPICE and xschem views of the sized cell into build/"
+        ideal  CHIP                            "the ideal biquad of a chip in ngspice against the closed forms"
+    }
+}
+
+proc ::distil::cli::names {} {
+    variable commands
+    set names {}
+    foreach {name arguments what} $commands { lappend names $name }
+    return $names
+}
+
+proc ::distil::cli::usage {} {
+    variable commands
+    set out "usage: distil-gm [join [names] |] ?args?"
+    foreach {name arguments what} $commands {
+        append out \n [format "  distil-gm %-36s %s" "$name $arguments" $what]
+    }
+    return $out
+}
+
+proc ::distil::cli::tables {args} {
+    set r [::distil::tables::build {*}$args]
+    puts "tables_files = [llength [dict get $r files]]"
+    puts "tables_runs = [dict get $r runs]"
+    puts "tables_jobs = [dict get $r jobs]"
+    puts "tables_s = [format %.1f [dict get $r tables_s]]"
+}
+
+# Units go in the names of the printed values.
+proc ::distil::cli::solve {chip} {
+    set d [::distil::chip::load $chip]
+    set r [::distil::solve::table1 $d]
+    set lo [expr {$::distil::solve::gm_nominal * $::distil::solve::trim_low}]
+    set hi [expr {$::distil::solve::gm_nominal * $::distil::solve::trim_high}]
+    puts "# distil-gm solve: chip [dict get $d name] ($chip), topology 1 case 1 of Table 1, g1 = gm1"
+    foreach {name value} [list \
+        gm1_us     [expr {[dict get $r gm1] * 1e6}] \
+        gm2_us     [expr {[dict get $r gm2] * 1e6}] \
+        g1_us      [expr {[dict get $r g1] * 1e6}] \
+        c1_pf      [expr {[dict get $r C1] * 1e12}] \
+        c2_pf      [expr {[dict get $r C2] * 1e12}] \
+        f0_khz     [expr {[dict get $r f0] / 1e3}] \
+        q          [dict get $r q] \
+        h0_bp      [dict get $r h0_bp] \
+        h0_lp      [dict get $r h0_lp] \
+        ib1_ratio  [dict get $r ib_ratio1] \
+        ib2_ratio  [dict get $r ib_ratio2] \
+        gm_reach_low_us  [expr {$lo * 1e6}] \
+        gm_reach_high_us [expr {$hi * 1e6}] \
+        loop_lag_budget_deg [dict get $r loop_lag_budget_deg] \
+        loop_lag_assumed_deg [dict get $r loop_lag_deg] \
+        q_with_assumed_lag [dict get $r q_with_lag] \
+        isupply_tt_hot_est_ua [dict get $r isupply_hot_est_ua]] {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+proc ::distil::cli::size {chip} {
+    set r [::distil::size::chip $chip]
+    ::distil::util::write [::distil::size::result_path] $r
+    puts [::distil::size::report $r]
+}
+
+proc ::distil::cli::views {chip} {
+    # Validate the chip again, so that a bad dict writes nothing
+    set c [::distil::chip::load $chip]
+
+    # Refuse another chip's sizing
+    set r [::distil::size::result]
+    if {![dict exists $r chip] || [dict get $r chip] ne [dict get $c name]} {
+        error "the sizing result is not chip [dict get $c name]'s (run distil-gm size $chip first)"
+    }
+
+    ::distil::views::write_cell [file join $::distil::root build] cdta $r
+    puts "views: build/cells/cdta.spice build/views/cdta.devices.tcl build/xschem/cdta.sch build/xschem/cdta.sym"
+}
+
+proc ::distil::cli::ideal {chip} {
+    set b [::distil::ideal::bench $chip]
+    set r [dict get $b solve]
+    set m [dict get $b sim]
+    puts "# distil-gm ideal: chip [dict get $b chip name], ideal CDTAs (models/cdta_ideal.spice), ngspice AC"
+    foreach {name value} [list \
+        bp_f0_khz [expr {[dict get $m bp_f0_hz] / 1e3}] \
+        f0_closed_khz [expr {[dict get $r f0] / 1e3}] \
+        q [dict get $m q] \
+        q_closed [dict get $r q] \
+        bp_peak_gain_db [dict get $m bp_peak_gain_db] \
+        lp_gain_db [dict get $m lp_gain_db] \
+        h0_bp [expr {10.0 ** ([dict get $m bp_peak_gain_db] / 20.0)}] \
+        h0_lp [expr {10.0 ** ([dict get $m lp_gain_db] / 20.0)}]] {
+        puts "$name = [format %.6g $value]"
+    }
+}
