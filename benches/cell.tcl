@@ -59,7 +59,7 @@ proc main {argv} {
         header $header netlist $netlist \
         ports [::distil::bench::subckt_ports $netlist cdta] \
         ib_a $ib ib2_a [expr {2.0 * $ib}] ibc_a [dict get $size ibc_port_a] \
-        vref_v [dict get $size vref_v] title "cell bench of the CDTA, corner $corner"]]
+        vref_v [dict get $size vref_v] vcn_v [dict get $size vcn_v] vcp_v [dict get $size vcp_v] title "cell bench of the CDTA, corner $corner"]]
     # Delete old results, which must not stand in for a run that wrote none
     foreach f {op.txt ac_p.txt ac_n.txt ac_z.txt ac_x.txt ac_z2.txt} { file delete [file join $dir $f] }
     ::distil::util::write [file join $dir cell.sp] $deck

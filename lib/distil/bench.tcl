@@ -1,7 +1,7 @@
 # Cell bench decks
 namespace eval ::distil::bench {
-    variable ports {p n z xp1 xp2 xm ib ibc vref vdd vss} ;# bench nodes, one a port of the cell
-    variable size_keys {ib_port_a ibc_port_a vref_v ib_tail_a gm_pred_s} ;# sizing keys the bench needs
+    variable ports {p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss} ;# bench nodes, one a port of the cell
+    variable size_keys {ib_port_a ibc_port_a vref_v vcn_v vcp_v ib_tail_a gm_pred_s} ;# sizing keys the bench needs
 }
 
 # ---------------------------------------------------------------- netlist and deck
@@ -58,15 +58,15 @@ proc ::distil::bench::dut_line {ports {inst xdut} {cell cdta}} {
 
 # The deck of the cell bench. SETTINGS: header, netlist (paths to include), ports
 # (the subcircuit's order), ib_a, ibc_a (DC sunk from the ib and ibc ports), ib2_a
-# (the doubled ib port current), vref_v, title. Results go to op.txt, ac_p.txt,
+# (the doubled ib port current), vref_v, vcn_v, vcp_v (the cascode gates), title. Results go to op.txt, ac_p.txt,
 # ac_n.txt, ac_z.txt, ac_x.txt, ac_z2.txt in the folder where ngspice runs.
 proc ::distil::bench::cell_deck {settings} {
     set f_low $::distil::measure::f_low
     set f_high $::distil::measure::f_high
-    foreach k {header netlist ports ib_a ibc_a ib2_a vref_v} {
+    foreach k {header netlist ports ib_a ibc_a ib2_a vref_v vcn_v vcp_v} {
         if {![dict exists $settings $k]} { error "bench: the deck needs $k" }
     }
-    foreach k {ib_a ibc_a ib2_a vref_v} {
+    foreach k {ib_a ibc_a ib2_a vref_v vcn_v vcp_v} {
         set x [dict get $settings $k]
         if {![string is double -strict $x] || !($x > 0) || $x > 1e3} {
             error "bench: $k = '$x' is not a positive number"
@@ -85,10 +85,12 @@ proc ::distil::bench::cell_deck {settings} {
     lappend lines "" "* supply and ground; isupply = -I(vdd), the bias sinks included"
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vvss vss 0 0"
-    lappend lines "* bias: DC sunk from the pfet diodes at ib and ibc, vref"
+    lappend lines "* bias: DC sunk from the pfet diodes at ib and ibc, vref and the cascode gates"
     lappend lines "iib ib vss dc [$n [dict get $settings ib_a]]"
     lappend lines "iibc ibc vss dc [$n [dict get $settings ibc_a]]"
     lappend lines "vvref vref vss dc $vref"
+    lappend lines "vvcn vcn vss dc [$n [dict get $settings vcn_v]]"
+    lappend lines "vvcp vcp vss dc [$n [dict get $settings vcp_v]]"
     lappend lines "* p and n: no DC from the bench; AC test current through a 0 V ammeter"
     lappend lines "iip vss p_ac dc 0 ac 0"
     lappend lines "vip p_ac p dc 0"
@@ -162,7 +164,7 @@ proc ::distil::bench::check_size {d where} {
     foreach k $size_keys {
         if {![dict exists $d $k]} { error "bench: sizing result from $where has no $k" }
     }
-    foreach k {ib_port_a ibc_port_a vref_v ib_tail_a} {
+    foreach k {ib_port_a ibc_port_a vref_v vcn_v vcp_v ib_tail_a} {
         set x [dict get $d $k]
         if {![::distil::measure::is_number $x] || !($x > 0)} { error "bench: sizing result from $where: $k = '$x' is not a positive number" }
     }

@@ -1,25 +1,38 @@
 # CDTA sizing
 namespace eval ::distil::size {
-    # The cascodes' gates sit on vref, so nfet mirrors run at VDS = vref - VGS(casc),
-    # about 0.7 V, and pfet mirrors at VSD = vdd - vref - VSG(casc), about 0.8 V; the
-    # pair's common source then sits near 2.4 V, leaving the tail about 0.9 V.
-    variable vref 1.5             ;# cascode gates and the pair's reference input, V
-    variable ibc 0.25e-6          ;# CDU branch current, five times the 50 nA THD level, A
-    variable kb 8                 ;# tail over its reference diode
-    variable kc 8                 ;# CDU source over its reference diode
+    variable vref 1.5             ;# the pairs' reference input, V
+    variable vcn 1.9              ;# gates of the nfet common-gate input, follower and cascode, V
+    variable vcp 1.6              ;# gates of the pfet cascodes, V
+    variable kb 8                 ;# tail units over the ib reference unit
+    variable kc 8                 ;# CDU source units over the ibc reference unit
+    variable kr 8                 ;# p sink units over their nfet reference unit
+    variable outputs {xp1 xp2 xm} ;# one transconductor a port, xm with its inputs turned
     variable pair_l 1.0           ;# pair length, um
     variable pair_doubling 0.98   ;# least gm/ID at 2 ID over gm/ID at ID (gm doubles within 2 %)
     variable pair_finger_w 10.0   ;# widest pair finger, um
-    variable cdu_n_l 4.0          ;# CDU nfet mirror length, um
-    variable cdu_p_l 4.0          ;# CDU pfet mirror length, um
-    variable gm_n_l 4.0           ;# transconductor nfet mirror length, um
-    variable gm_p_l 4.0           ;# transconductor pfet mirror length, um
-    variable src_l 8.0            ;# current source and reference diode length, um
-    variable casc_l 1.0           ;# cascode length, um
-    variable mirror_gmid 10.0     ;# mirrors in strong inversion for matching and ro, 1/V
-    variable casc_gmid 18.0       ;# cascodes in weak inversion for headroom, 1/V
-    variable src_gmid 8.0         ;# current sources, 1/V
+    variable tail_w 0.84          ;# tail and ib reference unit, each of two devices in series, um
+    variable tail_l 20.0          ;# the kit's bins stop at L = 20 um, so the unit is a stack of two
+    variable source_w 0.42        ;# CDU source and sink unit, um
+    variable source_l 8.0
+    variable gate_w 4.0           ;# nfet common-gate input, follower and cascode, um
+    variable gate_l 1.0
+    variable cascode_w 2.0        ;# pfet cascodes, um
+    variable cascode_l 1.0
+    variable n_mirror_w 0.5       ;# n input mirror, um
+    variable n_mirror_l 2.0
+    variable x_mirror_w 1.0       ;# transconductor load mirror, um
+    variable x_mirror_l 2.0
+    variable res_w 0.69           ;# degeneration resistors, res_xhigh_po_0p69
+    variable res_mismatch 4.64e-2 ;# the kit's sw_mm_sky130_fd_pr__res_xhigh_po, per sqrt(w l um2)
+    variable ibc_choices {0.3e-6 0.4e-6 0.5e-6 0.6e-6} ;# CDU branch currents tried, A
+    variable drop_n_choices {0.3 0.4 0.5}              ;# n mirror degeneration drops tried, V
+    variable drop_x_choices {0.15 0.2 0.25}            ;# load mirror degeneration drops tried, V
+    variable f0_sigma_max 0.017   ;# the cells' share of sigma(f0)/f0 at a fixed code
     variable isupply_max 5.0e-6   ;# the cell's isupply_ua row, A
+    variable isupply_margin 0.96  ;# share of the row the nominal estimate may take
+    variable biquad_max 20.0e-6   ;# the biquad's isupply_ua row, A
+    variable bias_share 2.0e-6    ;# the bias generator's supply at 27 C, A
+    variable node_wiring 20e-15   ;# wiring and junctions a loop node, F
     variable w_grid 0.01          ;# width grid, um
     variable w_min 0.42           ;# the kit's least width of the 5 V devices, um
     variable f_phase 159.155e3    ;# where the lags are taken (the chip's f0), Hz
@@ -43,19 +56,13 @@ proc ::distil::size::worst {d} {
     return [list $key $best]
 }
 
-# The pair's operating point at a corner: {ID/W gm/ID}. Its drains sit on nfet
-# diodes near 0.95 V and its source near 2.4 V: VSD about 1.45 V, VSB = 0 (own well).
+# The pair's operating point at a corner: {ID/W gm/ID}. Its source sits near 2.4 V
+# and its drains near 1 V: VSD about 1.45 V, VSB = 0 (own well).
 proc ::distil::size::pair_point {corner} {
     variable pair_l
     set idw [pair_density $corner 1.45]
     set p [::distil::tables::lookup pfet $corner -L $pair_l -vds 1.45 -vsb 0 -idw $idw]
     return [list $idw [dict get $p gmid]]
-}
-
-# Width of one device of total current id at gm/ID target gmid.
-proc ::distil::size::width_for {dev corner l vds vsb id gmid} {
-    set p [::distil::tables::lookup $dev $corner -L $l -vds $vds -vsb $vsb -gmid $gmid]
-    return [list [round_width [expr {$id / [dict get $p idw]}]] $p]
 }
 
 # Pair current density: the largest ID/W whose gm/ID at 2 ID/W keeps pair_doubling.
@@ -76,95 +83,165 @@ proc ::distil::size::pair_density {corner vsd} {
     return $ok
 }
 
-proc ::distil::size::device {kind d g s b w l {nf 1} {m 1}} {
-    return [dict create kind $kind d $d g $g s $s b $b w $w l $l nf $nf m $m]
+proc ::distil::size::device {kind d g s b w l} {
+    return [dict create kind $kind d $d g $g s $s b $b w $w l $l nf 1 m 1]
 }
 
-# Size one CDTA for transconductance gm (S) at corner tt. Returns the result dict:
-# currents, device list, budgets and the gm predicted at every corner.
-proc ::distil::size::cdta {gm} {
-    variable vref; variable ibc; variable kb; variable kc
-    variable pair_l; variable pair_finger_w
-    variable cdu_n_l; variable cdu_p_l; variable gm_n_l; variable gm_p_l
-    variable src_l; variable casc_l; variable mirror_gmid; variable casc_gmid; variable src_gmid
-    variable isupply_max
-    if {![string is double -strict $gm] || $gm <= 0} { error "size: gm '$gm' is not a positive number" }
-    set corner tt
+proc ::distil::size::resistor {r0 r1 w l} {
+    return [dict create kind res r0 $r0 r1 $r1 b vss w $w l $l]
+}
 
-    # The mirrors' VDS are fixed values from the simulated cell, not refined from the
-    # picked devices.
-    set vds_n 0.7; set vsd_p 0.8
+# Length of a res_xhigh_po of value r at corner tt, from the tables' sheet and end values
+proc ::distil::size::resistor_length {r} {
+    variable res_w
+    set tag w[string map {. p} $res_w]
+    set p [::distil::tables::passives tt]
+    set l [expr {($r - 2.0 * [dict get $p res_rend_${tag}_ohm]) * $res_w / [dict get $p res_rsq_${tag}_ohm]}]
+    return [format %.2f $l]
+}
+
+# Add k unit devices NAME_1 .. NAME_k to a device dict
+proc ::distil::size::units {devicesVar name k kind d g s b w l} {
+    upvar 1 $devicesVar devices
+    for {set i 1} {$i <= $k} {incr i} {
+        dict set devices ${name}_$i [device $kind $d $g $s $b $w $l]
+    }
+}
+
+# The operating point of a degenerated mirror unit: gm/ID of its device and the
+# degeneration factor 1 + gm R with gm R = (gm/ID) * drop.
+proc ::distil::size::degenerated {corner kind w l id drop vds} {
+    set p [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {$id / $w}]]
+    set gmid [dict get $p gmid]
+    return [dict create gmid $gmid factor [expr {1.0 + $gmid * $drop}] gm [expr {$gmid * $id}] \
+        cgg [expr {[dict get $p cggw] * $w}] vgs [dict get $p vgs]]
+}
+
+# sigma of a degenerated 1:1 mirror's small-signal gain. A device's VT and beta error
+# moves the copy's current by its share over 1 + gm R, and its gm_eff = gm / (1 + gm R)
+# by that over 1 + gm R again; the two resistors' error weighs gm R / (1 + gm R). The
+# tables' A_VT and A_beta are of a pair's difference; the kit's resistor coefficient is
+# of one resistor, so a pair of them carries sqrt(2) of it.
+proc ::distil::size::mirror_sigma {kind w l op r_l} {
+    variable res_w; variable res_mismatch
+    set pel [::distil::tables::pelgrom $kind]
+    set area [expr {$w * $l}]
+    set svt [expr {[dict get $pel avt_mv_um] * 1e-3 / sqrt($area)}]
+    set sb [expr {[dict get $pel abeta_pct_um] * 1e-2 / sqrt($area)}]
+    set f [dict get $op factor]
+    set device [expr {hypot([dict get $op gmid] * $svt / $f, $sb) / $f}]
+    set sr [expr {sqrt(2.0) * $res_mismatch / sqrt($res_w * $r_l)}]
+    return [expr {hypot($device, $sr * ($f - 1.0) / $f)}]
+}
+
+# sigma of the tail's ratio: kb units of a two-device stack against one such unit,
+# each stack taken as one device of twice the length.
+proc ::distil::size::tail_sigma {corner id_unit} {
+    variable tail_w; variable tail_l; variable kb
+    set pel [::distil::tables::pelgrom pfet]
+    set area [expr {$tail_w * 2.0 * $tail_l}]
+    set p [::distil::tables::lookup pfet $corner -L 32 -vds 1.0 -vsb 0 -idw [expr {$id_unit / $tail_w}]]
+    set unit [expr {hypot([dict get $p gmid] * [dict get $pel avt_mv_um] * 1e-3, [dict get $pel abeta_pct_um] * 1e-2) / sqrt($area) / sqrt(2.0)}]
+    return [expr {$unit * sqrt(1.0 + 1.0 / $kb)}]
+}
+
+# Supply of one cell at its nominal currents: a tail IB a transconductor, the z
+# source at 2 ibc, the n follower's source at ibc, and the three reference branches.
+proc ::distil::size::supply_formula {ib ibc} {
+    variable kb; variable kc; variable kr; variable outputs
+    return [expr {$ib * ([llength $outputs] + 1.0 / $kb) + $ibc * (3.0 + 1.0 / $kc + 1.0 / $kr)}]
+}
+
+# Supply budget: nominal at 27 C, and at each corner where every current follows a
+# constant-gm core (IB proportional to absolute temperature, x1.33 at 125 C as the
+# kit simulates the resistor), so that the biquad's worst corner is tt_hot. The
+# biquad is two cells and the bias generator.
+proc ::distil::size::supply_budget {ib ibc} {
+    variable bias_share
+    set nominal [supply_formula $ib $ibc]
+    set per {}; set biquad {}
+    foreach c [::distil::corners::names] {
+        set t [expr {([dict get [::distil::corners::get $c] temp] + 273.15) / 300.15}]
+        dict set per $c [expr {$nominal * $t}]
+        dict set biquad $c [expr {(2.0 * $nominal + $bias_share) * $t}]
+    }
+    lassign [worst $per] wc wv
+    lassign [worst $biquad] bc bv
+    return [dict create nominal_a $nominal per_corner_a $per worst_corner $wc worst_a $wv \
+        biquad_a $biquad biquad_worst [list $bc $bv]]
+}
+
+proc ::distil::size::lag_deg {f fp} { return [expr {atan($f / $fp) * 180.0 / acos(-1)}] }
+
+# Pole of a node of capacitance c seen through resistance r
+proc ::distil::size::pole {r c} { return [expr {1.0 / (2.0 * acos(-1) * $r * $c)}] }
+
+# Size one CDTA for transconductance gm (S) with CDU branch current ibc and the two
+# degeneration drops. Returns the result dict: currents, biases, device list,
+# budgets and the gm predicted at every corner.
+proc ::distil::size::design {gm ibc drop_n drop_x} {
+    variable vref; variable vcn; variable vcp; variable kb; variable kc; variable kr; variable outputs
+    variable pair_l; variable pair_finger_w; variable tail_w; variable tail_l
+    variable source_w; variable source_l; variable gate_w; variable gate_l
+    variable cascode_w; variable cascode_l; variable n_mirror_w; variable n_mirror_l
+    variable x_mirror_w; variable x_mirror_l; variable res_w
+    if {![string is double -strict $gm] || $gm <= 0} { error "size: gm '$gm' is not a positive number" }
 
     # Size the pair
-    lassign [pair_point $corner] idw_pair gmid_pair
+    lassign [pair_point tt] idw_pair gmid_pair
     set ihalf [expr {$gm / $gmid_pair}]
     set ib [expr {2 * $ihalf}]
     set nf_pair [expr {max(1, int(ceil($ihalf / $idw_pair / $pair_finger_w)))}]
     # Each finger on the 10 nm grid, so the generator draws exactly W/nf.
     set w_pair [format %.2f [expr {$nf_pair * [round_width [expr {$ihalf / $idw_pair / $nf_pair}]]}]]
 
-    # Check the supply budget
-    set isup [supply_formula $ib $ibc]
-    if {$isup > $isupply_max} {
-        error "size: gm [format %.3g [expr {$gm * 1e6}]] uS needs IB = [format %.3f [expr {$ib * 1e6}]] uA and a cell supply of [format %.3f [expr {$isup * 1e6}]] uA, over the budget of [format %.2f [expr {$isupply_max * 1e6}]] uA (largest gm within it: [format %.3f [expr {[gm_max $gmid_pair] * 1e6}]] uS)"
+    # Size the degeneration resistors
+    set l_n [resistor_length [expr {$drop_n / $ibc}]]
+    set l_x [resistor_length [expr {$drop_x / $ihalf}]]
+
+    # List the CDU
+    set devices [dict create]
+    dict set devices mrc [device pfet ibc ibc vdd vdd $source_w $source_l]
+    units devices mcz [expr {2 * $kc}] pfet zs ibc vdd vdd $source_w $source_l
+    dict set devices mczc [device pfet z vcp zs vdd $cascode_w $cascode_l]
+    units devices mcn $kc pfet gns ibc vdd vdd $source_w $source_l
+    dict set devices mcnc [device pfet gn vcp gns vdd $cascode_w $cascode_l]
+    units devices mcr [expr {$kc / $kr}] pfet nr ibc vdd vdd $source_w $source_l
+    dict set devices mnr [device nfet nr nr vss vss $source_w $source_l]
+    units devices mps $kr nfet p nr vss vss $source_w $source_l
+    dict set devices mpg [device nfet z vcn p vss $gate_w $gate_l]
+    dict set devices mng [device nfet gn vcn n vss $gate_w $gate_l]
+    dict set devices mn2 [device nfet n gn sn2 vss $n_mirror_w $n_mirror_l]
+    dict set devices rn2 [resistor sn2 vss $res_w $l_n]
+    dict set devices mn3 [device nfet n3 gn sn3 vss $n_mirror_w $n_mirror_l]
+    dict set devices rn3 [resistor sn3 vss $res_w $l_n]
+    dict set devices mn3c [device nfet z vcn n3 vss $gate_w $gate_l]
+
+    # List the ib reference and the transconductors
+    dict set devices mrb1 [device pfet ibm ib vdd vdd $tail_w $tail_l]
+    dict set devices mrb2 [device pfet ib ib ibm vdd $tail_w $tail_l]
+    foreach out $outputs tag {a b m} {
+        for {set i 1} {$i <= $kb} {incr i} {
+            dict set devices mt1${tag}_$i [device pfet t${tag}_$i ib vdd vdd $tail_w $tail_l]
+            dict set devices mt2${tag}_$i [device pfet cs$tag ib t${tag}_$i vdd $tail_w $tail_l]
+        }
+        # The load's diode sits on the drain of the device whose gate falls as the
+        # output should rise: z for xp1 and xp2, vref for xm.
+        lassign [expr {$out eq "xm" ? {vref z} : {z vref}}] g_diode g_out
+        dict set devices m1$tag [device pfet d$tag $g_diode cs$tag cs$tag $w_pair $pair_l]
+        dict set devices m2$tag [device pfet $out $g_out cs$tag cs$tag $w_pair $pair_l]
+        dict set devices m1$tag nf $nf_pair
+        dict set devices m2$tag nf $nf_pair
+        dict set devices md$tag [device nfet d$tag d$tag sd$tag vss $x_mirror_w $x_mirror_l]
+        dict set devices rd$tag [resistor sd$tag vss $res_w $l_x]
+        dict set devices mc$tag [device nfet $out d$tag sc$tag vss $x_mirror_w $x_mirror_l]
+        dict set devices rc$tag [resistor sc$tag vss $res_w $l_x]
     }
 
-    # Size the mirrors and cascodes
-    # A cascode's source sits at the mirror's VDS above its rail.
-    lassign [width_for nfet $corner $cdu_n_l $vds_n 0 $ibc $mirror_gmid] w_cn p_cn
-    lassign [width_for pfet $corner $cdu_p_l $vsd_p 0 $ibc $mirror_gmid] w_cp p_cp
-    lassign [width_for nfet $corner $casc_l 0.3 $vds_n $ibc $casc_gmid] w_kn p_kn
-    lassign [width_for pfet $corner $casc_l 0.3 $vsd_p $ibc $casc_gmid] w_kp p_kp
-
-    # Size the transconductor's mirrors
-    # They are built of unit devices at ihalf/2: m = 2 carries a branch of ihalf, m = 1
-    # the half-current e1 branch.
-    set iunit [expr {$ihalf / 2.0}]
-    lassign [width_for nfet $corner $gm_n_l 0.95 0 $iunit $mirror_gmid] w_tn p_tn
-    lassign [width_for pfet $corner $gm_p_l 1.2 0 $iunit $mirror_gmid] w_tp p_tp
-
-    # Size the sources and reference diodes
-    lassign [width_for pfet $corner $src_l 1.2 0 [expr {$ibc / $kc}] $src_gmid] w_sc p_sc
-    lassign [width_for pfet $corner $src_l 1.2 0 [expr {$ib / $kb}] $src_gmid] w_sb p_sb
-
-    # List the devices
-    set devices [dict create]
-    dict set devices mrc  [device pfet ibc ibc vdd vdd $w_sc $src_l 1 1]
-    dict set devices mcp  [device pfet p ibc vdd vdd $w_sc $src_l 1 $kc]
-    dict set devices mcn  [device pfet n ibc vdd vdd $w_sc $src_l 1 $kc]
-    dict set devices mp1  [device nfet p1c p vss vss $w_cn $cdu_n_l]
-    dict set devices mp1c [device nfet p vref p1c vss $w_kn $casc_l]
-    dict set devices mp2  [device nfet p2c p vss vss $w_cn $cdu_n_l]
-    dict set devices mp2c [device nfet a vref p2c vss $w_kn $casc_l]
-    dict set devices mpa  [device pfet a1c a vdd vdd $w_cp $cdu_p_l]
-    dict set devices mpac [device pfet a vref a1c vdd $w_kp $casc_l]
-    dict set devices mpb  [device pfet b1c a vdd vdd $w_cp $cdu_p_l]
-    dict set devices mpbc [device pfet z vref b1c vdd $w_kp $casc_l]
-    dict set devices mn1  [device nfet n1c n vss vss $w_cn $cdu_n_l]
-    dict set devices mn1c [device nfet n vref n1c vss $w_kn $casc_l]
-    dict set devices mn2  [device nfet n2c n vss vss $w_cn $cdu_n_l]
-    dict set devices mn2c [device nfet z vref n2c vss $w_kn $casc_l]
-    dict set devices mrb  [device pfet ib ib vdd vdd $w_sb $src_l 1 1]
-    dict set devices mt   [device pfet cs ib vdd vdd $w_sb $src_l 1 $kb]
-    dict set devices m1   [device pfet d1 z cs cs $w_pair $pair_l $nf_pair 1]
-    dict set devices m2   [device pfet d2 vref cs cs $w_pair $pair_l $nf_pair 1]
-    dict set devices md1  [device nfet d1 d1 vss vss $w_tn $gm_n_l 1 2]
-    dict set devices md2  [device nfet d2 d2 vss vss $w_tn $gm_n_l 1 2]
-    dict set devices me1  [device nfet e1 d1 vss vss $w_tn $gm_n_l 1 1]
-    dict set devices mf1  [device pfet e1 e1 vdd vdd $w_tp $gm_p_l 1 1]
-    dict set devices me2  [device nfet e2 d2 vss vss $w_tn $gm_n_l 1 2]
-    dict set devices mf2  [device pfet e2 e2 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set devices mx1p [device pfet xp1 e2 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set devices mx1n [device nfet xp1 d1 vss vss $w_tn $gm_n_l 1 2]
-    dict set devices mx2p [device pfet xp2 e2 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set devices mx2n [device nfet xp2 d1 vss vss $w_tn $gm_n_l 1 2]
-    dict set devices mxmp [device pfet xm e1 vdd vdd $w_tp $gm_p_l 1 2]
-    dict set devices mxmn [device nfet xm d2 vss vss $w_tn $gm_n_l 1 2]
-
     set r [dict create cell cdta gm_target_s $gm ib_tail_a $ib ib_port_a [expr {$ib / $kb}] \
-        ibc_a $ibc ibc_port_a [expr {$ibc / $kc}] vref_v $vref gmid_pair $gmid_pair \
-        idw_pair $idw_pair ihalf_a $ihalf \
-        ports {p n z xp1 xp2 xm ib ibc vref vdd vss} devices $devices]
+        ibc_a $ibc ibc_port_a [expr {$ibc / $kc}] vref_v $vref vcn_v $vcn vcp_v $vcp \
+        drop_n_v $drop_n drop_x_v $drop_x gmid_pair $gmid_pair idw_pair $idw_pair ihalf_a $ihalf \
+        ports {p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss} devices $devices]
     dict set r budget supply [supply_budget $ib $ibc]
     dict set r budget phase [phase_budget $r]
     dict set r budget mismatch [mismatch_budget $r]
@@ -172,138 +249,80 @@ proc ::distil::size::cdta {gm} {
     return $r
 }
 
-# Supply of one cell at its nominal currents: tail IB, the folded branches (e1 at
-# IB/4, e2 at IB/2), three x outputs at IB/2 each, the four CDU branches and the two
-# reference diodes.
-proc ::distil::size::supply_formula {ib ibc} {
-    variable kb; variable kc
-    return [expr {$ib * (1.0 + 0.25 + 0.5 + 1.5 + 1.0 / $kb) + $ibc * (4.0 + 1.0 / $kc)}]
-}
-
-# The largest gm whose cell supply stays within the row, at pair gm/ID gmid.
-proc ::distil::size::gm_max {gmid} {
-    variable isupply_max; variable ibc
-    # IB_max = (max - supply(0, ibc)) / supply(1, 0), as the supply is linear in IB.
-    set ib [expr {($isupply_max - [supply_formula 0.0 $ibc]) / [supply_formula 1.0 0.0]}]
-    return [expr {$gmid * $ib / 2.0}]
-}
-
-# Supply budget: nominal at 27 C, and at each corner where every current follows a
-# constant-gm core (IB proportional to absolute temperature, x1.33 at 125 C as the
-# kit simulates the resistor), so that the biquad's worst corner is tt_hot.
-proc ::distil::size::supply_budget {ib ibc} {
-    set nominal [supply_formula $ib $ibc]
-    set per {}
-    foreach c [::distil::corners::names] {
-        set t [dict get [::distil::corners::get $c] temp]
-        dict set per $c [expr {$nominal * ($t + 273.15) / 300.15}]
-    }
-    lassign [worst $per] wc wv
-    return [dict create nominal_a $nominal per_corner_a $per worst_corner $wc worst_a $wv]
-}
-
-# Pole of a mirror node: gm of the diode over the Cgg of every gate on the node.
-proc ::distil::size::node_pole {corner diode others vds} {
-    set kind [dict get $diode kind]
-    set l [dict get $diode l]
-    set id [dict get $diode id]
-    set idw [expr {$id / ([dict get $diode w] * [dict get $diode m])}]
-    set p [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb 0 -idw $idw]
-    set gmd [expr {[dict get $p gmid] * $id}]
-    set c 0.0
-    foreach dv [concat [list $diode] $others] {
-        set c [expr {$c + [dict get $p cggw] * [dict get $dv w] * [dict get $dv m]}]
-    }
-    return [expr {$gmd / (2 * acos(-1) * $c)}]
-}
-
-proc ::distil::size::lag_deg {f fp} { return [expr {atan($f / $fp) * 180.0 / acos(-1)}] }
-
-# Excess phase at 159 kHz from the mirror poles at every corner: z to xp1 is the
-# mean of the I1 path (node d1) and the I2 path (d2, then e2); p to z passes the p
-# node and node a; n to z passes the n node. The biquad loop has two p-to-z, one
-# n-to-z and two z-to-x paths.
+# Excess phase at the chip's f0 from the loop's poles at every corner, each node as
+# C (R + 1/gm) with the tables' Cgg and a wiring term a node:
+#   n to z, the follower's gate gn: both mirror gates through the degenerated 1/gm
+#   p to z, the common-gate input: the previous cell's output through 1/gm of mpg
+#   z to x, the load mirror's gate: half the signal passes it, the other half goes
+#   straight from the pair's drain
+# The loop has an1, ap2 (with the p2 node) and the two gm paths.
 proc ::distil::size::phase_budget {r} {
-    variable f_phase
-    set devices [dict get $r devices]
-    set ihalf [dict get $r ihalf_a]; set ibc [dict get $r ibc_a]
-    set gm {}; set al {}; set loop {}
+    variable f_phase; variable node_wiring; variable gate_w; variable gate_l
+    variable n_mirror_w; variable n_mirror_l; variable x_mirror_w; variable x_mirror_l
+    set ibc [dict get $r ibc_a]; set ihalf [dict get $r ihalf_a]
+    set wpair [dict get $r devices m1a w]
+    set gm_lag {}; set alpha_lag {}; set loop {}
     foreach c [::distil::corners::names] {
-        set d [dict get $devices mp1]; dict set d id $ibc
-        set fp_p [node_pole $c $d [list [dict get $devices mp2]] 0.7]
-        set d [dict get $devices mn1]; dict set d id $ibc
-        set fp_n [node_pole $c $d [list [dict get $devices mn2]] 0.7]
-        set d [dict get $devices mpa]; dict set d id $ibc
-        set fp_a [node_pole $c $d [list [dict get $devices mpb]] 0.8]
-        set d [dict get $devices md1]; dict set d id $ihalf
-        set fp_d1 [node_pole $c $d [list [dict get $devices me1] [dict get $devices mx1n] [dict get $devices mx2n]] 0.95]
-        set d [dict get $devices md2]; dict set d id $ihalf
-        set fp_d2 [node_pole $c $d [list [dict get $devices me2] [dict get $devices mxmn]] 0.95]
-        set d [dict get $devices mf2]; dict set d id $ihalf
-        set fp_e2 [node_pole $c $d [list [dict get $devices mx1p] [dict get $devices mx2p]] 1.2]
-        set f $f_phase
-        set g [expr {([lag_deg $f $fp_d1] + [lag_deg $f $fp_d2] + [lag_deg $f $fp_e2]) / 2.0}]
-        set ap [expr {[lag_deg $f $fp_p] + [lag_deg $f $fp_a]}]
-        set an [lag_deg $f $fp_n]
-        dict set gm $c $g
-        dict set al $c [expr {max($ap, $an)}]
-        dict set loop $c [expr {2 * $g + 2 * $ap + $an}]
+        set nm [degenerated $c nfet $n_mirror_w $n_mirror_l $ibc [dict get $r drop_n_v] 0.35]
+        set r_gn [expr {[dict get $nm factor] / [dict get $nm gm]}]
+        set lag_n [lag_deg $f_phase [pole $r_gn [expr {2.0 * [dict get $nm cgg] + $node_wiring}]]]
+
+        set cg [::distil::tables::lookup nfet $c -L $gate_l -vds 0.6 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
+        set pp [::distil::tables::lookup pfet $c -L 1.0 -vds 1.0 -vsb 0 -idw [expr {$ihalf / $wpair}]]
+        set c_p [expr {[dict get $pp cgdw] * $wpair + 2.0 * $node_wiring}]
+        set lag_p [lag_deg $f_phase [pole [expr {1.0 / ([dict get $cg gmid] * $ibc)}] $c_p]]
+
+        set xm [degenerated $c nfet $x_mirror_w $x_mirror_l $ihalf [dict get $r drop_x_v] 0.8]
+        set r_d [expr {[dict get $xm factor] / [dict get $xm gm]}]
+        set c_d [expr {2.0 * [dict get $xm cgg] + [dict get $pp cgdw] * $wpair + $node_wiring}]
+        set lag_g [expr {0.5 * [lag_deg $f_phase [pole $r_d $c_d]]}]
+
+        dict set gm_lag $c $lag_g
+        dict set alpha_lag $c [expr {max($lag_n, $lag_p)}]
+        dict set loop $c [expr {$lag_n + $lag_p + 2.0 * $lag_g}]
     }
-    lassign [worst $gm] gc gv
-    lassign [worst $al] ac av
+    lassign [worst $gm_lag] gc gv
+    lassign [worst $alpha_lag] ac av
     lassign [worst $loop] lc lv
-    return [dict create gm_phase_deg $gm alpha_phase_deg $al loop_deg $loop \
+    return [dict create gm_phase_deg $gm_lag alpha_phase_deg $alpha_lag loop_deg $loop \
         worst_gm_phase [list $gc $gv] worst_alpha_phase [list $ac $av] worst_loop [list $lc $lv]]
 }
 
-# Pelgrom: sigma(dI/I) of a 1:1 mirror of two devices = sqrt((gm/ID)^2 sVT^2 + sB^2)
-# with sVT = A_VT / sqrt(W L m) (of the pair difference) and sB = A_beta / sqrt(W L m).
-proc ::distil::size::mirror_sigma {corner dev id vds} {
-    set pel [::distil::tables::pelgrom [dict get $dev kind]]
-    set area [expr {[dict get $dev w] * [dict get $dev l] * [dict get $dev m]}]
-    set idw [expr {$id / ([dict get $dev w] * [dict get $dev m])}]
-    set p [::distil::tables::lookup [dict get $dev kind] $corner -L [dict get $dev l] -vds $vds -vsb 0 -idw $idw]
-    set svt [expr {[dict get $pel avt_mv_um] * 1e-3 / sqrt($area)}]
-    set sb [expr {[dict get $pel abeta_pct_um] * 1e-2 / sqrt($area)}]
-    return [expr {sqrt(pow([dict get $p gmid] * $svt, 2) + $sb * $sb)}]
-}
-
-# sigma of alpha_p (two mirrors), alpha_n (one), an x copy (its nfet and pfet halves
-# each carry half of gm), and their share of sigma(f0)/f0 in the biquad: f0 goes with
-# the square root of the loop product ap1 an1 k1 k2 ap2, so each loop factor enters
-# with weight 1/2.
+# The cells' share of sigma(f0)/f0 at a fixed code. With x1 into p2 and x2 into n1,
+# w0^2 = an1 ap2 k1 k2 gm1 gm2 / (C1 C2), so each term enters f0 with weight 1/2:
+#   an   the n input's degenerated mirror
+#   ap   the common-gate input passes its current with no mirror, so no term
+#   k    the transconductor's load mirror carries half the signal
+#   gm   the tail's ratio to the ib reference unit
 proc ::distil::size::mismatch_budget {r} {
-    set devices [dict get $r devices]
-    set ihalf [dict get $r ihalf_a]; set ibc [dict get $r ibc_a]
-    set s_cn [mirror_sigma tt [dict get $devices mp1] $ibc 0.7]
-    set s_cp [mirror_sigma tt [dict get $devices mpa] $ibc 0.8]
-    set s_tn [mirror_sigma tt [dict get $devices md1] $ihalf 0.95]
-    set s_fold [mirror_sigma tt [dict get $devices me2] $ihalf 0.95]
-    set s_tp [mirror_sigma tt [dict get $devices mf2] $ihalf 1.2]
-    set ap [expr {sqrt($s_cn ** 2 + $s_cp ** 2)}]
-    set an $s_cn
-    set xcopy [expr {0.5 * sqrt($s_tn ** 2 + $s_fold ** 2 + $s_tp ** 2)}]
-    set loop [expr {0.5 * sqrt(2 * $ap ** 2 + $an ** 2 + 2 * $xcopy ** 2)}]
-    return [dict create alpha_p_sigma $ap alpha_n_sigma $an x_copy_sigma $xcopy f0_sigma_cells $loop]
+    variable n_mirror_w; variable n_mirror_l; variable x_mirror_w; variable x_mirror_l; variable kb
+    set ibc [dict get $r ibc_a]; set ihalf [dict get $r ihalf_a]
+    set nm [degenerated tt nfet $n_mirror_w $n_mirror_l $ibc [dict get $r drop_n_v] 0.35]
+    set xm [degenerated tt nfet $x_mirror_w $x_mirror_l $ihalf [dict get $r drop_x_v] 0.8]
+    set an [mirror_sigma nfet $n_mirror_w $n_mirror_l $nm [dict get $r devices rn2 l]]
+    set k [expr {0.5 * [mirror_sigma nfet $x_mirror_w $x_mirror_l $xm [dict get $r devices rda l]]}]
+    set tail [tail_sigma tt [dict get $r ib_port_a]]
+    set gm [expr {hypot($k, $tail)}]
+    set f0 [expr {0.5 * sqrt($an ** 2 + 2.0 * $gm ** 2)}]
+    return [dict create alpha_n_sigma $an alpha_p_sigma 0.0 x_copy_sigma $k tail_sigma $tail \
+        gm_sigma $gm f0_sigma_cells $f0]
 }
 
-# gm of z to xp1 at every corner at the nominal port currents. The tail copies the ib
-# diode 8:1 with VSD(tail) = vdd - vref - VSG(pair) against VSG(diode): the tables'
-# gds/ID corrects the ratio. gm = gm/ID(pair) x I(tail)/2.
+# gm of z to xp1 at every corner at the nominal port currents: gm/ID(pair) x I(tail)/2.
+# The tail's units copy the ib reference unit at VSD = vdd - V(cs) against its VSG;
+# the tables' gds/ID of the stack corrects the ratio.
 proc ::distil::size::predict_gm {r} {
-    variable vref; variable pair_l; variable src_l
-    set devices [dict get $r devices]
+    variable vref; variable pair_l; variable tail_w; variable kb
     set out {}
-    set ihalf0 [dict get $r ihalf_a]
-    set wpair [dict get $devices m1 w]
+    set wpair [dict get $r devices m1a w]
     set iport [dict get $r ib_port_a]
-    set wsrc [dict get $devices mrb w]
     foreach c [::distil::corners::names] {
         set vdd [dict get [::distil::corners::get $c] vdd]
-        set ref [::distil::tables::lookup pfet $c -L $src_l -vds 1.2 -vsb 0 -idw [expr {$iport / $wsrc}]]
+        set ref [::distil::tables::lookup pfet $c -L 32 -vds 1.5 -vsb 0 -idw [expr {$iport / $tail_w}]]
         set vsg_ref [dict get $ref vgs]
-        set ref [::distil::tables::lookup pfet $c -L $src_l -vds $vsg_ref -vsb 0 -idw [expr {$iport / $wsrc}]]
-        set ihalf $ihalf0
+        set ref [::distil::tables::lookup pfet $c -L 32 -vds $vsg_ref -vsb 0 -idw [expr {$iport / $tail_w}]]
+        set ihalf [dict get $r ihalf_a]
+
         # Iterate the tail current
         # The pair's VSG sets the tail's VSD, which sets the tail current, which sets
         # the pair's VSG.
@@ -311,11 +330,54 @@ proc ::distil::size::predict_gm {r} {
             set pp [::distil::tables::lookup pfet $c -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
             set vsd_tail [expr {$vdd - $vref - [dict get $pp vgs]}]
             set ratio [expr {1.0 + [dict get $ref gdsid] * ($vsd_tail - $vsg_ref)}]
-            set ihalf [expr {[dict get $r ib_tail_a] * $ratio / 2.0}]
+            set ihalf [expr {$kb * $iport * $ratio / 2.0}]
         }
         set pp [::distil::tables::lookup pfet $c -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
         dict set out $c [expr {[dict get $pp gmid] * $ihalf}]
     }
+    return $out
+}
+
+# Size one CDTA for gm: try every branch current and pair of drops, keep the designs
+# whose cells' sigma(f0), loop lag, cell supply and biquad supply all hold, and take
+# the one of least loop lag (then least supply).
+proc ::distil::size::cdta {gm {lag_budget_deg 1e9}} {
+    variable ibc_choices; variable drop_n_choices; variable drop_x_choices
+    variable f0_sigma_max; variable isupply_max; variable biquad_max
+    set best ""; set misses {}
+    foreach ibc $ibc_choices {
+        foreach drop_n $drop_n_choices {
+            foreach drop_x $drop_x_choices {
+                set r [design $gm $ibc $drop_n $drop_x]
+                set why [budget_misses $r $lag_budget_deg]
+                if {[llength $why]} { lappend misses $why; continue }
+                set key [list [lindex [dict get $r budget phase worst_loop] 1] [dict get $r budget supply nominal_a]]
+                if {$best eq "" || [lindex $key 0] < [lindex $best 0] - 1e-12 ||
+                    (abs([lindex $key 0] - [lindex $best 0]) <= 1e-12 && [lindex $key 1] < [lindex $best 1])} {
+                    set best [list {*}$key $r]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "size: no branch current and degeneration meets the budgets for gm [format %.3g [expr {$gm * 1e6}]] uS ([lindex $misses end])"
+    }
+    return [lindex $best 2]
+}
+
+# The budgets a design misses, as short phrases; empty when it meets all four
+proc ::distil::size::budget_misses {r lag_budget_deg} {
+    variable f0_sigma_max; variable isupply_max; variable biquad_max
+    set out {}
+    set s [dict get $r budget mismatch f0_sigma_cells]
+    if {$s > $f0_sigma_max} { lappend out [format "sigma(f0) %.2f %% over %.2f %%" [expr {100 * $s}] [expr {100 * $f0_sigma_max}]] }
+    lassign [dict get $r budget phase worst_loop] c v
+    if {$v > $lag_budget_deg} { lappend out [format "loop lag %.3g deg at %s over %.3g deg" $v $c $lag_budget_deg] }
+    set i [dict get $r budget supply nominal_a]
+    variable isupply_margin
+    if {$i > $isupply_margin * $isupply_max} { lappend out [format "cell supply %.3f uA over %.2f uA" [expr {$i * 1e6}] [expr {$isupply_margin * $isupply_max * 1e6}]] }
+    lassign [dict get $r budget supply biquad_worst] c v
+    if {$v > $biquad_max} { lappend out [format "biquad supply %.2f uA at %s over %.1f uA" [expr {$v * 1e6}] $c [expr {$biquad_max * 1e6}]] }
     return $out
 }
 
@@ -329,15 +391,11 @@ proc ::distil::size::chip {chip} {
     set s [::distil::solve::table1 $c]
     set q [dict get $c targets Q]
     set f_phase [dict get $c targets f0]
-    set r [cdta [dict get $s gm1]]
     set budget_deg [::distil::solve::phase_budget $q]
+    set r [cdta [dict get $s gm1] $budget_deg]
     set qeff {}
     dict for {corner lag} [dict get $r budget phase loop_deg] {
         dict set qeff $corner [::distil::solve::q_with_lag $q [expr {$lag * acos(-1) / 180.0}]]
-    }
-    lassign [dict get $r budget phase worst_loop] wc wv
-    if {$wv > $budget_deg} {
-        error "size: the loop's estimated lag [format %.3g $wv] deg at $wc is over the budget of [format %.3g $budget_deg] deg for Q = $q (Q would read [format %.3g [dict get $qeff $wc]])"
     }
     dict set r chip [dict get $c name]
     dict set r budget phase loop_budget_deg $budget_deg
@@ -347,7 +405,7 @@ proc ::distil::size::chip {chip} {
 
 proc ::distil::size::result_path {} { return [file join $::distil::root build size cdta.dict] }
 
-# The saved result of `distil-gm size`, for the benches.
+# The saved result of `distil-gm size`, for the benches
 proc ::distil::size::result {} {
     if {[info exists ::env(DISTIL_SIZE_RESULT)] && $::env(DISTIL_SIZE_RESULT) ne ""} {
         set path $::env(DISTIL_SIZE_RESULT)
@@ -361,13 +419,16 @@ proc ::distil::size::result {} {
 
 proc ::distil::size::report {r} {
     set out {}
-    foreach {k unit scale} {gm_target_s us 1e6 ib_tail_a ua 1e6 ib_port_a ua 1e6 ibc_a ua 1e6 ibc_port_a ua 1e6 vref_v v 1 gmid_pair per_v 1} {
+    foreach {k unit scale} {gm_target_s us 1e6 ib_tail_a ua 1e6 ib_port_a ua 1e6 ibc_a ua 1e6 ibc_port_a ua 1e6
+        vref_v v 1 vcn_v v 1 vcp_v v 1 drop_n_v v 1 drop_x_v v 1 gmid_pair per_v 1} {
         set name [regsub {_(s|a|v)$} $k ""]
         lappend out [format "%s_%s = %.5g" $name $unit [expr {[dict get $r $k] * $scale}]]
     }
     set s [dict get $r budget supply]
     lappend out [format "isupply_nominal_ua = %.4g" [expr {[dict get $s nominal_a] * 1e6}]]
     lappend out [format "isupply_worst_ua = %.4g (%s, currents following a constant-gm core)" [expr {[dict get $s worst_a] * 1e6}] [dict get $s worst_corner]]
+    lassign [dict get $s biquad_worst] c v
+    lappend out [format "isupply_biquad_worst_ua = %.4g (%s, two cells and the bias generator)" [expr {$v * 1e6}] $c]
     set ph [dict get $r budget phase]
     lassign [dict get $ph worst_gm_phase] c v; lappend out [format "gm_phase_deg_est = %.3g (%s)" $v $c]
     lassign [dict get $ph worst_alpha_phase] c v; lappend out [format "alpha_phase_deg_est = %.3g (%s)" $v $c]
@@ -375,10 +436,10 @@ proc ::distil::size::report {r} {
     if {[dict exists $ph loop_budget_deg]} {
         lappend out [format "loop_lag_budget_deg = %.3g" [dict get $ph loop_budget_deg]]
         lassign [worst [dict get $ph q_eff]] c v
-        lappend out [format "q_with_loop_lag = %.4g (%s, mirror poles only)" $v $c]
+        lappend out [format "q_with_loop_lag = %.4g (%s)" $v $c]
     }
     set m [dict get $r budget mismatch]
-    foreach k {alpha_p_sigma alpha_n_sigma x_copy_sigma f0_sigma_cells} {
+    foreach k {alpha_n_sigma x_copy_sigma tail_sigma gm_sigma f0_sigma_cells} {
         lappend out [format "%s_pct = %.3g (tt, Pelgrom)" $k [expr {[dict get $m $k] * 100}]]
     }
     dict for {c g} [dict get $r gm_pred_s] { lappend out [format "gm_pred_us_%s = %.4g" $c [expr {$g * 1e6}]] }
