@@ -351,6 +351,9 @@ proc ::distil::measure::cell_figures {results gm_pred} {
     dict set figures gm_pred_err_pct [pred_err_pct $gm $gm_pred]
     dict set figures gm_ratio [expr {$gm2 / $gm}]
     dict set figures x_copy_err_pct [x_copy_err_pct $y1 $y2 $ym]
+    dict set figures gm_xp1_us [expr {1e6 * $gm}]
+    dict set figures gm_xp2_us [expr {1e6 * [real_part $y2]}]
+    dict set figures gm_xm_us [expr {-1e6 * [real_part $ym]}]
 
     # Take the impedances and the supply
     # The current into z from its source is -i(vz); rz = 1 / Re(Y).

@@ -28,11 +28,13 @@ namespace eval ::distil::size {
     variable drop_n_choices {0.3 0.4 0.5}              ;# n mirror degeneration drops tried, V
     variable drop_x_choices {0.15 0.2 0.25}            ;# load mirror degeneration drops tried, V
     variable f0_sigma_max 0.017   ;# the cells' share of sigma(f0)/f0 at a fixed code
+    variable mismatch_terms {alpha_n_sigma 0.010 alpha_p_sigma 0.003 gm_sigma 0.012} ;# each term's share
     variable isupply_max 5.0e-6   ;# the cell's isupply_ua row, A
     variable isupply_margin 0.96  ;# share of the row the nominal estimate may take
     variable biquad_max 20.0e-6   ;# the biquad's isupply_ua row, A
     variable bias_share 2.0e-6    ;# the bias generator's supply at 27 C, A
-    variable node_wiring 20e-15   ;# wiring and junctions a loop node, F
+    variable node_junction 11e-15 ;# junctions a loop node, fitted to the schematic bench at tt, F
+    variable node_wiring 10e-15   ;# wiring a loop node, F
     variable w_grid 0.01          ;# width grid, um
     variable w_min 0.42           ;# the kit's least width of the 5 V devices, um
     variable f_phase 159.155e3    ;# where the lags are taken (the chip's f0), Hz
@@ -250,41 +252,45 @@ proc ::distil::size::design {gm ibc drop_n drop_x} {
 }
 
 # Excess phase at the chip's f0 from the loop's poles at every corner, each node as
-# C (R + 1/gm) with the tables' Cgg and a wiring term a node:
-#   n to z, the follower's gate gn: both mirror gates through the degenerated 1/gm
-#   p to z, the common-gate input: the previous cell's output through 1/gm of mpg
-#   z to x, the load mirror's gate: half the signal passes it, the other half goes
-#   straight from the pair's drain
-# The loop has an1, ap2 (with the p2 node) and the two gm paths.
+# C (R + 1/gm) with the tables' Cgg and a junction and a wiring term a node:
+#   an   the follower's gate gn: both mirror gates through the degenerated 1/gm
+#   ap   the common-gate input p, loaded by the other cell's output, through 1/gm of mpg
+#   gm   the load mirror's gate: half the signal passes it, the other half goes
+#        straight from the pair's drain
+# The loop has an1, ap2 and the two gm paths. The cell bench drives p from an ideal
+# source, so its alpha_phase_deg compares with the an term and its gm_phase_deg with
+# the gm term.
 proc ::distil::size::phase_budget {r} {
-    variable f_phase; variable node_wiring; variable gate_w; variable gate_l
+    variable f_phase; variable node_junction; variable node_wiring; variable gate_w; variable gate_l
     variable n_mirror_w; variable n_mirror_l; variable x_mirror_w; variable x_mirror_l
     set ibc [dict get $r ibc_a]; set ihalf [dict get $r ihalf_a]
     set wpair [dict get $r devices m1a w]
-    set gm_lag {}; set alpha_lag {}; set loop {}
+    set node [expr {$node_junction + $node_wiring}]
+    set gm_lag {}; set alpha_lag {}; set p_lag {}; set loop {}
     foreach c [::distil::corners::names] {
         set nm [degenerated $c nfet $n_mirror_w $n_mirror_l $ibc [dict get $r drop_n_v] 0.35]
         set r_gn [expr {[dict get $nm factor] / [dict get $nm gm]}]
-        set lag_n [lag_deg $f_phase [pole $r_gn [expr {2.0 * [dict get $nm cgg] + $node_wiring}]]]
+        set lag_n [lag_deg $f_phase [pole $r_gn [expr {2.0 * [dict get $nm cgg] + $node}]]]
 
         set cg [::distil::tables::lookup nfet $c -L $gate_l -vds 0.6 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
         set pp [::distil::tables::lookup pfet $c -L 1.0 -vds 1.0 -vsb 0 -idw [expr {$ihalf / $wpair}]]
-        set c_p [expr {[dict get $pp cgdw] * $wpair + 2.0 * $node_wiring}]
+        set c_p [expr {[dict get $pp cgdw] * $wpair + 2.0 * $node}]
         set lag_p [lag_deg $f_phase [pole [expr {1.0 / ([dict get $cg gmid] * $ibc)}] $c_p]]
 
         set xm [degenerated $c nfet $x_mirror_w $x_mirror_l $ihalf [dict get $r drop_x_v] 0.8]
         set r_d [expr {[dict get $xm factor] / [dict get $xm gm]}]
-        set c_d [expr {2.0 * [dict get $xm cgg] + [dict get $pp cgdw] * $wpair + $node_wiring}]
+        set c_d [expr {2.0 * [dict get $xm cgg] + [dict get $pp cgdw] * $wpair + $node}]
         set lag_g [expr {0.5 * [lag_deg $f_phase [pole $r_d $c_d]]}]
 
         dict set gm_lag $c $lag_g
-        dict set alpha_lag $c [expr {max($lag_n, $lag_p)}]
+        dict set alpha_lag $c $lag_n
+        dict set p_lag $c $lag_p
         dict set loop $c [expr {$lag_n + $lag_p + 2.0 * $lag_g}]
     }
     lassign [worst $gm_lag] gc gv
     lassign [worst $alpha_lag] ac av
     lassign [worst $loop] lc lv
-    return [dict create gm_phase_deg $gm_lag alpha_phase_deg $alpha_lag loop_deg $loop \
+    return [dict create gm_phase_deg $gm_lag alpha_phase_deg $alpha_lag p_input_deg $p_lag loop_deg $loop \
         worst_gm_phase [list $gc $gv] worst_alpha_phase [list $ac $av] worst_loop [list $lc $lv]]
 }
 
@@ -369,8 +375,13 @@ proc ::distil::size::cdta {gm {lag_budget_deg 1e9}} {
 proc ::distil::size::budget_misses {r lag_budget_deg} {
     variable f0_sigma_max; variable isupply_max; variable biquad_max
     set out {}
+    variable mismatch_terms
     set s [dict get $r budget mismatch f0_sigma_cells]
     if {$s > $f0_sigma_max} { lappend out [format "sigma(f0) %.2f %% over %.2f %%" [expr {100 * $s}] [expr {100 * $f0_sigma_max}]] }
+    dict for {term share} $mismatch_terms {
+        set s [dict get $r budget mismatch $term]
+        if {$s > $share} { lappend out [format "%s %.2f %% over %.2f %%" $term [expr {100 * $s}] [expr {100 * $share}]] }
+    }
     lassign [dict get $r budget phase worst_loop] c v
     if {$v > $lag_budget_deg} { lappend out [format "loop lag %.3g deg at %s over %.3g deg" $v $c $lag_budget_deg] }
     set i [dict get $r budget supply nominal_a]
