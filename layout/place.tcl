@@ -3,7 +3,8 @@
 # Keep this file free of Magic commands, since the layout tests load it in plain tclsh.
 namespace eval ::cdta::place {
     variable grid 0.005 ;# manufacturing grid, um
-    namespace export snap snap_up columns span_needed tracks well_groups fingers
+    namespace export snap snap_up columns span_needed tracks well_groups fingers \
+        read_list group_key groups folds assign_columns runs
 }
 
 # Snap to the nearest grid point
@@ -104,4 +105,120 @@ proc ::cdta::place::fingers {name dev {wmin 0.42}} {
     }
     # Snapping moves W by at most 0.6 % at 0.42 um and up, inside the comparison's 1 %.
     return [list [snap $finger_width] [expr {$nf * $m}]]
+}
+
+# Read a device list
+# Transistors carry kind d g s b w l nf m and resistors kind r0 r1 b w l. The list
+# is Tcl dict text with comment lines, as the views stage writes it.
+proc ::cdta::place::read_list {path} {
+    if {![file readable $path]} { error "devices: $path is missing or unreadable" }
+    set f [open $path]; set text [read $f]; close $f
+    set lines {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} { lappend lines $line }
+    }
+    set d [join $lines \n]
+    if {[catch {dict size $d}] || ![dict exists $d ports] || ![dict exists $d devices]
+        || [catch {dict size [dict get $d devices]}]} {
+        error "devices: $path is not a dict with ports and devices"
+    }
+    dict for {name dev} [dict get $d devices] {
+        if {[catch {dict size $dev}] || ![dict exists $dev kind]} { error "devices: $name in $path has no kind" }
+        switch -- [dict get $dev kind] {
+            nfet - pfet { set keys {d g s b w l nf m}; set counts {nf m} }
+            res         { set keys {r0 r1 b w l}; set counts {} }
+            default     { error "devices: $name in $path has kind '[dict get $dev kind]', not nfet, pfet or res" }
+        }
+        foreach key $keys {
+            if {![dict exists $dev $key]} { error "devices: $name in $path has no $key" }
+        }
+        foreach key {w l} {
+            set v [dict get $dev $key]
+            if {![string is double -strict $v] || $v <= 0} { error "devices: $name in $path has $key = '$v'" }
+        }
+        foreach key $counts {
+            set v [dict get $dev $key]
+            if {![string is integer -strict $v] || $v < 1} { error "devices: $name in $path has $key = '$v'" }
+        }
+    }
+    return $d
+}
+
+# Name the group of a device
+# Unit copies NAME_1 .. NAME_k share the group NAME. A pfet whose body is not the
+# supply sits in the n-well of its body net, and that net names its group.
+proc ::cdta::place::group_key {name dev {supply vdd}} {
+    if {[dict get $dev kind] eq "pfet" && [dict get $dev b] ne $supply} {
+        return [dict get $dev b]
+    }
+    regsub {_[0-9]+$} $name {} key
+    return $key
+}
+
+# Collect the groups in list order
+# Returns a dict key -> {kind KIND body BODY members {name ...}}. The members of a
+# group must share kind and body.
+proc ::cdta::place::groups {devices} {
+    set out {}
+    dict for {name dev} $devices {
+        set key [group_key $name $dev]
+        set kind [dict get $dev kind]
+        set body [dict get $dev b]
+        if {[dict exists $out $key]} {
+            if {[dict get $out $key kind] ne $kind || [dict get $out $key body] ne $body} {
+                error "place: $name differs in kind or body from the rest of group $key"
+            }
+            dict with out $key { lappend members $name }
+        } else {
+            dict set out $key [dict create kind $kind body $body members [list $name]]
+        }
+    }
+    return $out
+}
+
+# Fold a resistor into segments
+# The count is even so that both ends sit on one side, and no segment is longer
+# than longest. Returns {nx segment_length}.
+proc ::cdta::place::folds {l {longest 16.0}} {
+    set nx [expr {int(ceil($l / $longest - 1e-9))}]
+    if {$nx < 2} { set nx 2 }
+    if {$nx % 2} { incr nx }
+    return [list $nx [format %.3f [expr {double($l) / $nx}]]]
+}
+
+# Give each connection a stub column
+# Each item is {id lo hi}: the connection takes one column x = k * pitch, with
+# k % 2 == parity, inside lo..hi. No two connections share a column. Items with the
+# nearest right end go first, so that a narrow span is served before a wide one.
+proc ::cdta::place::assign_columns {items parity pitch} {
+    set items [lsort -index 0 $items]
+    set items [lsort -real -index 2 $items]
+    set used {}
+    set out {}
+    foreach item $items {
+        lassign $item id lo hi
+        set k [expr {int(ceil($lo / $pitch - 1e-9))}]
+        if {($k % 2 + 2) % 2 != $parity} { incr k }
+        while {[dict exists $used $k]} { incr k 2 }
+        if {$k * $pitch > $hi + 1e-9} { error "place: no free column for $id in $lo..$hi" }
+        dict set used $k 1
+        dict set out $id [snap [expr {$k * $pitch}]]
+    }
+    return $out
+}
+
+# Split a row into runs of one net
+# nets holds one net per unit, in row order. Returns {net first last} per run.
+proc ::cdta::place::runs {nets} {
+    set out {}
+    set i 0
+    foreach net $nets {
+        if {[llength $out] && [lindex $out end 0] eq $net} {
+            lset out end 2 $i
+        } else {
+            lappend out [list $net $i $i]
+        }
+        incr i
+    }
+    return $out
 }

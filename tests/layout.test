@@ -1,5 +1,6 @@
 # The CDTA layout: placement arithmetic of layout/place.tcl (grid, stub columns,
-# left-edge channel tracks, n-well runs, fingers) in plain tclsh, and the Magic script
+# left-edge channel tracks, n-well runs, fingers, device lists, groups, resistor
+# folds, column assignment, runs) in plain tclsh, and the Magic script
 # layout/cdta.tcl on the fixture device list and on bad inputs, which must stop it with
 # a non-zero status and one line.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -89,6 +90,66 @@ test layout-fingers-off-grid {a finger off the grid goes to the nearest point} -
     fingers x {w 2 nf 3 m 1}
 } -result {0.665 3}
 
+# ---- device lists and groups ---------------------------------------------------------
+
+test layout-read-list-resistor {a list with a resistor reads back} -body {
+    set dir [scratch layout-read-list]
+    set path [file join $dir devices.tcl]
+    set f [open $path w]
+    puts $f "# list\nports {a vss}\ndevices {\n  m1 {kind nfet d a g a s r b vss w 1 l 2 nf 1 m 1}\n  r1 {kind res r0 r r1 vss b vss w 0.69 l 126.8}\n}"
+    close $f
+    dict get [read_list $path] devices r1 l
+} -result 126.8
+
+test layout-read-list-kind {a device of another kind is refused} -body {
+    set dir [scratch layout-read-kind]
+    set path [file join $dir devices.tcl]
+    set f [open $path w]; puts $f "ports {a}\ndevices {c1 {kind cap a b}}"; close $f
+    read_list $path
+} -returnCodes error -match glob -result {devices: c1 in * has kind 'cap', not nfet, pfet or res}
+
+test layout-read-list-resistor-field {a resistor without r1 is refused} -body {
+    set dir [scratch layout-read-field]
+    set path [file join $dir devices.tcl]
+    set f [open $path w]; puts $f "ports {a}\ndevices {r1 {kind res r0 a b vss w 0.69 l 10}}"; close $f
+    read_list $path
+} -returnCodes error -match glob -result {devices: r1 in * has no r1}
+
+test layout-group-key {unit copies share a prefix, a pair shares its well net} -body {
+    list [group_key mcz_16 {kind pfet b vdd}] [group_key m1a {kind pfet b csa}] \
+        [group_key mt1a_3 {kind pfet b vdd}] [group_key rn2 {kind res b vss}]
+} -result {mcz csa mt1a rn2}
+
+test layout-groups {groups keep list order and collect their units} -body {
+    groups {
+        mcz_1 {kind pfet b vdd} m1a {kind pfet b csa} mcz_2 {kind pfet b vdd} m2a {kind pfet b csa}
+    }
+} -result {mcz {kind pfet body vdd members {mcz_1 mcz_2}} csa {kind pfet body csa members {m1a m2a}}}
+
+test layout-groups-mixed {a unit of another kind in a group is refused} -body {
+    groups {mx_1 {kind pfet b vdd} mx_2 {kind nfet b vss}}
+} -returnCodes error -result {place: mx_2 differs in kind or body from the rest of group mx}
+
+test layout-folds {127 um folds in 8 segments, 254 um in 16, a short one in 2} -body {
+    list [folds 126.8] [folds 253.6] [folds 5]
+} -result {{8 15.850} {16 15.850} {2 2.500}}
+
+test layout-folds-odd {an odd count goes up to the next even one} -body {
+    folds 40
+} -result {4 10.000}
+
+test layout-assign-columns {a narrow span is served before a wide one} -body {
+    assign_columns {{wide 0 10} {narrow 0 1.5}} 0 0.7
+} -result {narrow 0.000 wide 1.400}
+
+test layout-assign-columns-full {a span with no free column fails} -body {
+    assign_columns {{a 0 1.0} {b 0 1.0}} 0 0.7
+} -returnCodes error -result {place: no free column for b in 0..1.0}
+
+test layout-runs {consecutive units with one net form a run} -body {
+    runs {ta_1 ta_2 ib ib ib vdd}
+} -result {{ta_1 0 0} {ta_2 1 1} {ib 2 4} {vdd 5 5}}
+
 # ---- the Magic script ----------------------------------------------------------------
 
 # Runs layout/cdta.tcl in folder DIR with CDTA_DEVICES=PATH; returns {status stdout stderr}.
@@ -129,7 +190,7 @@ proc variant {dir dev kv} {
     return $path
 }
 
-test layout-magic-fixture {the fixture draws a cell with its 11 ports labelled on metal2} -body {
+test layout-magic-fixture {the fixture draws a cell with its 11 ports labelled on metal2 from shared unit cells} -body {
     set dir [scratch layout-fixture]
     lassign [magic_layout $dir [file join $::testdir cases layout cdta_devices.tcl]] status out err
     set f [open [file join $dir cdta.mag]]; set mag [read $f]; close $f
@@ -139,7 +200,7 @@ test layout-magic-fixture {the fixture draws a cell with its 11 ports labelled o
     set f [open [file join $dir cdta.lef]]; set lef [read $f]; close $f
     list $status [llength [glob -directory $dir cdta_*.mag]] [lsort $names] \
         [regexp -all -line {^\s*PIN \S+$} $lef] [regexp {Magic DRC 0 error areas} $out]
-} -result {0 31 {ib ibc n p vdd vref vss xm xp1 xp2 z} 11 1}
+} -result {0 11 {ib ibc n p vdd vref vss xm xp1 xp2 z} 11 1}
 
 test layout-magic-missing {a missing device list stops Magic with one line} -body {
     set dir [scratch layout-missing]
