@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 240 {}
-L 4 60 240 -60 240 {}
-L 4 -60 240 -60 -20 {}
+L 4 60 -20 60 280 {}
+L 4 60 280 -60 280 {}
+L 4 -60 280 -60 -20 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=p dir=inout}
@@ -37,12 +37,18 @@ T {ib} -55 114 0 0 0.2 0.2 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=ibc dir=inout}
 L 4 -80 140 -60 140 {}
 T {ibc} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vref dir=inout}
+B 5 -82.5 157.5 -77.5 162.5 {name=vcn dir=inout}
 L 4 -80 160 -60 160 {}
-T {vref} -55 154 0 0 0.2 0.2 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
+T {vcn} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vcp dir=inout}
 L 4 -80 180 -60 180 {}
-T {vdd} -55 174 0 0 0.2 0.2 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+T {vcp} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vref dir=inout}
 L 4 -80 200 -60 200 {}
-T {vss} -55 194 0 0 0.2 0.2 {}
+T {vref} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=vdd dir=inout}
+L 4 -80 220 -60 220 {}
+T {vdd} -55 214 0 0 0.2 0.2 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vss dir=inout}
+L 4 -80 240 -60 240 {}
+T {vss} -55 234 0 0 0.2 0.2 {}
