@@ -33,8 +33,12 @@ namespace eval ::distil::size {
     variable isupply_margin 0.96  ;# share of the row the nominal estimate may take
     variable biquad_max 20.0e-6   ;# the biquad's isupply_ua row, A
     variable bias_share 2.0e-6    ;# the bias generator's supply at 27 C, A
-    variable node_junction 11e-15 ;# junctions a loop node, fitted to the schematic bench at tt, F
-    variable node_wiring 10e-15   ;# wiring a loop node, F
+    variable junction 0.3e-15     ;# drain and source junctions a um of width on a node, F
+    # Wiring of the loop nodes, fitted to the cell bench on the extraction of the
+    # second layout (gn 35 fF, da 20 fF and p 31 fF extracted, coupling included)
+    variable wiring_gn 23e-15     ;# the follower's gate, F
+    variable wiring_d 33e-15      ;# the load mirror's gate and the pair's drain, F
+    variable wiring_p 45e-15      ;# the common-gate input with the other cell's output, F
     variable w_grid 0.01          ;# width grid, um
     variable w_min 0.42           ;# the kit's least width of the 5 V devices, um
     variable f_phase 159.155e3    ;# where the lags are taken (the chip's f0), Hz
@@ -110,20 +114,24 @@ proc ::distil::size::units {devicesVar name k kind d g s b w l} {
     }
 }
 
-# The operating point of a degenerated mirror unit: gm/ID of its device and the
-# degeneration factor 1 + gm R with gm R = (gm/ID) * drop.
+# The operating point of a degenerated mirror unit: gm/ID of its device, the
+# degeneration factor 1 + gm R with gm R = (gm/ID) * drop, and the slope
+# d ln(gm) / d ln(ID), which is 1 in weak inversion and falls towards 1/2 in strong.
 proc ::distil::size::degenerated {corner kind w l id drop vds} {
     set p [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {$id / $w}]]
+    set q [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {1.1 * $id / $w}]]
     set gmid [dict get $p gmid]
+    set slope [expr {1.0 + log([dict get $q gmid] / $gmid) / log(1.1)}]
     return [dict create gmid $gmid factor [expr {1.0 + $gmid * $drop}] gm [expr {$gmid * $id}] \
-        cgg [expr {[dict get $p cggw] * $w}] vgs [dict get $p vgs]]
+        cgg [expr {[dict get $p cggw] * $w}] vgs [dict get $p vgs] slope $slope]
 }
 
 # sigma of a degenerated 1:1 mirror's small-signal gain. A device's VT and beta error
-# moves the copy's current by its share over 1 + gm R, and its gm_eff = gm / (1 + gm R)
-# by that over 1 + gm R again; the two resistors' error weighs gm R / (1 + gm R). The
-# tables' A_VT and A_beta are of a pair's difference; the kit's resistor coefficient is
-# of one resistor, so a pair of them carries sqrt(2) of it.
+# moves the copy's current by its share over 1 + gm R; its gm moves by the slope times
+# that, and its gm_eff = gm / (1 + gm R) by that over 1 + gm R again. The two
+# resistors' error weighs gm R / (1 + gm R). The tables' A_VT and A_beta are of a
+# pair's difference; the kit's resistor coefficient is of one resistor, so a pair of
+# them carries sqrt(2) of it.
 proc ::distil::size::mirror_sigma {kind w l op r_l} {
     variable res_w; variable res_mismatch
     set pel [::distil::tables::pelgrom $kind]
@@ -131,7 +139,7 @@ proc ::distil::size::mirror_sigma {kind w l op r_l} {
     set svt [expr {[dict get $pel avt_mv_um] * 1e-3 / sqrt($area)}]
     set sb [expr {[dict get $pel abeta_pct_um] * 1e-2 / sqrt($area)}]
     set f [dict get $op factor]
-    set device [expr {hypot([dict get $op gmid] * $svt / $f, $sb) / $f}]
+    set device [expr {hypot([dict get $op slope] * [dict get $op gmid] * $svt / $f, $sb) / $f}]
     set sr [expr {sqrt(2.0) * $res_mismatch / sqrt($res_w * $r_l)}]
     return [expr {hypot($device, $sr * ($f - 1.0) / $f)}]
 }
@@ -261,25 +269,26 @@ proc ::distil::size::design {gm ibc drop_n drop_x} {
 # source, so its alpha_phase_deg compares with the an term and its gm_phase_deg with
 # the gm term.
 proc ::distil::size::phase_budget {r} {
-    variable f_phase; variable node_junction; variable node_wiring; variable gate_w; variable gate_l
+    variable f_phase; variable junction; variable wiring_gn; variable wiring_d; variable wiring_p
+    variable gate_w; variable gate_l; variable cascode_w
     variable n_mirror_w; variable n_mirror_l; variable x_mirror_w; variable x_mirror_l
     set ibc [dict get $r ibc_a]; set ihalf [dict get $r ihalf_a]
     set wpair [dict get $r devices m1a w]
-    set node [expr {$node_junction + $node_wiring}]
     set gm_lag {}; set alpha_lag {}; set p_lag {}; set loop {}
     foreach c [::distil::corners::names] {
         set nm [degenerated $c nfet $n_mirror_w $n_mirror_l $ibc [dict get $r drop_n_v] 0.35]
         set r_gn [expr {[dict get $nm factor] / [dict get $nm gm]}]
-        set lag_n [lag_deg $f_phase [pole $r_gn [expr {2.0 * [dict get $nm cgg] + $node}]]]
+        set c_gn [expr {2.0 * [dict get $nm cgg] + $junction * ($gate_w + $cascode_w) + $wiring_gn}]
+        set lag_n [lag_deg $f_phase [pole $r_gn $c_gn]]
 
         set cg [::distil::tables::lookup nfet $c -L $gate_l -vds 0.6 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
         set pp [::distil::tables::lookup pfet $c -L 1.0 -vds 1.0 -vsb 0 -idw [expr {$ihalf / $wpair}]]
-        set c_p [expr {[dict get $pp cgdw] * $wpair + 2.0 * $node}]
+        set c_p [expr {([dict get $pp cgdw] + $junction) * $wpair + $junction * ($gate_w + $x_mirror_w) + $wiring_p}]
         set lag_p [lag_deg $f_phase [pole [expr {1.0 / ([dict get $cg gmid] * $ibc)}] $c_p]]
 
         set xm [degenerated $c nfet $x_mirror_w $x_mirror_l $ihalf [dict get $r drop_x_v] 0.8]
         set r_d [expr {[dict get $xm factor] / [dict get $xm gm]}]
-        set c_d [expr {2.0 * [dict get $xm cgg] + [dict get $pp cgdw] * $wpair + $node}]
+        set c_d [expr {2.0 * [dict get $xm cgg] + ([dict get $pp cgdw] + $junction) * $wpair + $junction * $x_mirror_w + $wiring_d}]
         set lag_g [expr {0.5 * [lag_deg $f_phase [pole $r_d $c_d]]}]
 
         dict set gm_lag $c $lag_g
