@@ -55,13 +55,15 @@ proc main {argv} {
     set size [::distil::bench::size_result]
     set pred [::distil::bench::gm_pred $size $corner]
     set ib [dict get $size ib_port_a]
-    set deck [::distil::bench::cell_deck [dict create \
+    set ports [::distil::bench::subckt_ports $netlist cdta]
+    set fets [::distil::measure::netlist_fets $netlist cdta]
+    set deck [::distil::bench::cell_deck [dict create fets $fets \
         header $header netlist $netlist \
-        ports [::distil::bench::subckt_ports $netlist cdta] \
+        ports $ports \
         ib_a $ib ib2_a [expr {2.0 * $ib}] ibc_a [dict get $size ibc_port_a] \
         vref_v [dict get $size vref_v] vcn_v [dict get $size vcn_v] vcp_v [dict get $size vcp_v] title "cell bench of the CDTA, corner $corner"]]
     # Delete old results, which must not stand in for a run that wrote none
-    foreach f {op.txt ac_p.txt ac_n.txt ac_z.txt ac_x.txt ac_z2.txt} { file delete [file join $dir $f] }
+    foreach f {op.txt margins.txt ac_p.txt ac_n.txt ac_z.txt ac_x.txt ac_z2.txt} { file delete [file join $dir $f] }
     ::distil::util::write [file join $dir cell.sp] $deck
 
     # Run ngspice
@@ -77,12 +79,15 @@ proc main {argv} {
     set results [::distil::bench::cell_results $dir]
     ::distil::measure::check_hold [dict get $results op]
     set figures [::distil::measure::cell_figures $results $pred]
+    lassign [::distil::measure::vds_margin [file join $dir margins.txt] $fets \
+        [::distil::measure::stack_tops $fets $ports]] margin least_device
+    dict set figures vds_margin_mv [expr {1e3 * $margin}]
     set text [::distil::measure::format_figures $figures]
 
     # Write the values behind the figures to a file, so that stdout holds only figures
     set details [::distil::measure::cell_details $results]
     set notes "# cell bench, corner $corner: written by benches/cell.tcl; ngspice run [format %.1f [expr {$ms / 1000.0}]] s\n"
-    append notes "# netlist $netlist\n# gm_pred_s = $pred (sizing result)\n"
+    append notes "# netlist $netlist\n# gm_pred_s = $pred (sizing result)\n# least saturation margin at $least_device\n"
     dict for {k v} $details { append notes [format "%s = %.6g\n" $k $v] }
     append notes $text \n
     ::distil::util::write [file join $dir cell.figures] $notes

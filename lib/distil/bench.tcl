@@ -58,8 +58,9 @@ proc ::distil::bench::dut_line {ports {inst xdut} {cell cdta}} {
 
 # The deck of the cell bench. SETTINGS: header, netlist (paths to include), ports
 # (the subcircuit's order), ib_a, ibc_a (DC sunk from the ib and ibc ports), ib2_a
-# (the doubled ib port current), vref_v, vcn_v, vcp_v (the cascode gates), title. Results go to op.txt, ac_p.txt,
-# ac_n.txt, ac_z.txt, ac_x.txt, ac_z2.txt in the folder where ngspice runs.
+# (the doubled ib port current), vref_v, vcn_v, vcp_v (the cascode gates), title, and
+# fets (the transistors whose margins go to margins.txt). Results go to op.txt,
+# ac_p.txt, ac_n.txt, ac_z.txt, ac_x.txt, ac_z2.txt in the folder where ngspice runs.
 proc ::distil::bench::cell_deck {settings} {
     set f_low $::distil::measure::f_low
     set f_high $::distil::measure::f_high
@@ -109,6 +110,10 @@ proc ::distil::bench::cell_deck {settings} {
     lappend lines "set wr_vecnames" "set wr_singlescale"
     lappend lines "op" "let vp0 = v(p)" "alter vx1 dc = vp0" "alter vx2 dc = vp0" "op"
     lappend lines "wrdata op.txt v(p) v(n) v(z) v(xp1) v(xp2) v(xm) i(vdd)"
+    if {[dict exists $settings fets]} {
+        lappend lines "* saturation margins of every transistor"
+        lappend lines {*}[::distil::measure::margin_lines [dict get $settings fets]]
+    }
     lappend lines "* p to z, and the input impedance at p"
     lappend lines "alter iip ac = 1" $ac "wrdata ac_p.txt i(vip) i(vz) v(p)" "alter iip ac = 0"
     lappend lines "* n to z"

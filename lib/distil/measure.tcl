@@ -550,3 +550,92 @@ proc ::distil::measure::biquad {bp lp} {
         lp_gain_db [lp_gain_db $lp [dict get $band f0_hz]] \
         flo_hz [dict get $band flo_hz] fhi_hz [dict get $band fhi_hz]]
 }
+
+# ---------------------------------------------------------------- saturation margins
+
+# The kit transistors of '.subckt CELL' in a netlist, as an ordered dict of instance
+# name (lower case) -> {d g s b model}. Continuation lines are joined; resistors,
+# capacitors and other instances are left out. A cell with no transistor stops.
+proc ::distil::measure::netlist_fets {path cell} {
+    set lines {}
+    foreach line [split [::distil::util::read $path] \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set fets {}
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} { set inside 1; continue }
+        if {$inside && [lindex $words 0] eq ".ends"} break
+        if {!$inside || ![string match x* [lindex $words 0]]} continue
+        set at [lsearch -regexp $words {^sky130_fd_pr__[np]fet_g5v0d10v5$}]
+        if {$at < 0} continue
+        if {$at != 5} { error "measure: netlist $path: transistor [lindex $words 0] has [expr {$at - 1}] nodes, not 4" }
+        set model [lindex $words 5]
+        dict set fets [lindex $words 0] [dict create d [lindex $words 1] g [lindex $words 2] \
+            s [lindex $words 3] b [lindex $words 4] model $model]
+    }
+    if {![dict size $fets]} { error "measure: netlist $path has no transistor in .subckt $cell" }
+    return $fets
+}
+
+# The upper devices of series stacks, which run in triode by design: a net with two
+# channel ends, no gate and no port joins two devices of one gate, and the one whose
+# other end is a supply rail is the stack's top.
+proc ::distil::measure::stack_tops {fets ports {rails {vdd vss}}} {
+    set ends {}; set gates {}
+    dict for {name f} $fets {
+        foreach t {d s} { dict lappend ends [dict get $f $t] $name }
+        dict lappend gates [dict get $f g] $name
+    }
+    set tops {}
+    dict for {net names} $ends {
+        if {$net in $ports || [dict exists $gates $net] || [llength $names] != 2} continue
+        lassign $names a b
+        if {$a eq $b || [dict get $fets $a g] ne [dict get $fets $b g]} continue
+        foreach top [list $a $b] {
+            set f [dict get $fets $top]
+            set other [expr {[dict get $f d] eq $net ? [dict get $f s] : [dict get $f d]}]
+            if {$other in $rails} { lappend tops $top }
+        }
+    }
+    return [lsort -unique $tops]
+}
+
+# Control lines that write VDS and VDSAT of every transistor of instance INST to FILE
+proc ::distil::measure::margin_lines {fets {inst xdut} {file margins.txt}} {
+    set lines {}
+    set vectors {}
+    set k 0
+    dict for {name f} $fets {
+        incr k
+        set device "@m.$inst.$name.m[dict get $f model]"
+        lappend lines "let vds_$k = $device\[vds\]" "let vdsat_$k = $device\[vdsat\]"
+        lappend vectors vds_$k vdsat_$k
+    }
+    lappend lines "wrdata $file [join $vectors]"
+    return $lines
+}
+
+# The least |VDS| - |VDSAT| over the transistors, those in SKIP left out, from the file
+# that margin_lines wrote: {margin_v device}. A transistor without its two values stops.
+proc ::distil::measure::vds_margin {path fets skip} {
+    set data [read_results $path]
+    set least ""; set where ""
+    set k 0
+    dict for {name f} $fets {
+        incr k
+        foreach v [list vds_$k vdsat_$k] {
+            if {![dict exists $data vectors $v]} { error "measure: $path has no $v for $name" }
+        }
+        if {$name in $skip} continue
+        set margin [expr {abs([real_part [value_at $data vds_$k]]) - abs([real_part [value_at $data vdsat_$k]])}]
+        if {$least eq "" || $margin < $least} { set least $margin; set where $name }
+    }
+    if {$least eq ""} { error "measure: every transistor of $path is left out, so no margin can be taken" }
+    return [list $least $where]
+}

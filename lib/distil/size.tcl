@@ -1,7 +1,7 @@
 # CDTA sizing
 namespace eval ::distil::size {
     variable vref 1.5             ;# the pairs' reference input, V
-    variable vcn 1.9              ;# gates of the nfet common-gate input, follower and cascode, V
+    variable vcn 1.85             ;# gates of the nfet common-gate input, follower and cascode, V
     variable vcp 1.6              ;# gates of the pfet cascodes, V
     variable kb 8                 ;# tail units over the ib reference unit
     variable kc 8                 ;# CDU source units over the ibc reference unit
