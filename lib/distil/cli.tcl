@@ -6,6 +6,7 @@ namespace eval ::distil::cli {
         size   CHIP                            "sizes of one CDTA and its budgets"
         views  CHIP                            "SPICE and xschem views of the sized cell into build/"
         ideal  CHIP                            "the ideal biquad of a chip in ngspice against the closed forms"
+        core   {CHIP ?-xm2 vss|vref? ?-dir DIR?} "SPICE and xschem views of the filter core into build/"
     }
 }
 
@@ -98,4 +99,16 @@ proc ::distil::cli::ideal {chip} {
         h0_lp [expr {10.0 ** ([dict get $m lp_gain_db] / 20.0)}]] {
         puts "$name = [format %.6g $value]"
     }
+}
+
+proc ::distil::cli::core {chip args} {
+    set c [::distil::chip::load $chip]
+    set o [dict create -xm2 vss -dir [file join $::distil::root build]]
+    if {[llength $args] % 2} { error "core: options come in pairs (-xm2 vss|vref, -dir DIR)" }
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "core: unknown option $k (-xm2 vss|vref, -dir DIR)" }
+        dict set o $k $v
+    }
+    set files [::distil::core::write $c [dict get $o -dir] [dict get $o -xm2]]
+    puts "core: [join $files]"
 }

@@ -547,3 +547,19 @@ proc ::distil::measure::biquad {bp lp} {
         lp_gain_db [lp_gain_db $lp [dict get $band f0_hz]] \
         flo_hz [dict get $band flo_hz] fhi_hz [dict get $band fhi_hz]]
 }
+
+# ---------------------------------------------------------------- filter core figures
+
+# The ac figures of the core from one sweep's biquad figures and its op: the supply
+# current is -i(vdd), the bias sinks included.
+proc ::distil::measure::core_ac_figures {biquad op} {
+    foreach k {bp_f0_hz q bp_peak_gain_db lp_gain_db} {
+        if {![dict exists $biquad $k]} { error "measure: the biquad figures have no $k" }
+    }
+    return [dict create \
+        bp_f0_khz [expr {[dict get $biquad bp_f0_hz] / 1e3}] \
+        q [dict get $biquad q] \
+        bp_peak_gain_db [dict get $biquad bp_peak_gain_db] \
+        lp_dc_gain_db [dict get $biquad lp_gain_db] \
+        isupply_ua [expr {-1e6 * [real_part [value_at $op i(vdd)]]}]]
+}
