@@ -74,3 +74,26 @@ help:
 	@echo "make signoff       sign off each design with a signoff/*.toml"
 	@echo "make clean         remove build/"
 	@echo "make help          list the targets"
+
+# ---- filter core: two CDTAs with C1 and C2, on the schematic
+CORE_POWERUP := tt ss ff tt_cold tt_hot
+
+.PHONY: core core-views core-mc
+
+core-views: build/cells/core.spice
+
+build/cells/core.spice: build/cells/cdta.spice $(CHIP) $(LIB)
+	$(TCLSH) bin/distil-gm core $(CHIP)
+
+# Run ac and tune at every corner, powerup at five, and the xm return check at tt
+core: core-views
+	@for c in $(CORNERS); do echo "== ac $$c"; $(TCLSH) benches/ac.tcl --corner $$c || exit 1; done
+	@for c in $(CORNERS); do echo "== tune $$c"; $(TCLSH) benches/tune.tcl --corner $$c || exit 1; done
+	@for c in $(CORE_POWERUP); do echo "== powerup $$c"; $(TCLSH) benches/powerup.tcl --corner $$c || exit 1; done
+	$(TCLSH) bin/distil-gm core $(CHIP) -xm2 vref -dir build/core_xm2_vref
+	@echo "== ac tt, CDTA2 xm on vref"
+	@$(TCLSH) benches/ac.tcl --corner tt --netlist build/core_xm2_vref/cells/core.spice --dir build/bench/ac_xm2_vref/tt
+
+# Run 40 mismatch samples at tt
+core-mc: core-views
+	$(TCLSH) benches/mc.tcl --samples 40 --corner tt

@@ -563,3 +563,91 @@ proc ::distil::measure::core_ac_figures {biquad op} {
         lp_dc_gain_db [dict get $biquad lp_gain_db] \
         isupply_ua [expr {-1e6 * [real_part [value_at $op i(vdd)]]}]]
 }
+
+proc ::distil::measure::f0_ratio {f0 f0_doubled} {
+    foreach x [list $f0 $f0_doubled] {
+        if {![is_number $x] || !($x > 0)} { error "measure: f0 ratio: '$x' is not a frequency" }
+    }
+    return [expr {double($f0_doubled) / $f0}]
+}
+
+# Mean, sample sigma (n - 1) and sigma over mean of a list of numbers.
+proc ::distil::measure::stats {values} {
+    if {[llength $values] < 2} { error "measure: stats: [llength $values] value(s), at least 2 are needed" }
+    foreach x $values {
+        if {![is_number $x]} { error "measure: stats: '$x' is not a number" }
+    }
+    set n [llength $values]
+    set sum 0.0
+    foreach x $values { set sum [expr {$sum + $x}] }
+    set mean [expr {$sum / $n}]
+    set ss 0.0
+    foreach x $values { set ss [expr {$ss + ($x - $mean) ** 2}] }
+    set sigma [expr {sqrt($ss / ($n - 1))}]
+    if {$mean == 0} { error "measure: stats: the mean is zero, so sigma over mean is undefined" }
+    return [dict create n $n mean $mean sigma $sigma sigma_over_mean [expr {$sigma / abs($mean)}]]
+}
+
+# The value of a list farthest from CENTER; the first of equal ones.
+proc ::distil::measure::farthest {values center} {
+    if {![llength $values]} { error "measure: farthest: no value given" }
+    set worst ""
+    foreach x $values {
+        if {![is_number $x]} { error "measure: farthest: '$x' is not a number" }
+        if {$worst eq "" || abs($x - $center) > abs($worst - $center)} { set worst $x }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------- power-up checks
+
+namespace eval ::distil::measure {
+    variable settle_tol_v 10e-3 ;# a node settled this close to the op, V
+}
+
+# The nodes of END (node -> V) that sit farther than TOL from REF, as {node ref end}
+# with the largest move first. A node of REF missing from END is an error.
+proc ::distil::measure::moved_nodes {ref end {tol ""}} {
+    if {$tol eq ""} { set tol $::distil::measure::settle_tol_v }
+    if {![dict size $ref]} { error "measure: no reference node voltage given" }
+    set out {}
+    dict for {node v} $ref {
+        if {![dict exists $end $node]} { error "measure: the end state has no node $node" }
+        set e [dict get $end $node]
+        foreach x [list $v $e] {
+            if {![is_number $x]} { error "measure: node $node holds '$x', not a voltage" }
+        }
+        if {abs($e - $v) > $tol} { lappend out [list $node $v $e [expr {abs($e - $v)}]] }
+    }
+    return [lmap m [lsort -real -decreasing -index 3 $out] { lrange $m 0 2 }]
+}
+
+# The largest |end - ref| over NODES, in mV.
+proc ::distil::measure::settle_err_mv {ref end nodes} {
+    set worst ""
+    foreach node $nodes {
+        foreach {what d} [list reference $ref "end state" $end] {
+            if {![dict exists $d $node]} { error "measure: the $what has no node $node" }
+            if {![is_number [dict get $d $node]]} { error "measure: node $node of the $what holds '[dict get $d $node]'" }
+        }
+        set e [expr {1e3 * abs([dict get $end $node] - [dict get $ref $node])}]
+        if {$worst eq "" || $e > $worst} { set worst $e }
+    }
+    if {$worst eq ""} { error "measure: no node to compare" }
+    return $worst
+}
+
+# The largest change of the biquad figures of AFTER against REF: f0 and Q in
+# percent, the two gains in dB.
+proc ::distil::measure::figures_change {ref after} {
+    foreach d [list $ref $after] {
+        foreach k {bp_f0_hz q bp_peak_gain_db lp_gain_db} {
+            if {![dict exists $d $k]} { error "measure: the biquad figures have no $k" }
+        }
+    }
+    set f [expr {100.0 * abs([dict get $after bp_f0_hz] / [dict get $ref bp_f0_hz] - 1.0)}]
+    set q [expr {100.0 * abs([dict get $after q] / [dict get $ref q] - 1.0)}]
+    set g [expr {max(abs([dict get $after bp_peak_gain_db] - [dict get $ref bp_peak_gain_db]),
+                     abs([dict get $after lp_gain_db] - [dict get $ref lp_gain_db]))}]
+    return [dict create f0_pct $f q_pct $q gain_db $g]
+}
