@@ -136,7 +136,7 @@ proc ::distil::core::xschem_sch {chip {dir ""}} {
             set y [expr {400 + ($ncap / 8) * 160}]
             incr ncap
             lappend out [format "C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s\nmodel=cap_mim_m3_1\nW=%s\nL=%s\nMF=1\nspiceprefix=X\n}" \
-                $x $y [string toupper $name 0 0] [dict get $params w] [dict get $params l]]
+                $x $y [string toupper [string range $name 1 end] 0 0] [dict get $params w] [dict get $params l]]
             foreach {pin dy} {c0 -30 c1 30} {
                 lappend out [format "C {lab_pin.sym} %d %d 0 1 {name=l_%s_%s sig_type=std_logic lab=%s}" \
                     $x [expr {$y + $dy}] $name $pin [dict get $pins $pin]]
