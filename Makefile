@@ -97,3 +97,7 @@ core: core-views
 # Run 40 mismatch samples at tt
 core-mc: core-views
 	$(TCLSH) benches/mc.tcl --samples 40 --corner tt
+
+# Print the results table of the core
+core-report:
+	$(TCLSH) benches/core_summary.tcl

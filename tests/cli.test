@@ -18,12 +18,12 @@ test cli-usage-commands {the usage names every command there is, and no other} -
     set procs [lsort [lmap c [info commands ::distil::cli::*] { namespace tail $c }]]
     set procs [lsearch -all -inline -not -regexp $procs {^(names|usage)$}]
     list [expr {$procs eq [lsort [::distil::cli::names]]}] [::distil::cli::names]
-} -result {1 {tables solve size views ideal}}
+} -result {1 {tables solve size views ideal core}}
 
 test cli-no-arguments {without a command the usage goes to stderr and the exit is 2} -body {
     lassign [run] rc out err
     list $rc $out [lindex [split $err \n] 0]
-} -result {2 {} {usage: distil-gm tables|solve|size|views|ideal ?args?}}
+} -result {2 {} {usage: distil-gm tables|solve|size|views|ideal|core ?args?}}
 
 test cli-unknown-command {a command that does not exist is refused with exit 2} -body {
     lassign [run predict [file join $::root chips ref.tcl]] rc out err

@@ -240,6 +240,16 @@ test core-end-state-garbled {a garbled end state stops} -body {
     distil::core::end_state $p
 } -returnCodes error -match glob -result {*line 2 is garbled*}
 
+test core-meets-limits {a figure just past either bound misses, one on it meets} -body {
+    list [distil::measure::meets 0.8499 0.85 1.15] [distil::measure::meets 0.85 0.85 1.15] \
+        [distil::measure::meets 1.1501 0.85 1.15] [distil::measure::meets 10.001 "" 10.0] \
+        [distil::measure::meets 2.0001 "" 2.0] [distil::measure::meets -1.0001 -1.0 1.0]
+} -result {0 1 0 0 0 0}
+
+test core-meets-garbled {a figure that is no number stops} -body {
+    distil::measure::meets 1.O 0.85 1.15
+} -returnCodes error -result {measure: '1.O' is not a figure}
+
 # ---- against the ideal biquad -----------------------------------------------------
 puts "core.test: schematic against the ideal biquad at tt"
 

@@ -651,3 +651,11 @@ proc ::distil::measure::figures_change {ref after} {
                      abs([dict get $after lp_gain_db] - [dict get $ref lp_gain_db]))}]
     return [dict create f0_pct $f q_pct $q gain_db $g]
 }
+
+# 1 if VALUE lies in [LO, HI]; an empty bound is open.
+proc ::distil::measure::meets {value lo hi} {
+    if {![is_number $value]} { error "measure: '$value' is not a figure" }
+    if {$lo ne "" && $value < $lo} { return 0 }
+    if {$hi ne "" && $value > $hi} { return 0 }
+    return 1
+}
