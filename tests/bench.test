@@ -200,18 +200,30 @@ test bench-figures-missing {results without the 2 IB analysis stop the figures} 
 } -returnCodes error -result {measure: the results of analysis 'z2' are missing}
 
 # ---- ports by name ----------------------------------------------------------------
+# cells/cdta.spice is the bench's default netlist, so it must carry the second
+# design's thirteen ports.
 test bench-ports-cell {the ports of cells/cdta.spice, in order} -body {
     ::distil::bench::subckt_ports [file join $::root cells cdta.spice]
-} -result {p n z xp1 xp2 xm ib ibc vref vdd vss}
+} -result {p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss}
+
+test bench-ports-fixture {the ports of the views stage's netlist (tests/cases/bench/cdta.spice), in order} -body {
+    ::distil::bench::subckt_ports [file join $::cases cdta.spice]
+} -result {p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss}
+
+test bench-ports-bench {the bench drives the thirteen ports of the second design} -body {
+    set ::distil::bench::ports
+} -result {p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss}
 
 test bench-dut-line-order {the DUT line follows the netlist's port order, each port to its node} -body {
-    ::distil::bench::dut_line {vss vdd vref ibc ib xm xp2 xp1 z n p}
-} -result {xdut vss vdd vref ibc ib xm xp2 xp1 z n p cdta}
+    ::distil::bench::dut_line {vss vdd vref vcp vcn ibc ib xm xp2 xp1 z n p}
+} -result {xdut vss vdd vref vcp vcn ibc ib xm xp2 xp1 z n p cdta}
 
 foreach {name pattern} {
     ports_unknown.spice {bench: port foo of cdta is not a node of the bench*}
     ports_missing.spice {bench: cdta has no port vss, which the bench drives}
     ports_twice.spice   {bench: port z of cdta stands twice in its port list}
+    ports_first_design.spice {bench: cdta has no port vcn, which the bench drives}
+    ports_no_vcp.spice  {bench: cdta has no port vcp, which the bench drives}
     no_subckt.spice     {bench: netlist */no_subckt.spice has no .subckt cdta line}
 } {
     test bench-ports-[file rootname $name] "netlist $name: the DUT line is refused with one line" -body {
@@ -219,6 +231,26 @@ foreach {name pattern} {
         list $rc [one_line $msg] [string match $pattern $msg]
     } -result {1 1 1}
 }
+
+# ---- the deck ----------------------------------------------------------------------
+proc deck_settings {args} {
+    return [dict merge [dict create header h.spice netlist n.spice ports $::distil::bench::ports \
+        ib_a 0.127238e-6 ibc_a 0.05e-6 ib2_a 0.254476e-6 vref_v 1.5 vcn_v 1.9 vcp_v 1.6] [dict create {*}$args]]
+}
+
+test bench-deck-cascode-gates {the deck holds vcn and vcp at the sizing result's voltages} -body {
+    set deck [::distil::bench::cell_deck [deck_settings]]
+    list [regexp -line {^vvcn vcn vss dc 1.9$} $deck] [regexp -line {^vvcp vcp vss dc 1.6$} $deck] \
+        [regexp -line {^xdut p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss cdta$} $deck]
+} -result {1 1 1}
+
+test bench-deck-no-vcn {a deck without vcn_v is refused} -body {
+    ::distil::bench::cell_deck [dict remove [deck_settings] vcn_v]
+} -returnCodes error -result {bench: the deck needs vcn_v}
+
+test bench-deck-vcp-garbled {a deck with vcp_v not a number is refused} -body {
+    ::distil::bench::cell_deck [deck_settings vcp_v 1.6V]
+} -returnCodes error -result {bench: vcp_v = '1.6V' is not a positive number}
 
 # ---- the sizing result ------------------------------------------------------------
 proc with_size_env {value script} {
@@ -233,13 +265,16 @@ proc with_size_env {value script} {
 test bench-size-stub {the stub sizing result is read from DISTIL_SIZE_RESULT} -body {
     lassign [with_size_env $::stub { ::distil::bench::size_result }] rc d
     list $rc [dict get $d ib_port_a] [::distil::bench::gm_pred $d tt_hot]
-} -result {0 0.1225e-6 7.57e-6}
+} -result {0 0.127238e-6 7.626e-6}
 
 foreach {name pattern} {
     no_such.dict        {bench: sizing result */no_such.dict (DISTIL_SIZE_RESULT) is missing}
     size_garbled.dict   {bench: sizing result from */size_garbled.dict is not a dict}
-    size_negative.dict  {bench: sizing result from */size_negative.dict: ib_port_a = '-0.1225e-6' is not a positive number}
+    size_negative.dict  {bench: sizing result from */size_negative.dict: ib_port_a = '-0.127238e-6' is not a positive number}
     size_no_vref.dict   {bench: sizing result from */size_no_vref.dict has no vref_v}
+    size_no_vcn.dict    {bench: sizing result from */size_no_vcn.dict has no vcn_v}
+    size_no_vcp.dict    {bench: sizing result from */size_no_vcp.dict has no vcp_v}
+    size_vcp_zero.dict  {bench: sizing result from */size_vcp_zero.dict: vcp_v = '0' is not a positive number}
 } {
     test bench-size-[file rootname $name] "sizing result $name stops with one line" -body {
         lassign [with_size_env [file join $::cases $name] { ::distil::bench::size_result }] rc msg
@@ -295,8 +330,12 @@ proc run_bench {envs args} {
 }
 set ::names {alpha_p alpha_n gm_pred_err_pct gm_ratio x_copy_err_pct rz_mohm isupply_ua zin_p_kohm zout_x_mohm gm_phase_deg alpha_phase_deg}
 
+# The bench's default netlist is tested by bench-ports-cell; the runs take the views
+# stage's netlist of the second design.
+set ::net [file join $::cases cdta.spice]
+
 test bench-run-tt {the bench at tt prints the eleven figures, each a number, and nothing else} -body {
-    lassign [run_bench [list DISTIL_SIZE_RESULT=$::stub] --corner tt --dir [file join $::dir tt]] rc out err
+    lassign [run_bench [list DISTIL_SIZE_RESULT=$::stub] --corner tt --netlist $::net --dir [file join $::dir tt]] rc out err
     set names {}
     set ok 1
     foreach line [split $out \n] {
@@ -307,16 +346,26 @@ test bench-run-tt {the bench at tt prints the eleven figures, each a number, and
     list $rc $ok [expr {$names eq $::names}] $err
 } -result {0 1 1 {}}
 
+# The simulated supply against the size stage's formula at the stub's currents:
+# 1.01791 uA x (3 + 1/8) + 0.4 uA x (3 + 1/8 + 1/8) = 3.18097 + 1.30000 = 4.48097 uA.
+# The schematic at tt draws about 1 % less (the tail copies at their own VSD).
+test bench-run-supply {the bench's isupply_ua at tt within 3 % of the supply formula's 4.48097 uA} -body {
+    regexp -line {^isupply_ua = (\S+)$} $::tt_out -> sim
+    set hand 4.48097
+    set formula [expr {[::distil::size::supply_formula 1.01791e-6 0.4e-6] * 1e6}]
+    list [format %.5f $formula] [expr {abs($sim - $hand) <= 0.03 * $hand}]
+} -result {4.48097 1}
+
 # The same cell with its ports in reverse order, the .subckt line split over
 # continuation lines: the figures must not change.
 test bench-run-reordered-ports {ports in another order give the same figures (the DUT line by name)} -body {
-    set src [::distil::util::read [file join $::root cells cdta.spice]]
-    set rev ".subckt cdta vss vdd vref ibc\n+ ib xm xp2 xp1\n+ z n p"
+    set src [::distil::util::read $::net]
+    set rev ".subckt cdta vss vdd vref vcp vcn ibc\n+ ib xm xp2 xp1\n+ z n p"
     set text [regsub -line {^\.subckt cdta .*$} $src [string map {\\ \\\\ & \\&} $rev]]
     set net [::distil::util::write [file join $::dir reordered.spice] $text]
     lassign [run_bench [list DISTIL_SIZE_RESULT=$::stub] --corner tt --netlist $net --dir [file join $::dir reordered]] rc out err
     list $rc [expr {$out eq $::tt_out}] [::distil::bench::subckt_ports $net]
-} -result {0 1 {vss vdd vref ibc ib xm xp2 xp1 z n p}}
+} -result {0 1 {vss vdd vref vcp vcn ibc ib xm xp2 xp1 z n p}}
 
 # Under signoff: the header, netlist and folder from the environment.
 test bench-run-signoff-env {with SIGNOFF_* set the bench gives the figures of --corner tt} -body {
@@ -324,7 +373,7 @@ test bench-run-signoff-env {with SIGNOFF_* set the bench gives the figures of --
     file mkdir $d
     set h [::distil::util::write [file join $d header.spice] [::distil::corners::header tt]]
     lassign [run_bench [list DISTIL_SIZE_RESULT=$::stub SIGNOFF_CORNER=tt SIGNOFF_HEADER=$h \
-        SIGNOFF_NETLIST=[file join $::root cells cdta.spice] SIGNOFF_DIR=$d]] rc out err
+        SIGNOFF_NETLIST=$::net SIGNOFF_DIR=$d]] rc out err
     list $rc [expr {$out eq $::tt_out}] [file exists [file join $d ac_z2.txt]]
 } -result {0 1 1}
 
