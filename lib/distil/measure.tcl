@@ -638,6 +638,7 @@ proc ::distil::measure::vds_margin {path fets skip} {
     }
     if {$least eq ""} { error "measure: every transistor of $path is left out, so no margin can be taken" }
     return [list $least $where]
+}
 
 # ---------------------------------------------------------------- filter core figures
 
