@@ -9,10 +9,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB     := $(wildcard lib/distil/*.tcl)
 CORNERS := tt ss ff sf fs tt_cold tt_hot
 
-.PHONY: all tables size views layout bench update-views test signoff clean help
+.PHONY: all tables size views layout bench update-views test signoff clean help core core-views core-mc core-report
 
 # Build everything
-all: tables size views layout
+all: tables size views layout core-views
 
 tables: build/tables/done
 size: build/size/cdta.dict
@@ -63,7 +63,7 @@ clean:
 
 # List the targets
 help:
-	@echo "make all           build tables, sizing, views and layout (the default)"
+	@echo "make all           build tables, sizing, views, layout and the core's views (the default)"
 	@echo "make tables        tabulate the devices at every corner"
 	@echo "make size          size the chip CHIP=$(CHIP)"
 	@echo "make views         write the netlist, schematic, symbol and device list"
@@ -73,12 +73,14 @@ help:
 	@echo "make test          run the tests"
 	@echo "make signoff       sign off each design with a signoff/*.toml"
 	@echo "make clean         remove build/"
+	@echo "make core-views    write the filter core's netlist and schematic"
+	@echo "make core          run ac and tune at every corner and powerup on the core"
+	@echo "make core-mc       run 40 mismatch samples of the core at tt"
+	@echo "make core-report   print the core's results table"
 	@echo "make help          list the targets"
 
-# ---- filter core: two CDTAs with C1 and C2, on the schematic
+# Run the filter core on its schematic
 CORE_POWERUP := tt ss ff tt_cold tt_hot
-
-.PHONY: core core-views core-mc
 
 core-views: build/cells/core.spice
 

@@ -56,6 +56,7 @@ proc main {argv} {
     set pred [::distil::bench::gm_pred $size $corner]
     set ib [dict get $size ib_port_a]
     set ports [::distil::bench::subckt_ports $netlist cdta]
+    ::distil::bench::dut_line $ports
     set fets [::distil::measure::netlist_fets $netlist cdta]
     set deck [::distil::bench::cell_deck [dict create fets $fets \
         header $header netlist $netlist \

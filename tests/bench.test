@@ -173,7 +173,7 @@ proc show {F} { dict map {k v} $F { format %.6g $v } }
 
 test bench-figures-fake {every figure of the constructed cell against its hand value} -body {
     show [::distil::measure::cell_figures [fake_cell] 10.2e-6]
-} -result {alpha_p 0.99 alpha_n 0.99 gm_pred_err_pct 2 gm_ratio 2 x_copy_err_pct 1 rz_mohm 10000 isupply_ua 4.4 zin_p_kohm 300 zout_x_mohm 100 gm_phase_deg 1.14576 alpha_phase_deg 1.15733}
+} -result {alpha_p 0.99 alpha_n 0.99 gm_pred_err_pct 2 gm_ratio 2 x_copy_err_pct 1 gm_xp1_us 10 gm_xp2_us 10.1 gm_xm_us 9.95 rz_mohm 10000 isupply_ua 4.4 zin_p_kohm 300 zout_x_mohm 100 gm_phase_deg 1.14576 alpha_phase_deg 1.15733}
 
 test bench-figures-n-sign {n to z with the wrong (positive) sign: alpha_n reads -0.99 and the lag about 180 deg} -body {
     set F [::distil::measure::cell_figures [fake_cell {n i(vz) {{0.99 0} {0.99 -0.02}}}] 10.2e-6]
@@ -328,18 +328,18 @@ proc run_bench {envs args} {
     if {$rc && [lindex $::errorCode 0] eq "CHILDSTATUS"} { set rc [lindex $::errorCode 2] }
     return [list $rc $out $e]
 }
-set ::names {alpha_p alpha_n gm_pred_err_pct gm_ratio x_copy_err_pct rz_mohm isupply_ua zin_p_kohm zout_x_mohm gm_phase_deg alpha_phase_deg}
+set ::names {alpha_p alpha_n gm_pred_err_pct gm_ratio x_copy_err_pct gm_xp1_us gm_xp2_us gm_xm_us rz_mohm isupply_ua zin_p_kohm zout_x_mohm gm_phase_deg alpha_phase_deg vds_margin_mv}
 
 # The bench's default netlist is tested by bench-ports-cell; the runs take the views
 # stage's netlist of the second design.
 set ::net [file join $::cases cdta.spice]
 
-test bench-run-tt {the bench at tt prints the eleven figures, each a number, and nothing else} -body {
+test bench-run-tt {the bench at tt prints the fifteen figures, each a number, and nothing else} -body {
     lassign [run_bench [list DISTIL_SIZE_RESULT=$::stub] --corner tt --netlist $::net --dir [file join $::dir tt]] rc out err
     set names {}
     set ok 1
     foreach line [split $out \n] {
-        if {![regexp {^([a-z_]+) = (\S+)$} $line -> n v] || ![::distil::measure::is_number $v]} { set ok 0 }
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> n v] || ![::distil::measure::is_number $v]} { set ok 0 }
         lappend names $n
     }
     set ::tt_out $out

@@ -40,12 +40,14 @@ test margins-stacks-2 {a joining net that is a port is no stack} -body {
 proc margin_fets {} { return {xa {model m} xb {model m} xc {model m}} }
 
 test margins-least-1 {the least margin, least last} -body {
-    distil::measure::vds_margin [file join $::cases three.txt] [margin_fets] {}
-} -result {0.15 xc}
+    lassign [distil::measure::vds_margin [file join $::cases three.txt] [margin_fets] {}] m d
+    list [format %.3f $m] $d
+} -result {0.150 xc}
 
 test margins-least-2 {the least margin, least first} -body {
-    distil::measure::vds_margin [file join $::cases three_reversed.txt] [margin_fets] {}
-} -result {0.15 xa}
+    lassign [distil::measure::vds_margin [file join $::cases three_reversed.txt] [margin_fets] {}] m d
+    list [format %.3f $m] $d
+} -result {0.150 xa}
 
 test margins-least-3 {a device left out does not count} -body {
     lassign [distil::measure::vds_margin [file join $::cases three.txt] [margin_fets] {xc}] m d

@@ -104,10 +104,11 @@ dict for {name m} $::mirrors {
 dict for {name m} $::mirrors {
     test pelgrom-mirror-$name-pole "mirror $name: the size stage's pole gives ngspice's lag at 159.155 kHz within 10 %" -body {
         set op [dict get $::runs $name op]
-        set fp [distil::size::pole [expr {[dict get $op factor] / [dict get $op gm]}] [expr {2.0 * [dict get $op cgg]}]]
+        set fp [distil::size::pole [expr {[dict get $op factor] / [dict get $op gm]}] [expr {2.0 * [dict get $op gate]}]]
         set pred [distil::size::lag_deg $::f_high $fp]
         set sim [mean [lmap s [dict get $::runs $name samples] { lindex $s 1 }]]
         set err [expr {($pred - $sim) / $sim}]
+        puts "pelgrom.test: pole $name predicted [format %.4f $pred] deg, ngspice [format %.4f $sim] deg"
         if {abs($err) > 0.10} { return [format "predicted %.4f deg, ngspice %.4f deg (%+.1f %%)" $pred $sim [expr {100 * $err}]] }
         return ok
     } -result ok

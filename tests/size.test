@@ -122,6 +122,19 @@ foreach {name path past inside lag pattern} {
     } -result {}
 }
 
+foreach {name past inside} {
+    alpha_n_sigma 0.01001 0.010
+    alpha_p_sigma 0.00301 0.003
+    gm_sigma      0.01201 0.012
+} {
+    test size-misses-term-$name-past "a design just past the $name share is named by budget_misses" -body {
+        distil::size::budget_misses [with [list budget mismatch $name] $past] 6.23
+    } -result [list [format "%s %.2f %% over %.2f %%" $name [expr {100 * $past}] [expr {100 * $inside}]]]
+    test size-misses-term-$name-inside "a design at the $name share meets it" -body {
+        distil::size::budget_misses [with [list budget mismatch $name] $inside] 6.23
+    } -result {}
+}
+
 test size-misses-all {a design past all four budgets names all four, in order} -body {
     llength [distil::size::budget_misses [with {budget mismatch f0_sigma_cells} 0.02 {budget phase worst_loop} {ss 7.0} \
         {budget supply nominal_a} 5e-6 {budget supply biquad_worst} {tt_hot 21e-6}] 6.23]
@@ -136,6 +149,7 @@ foreach {name path value} {
     sigma-empty {budget mismatch f0_sigma_cells} {}
     sigma-nan   {budget mismatch f0_sigma_cells} NaN
     cell-nan    {budget supply nominal_a}        NaN
+    term-nan    {budget mismatch gm_sigma}       NaN
 } {
     test size-misses-garbled-$name "a garbled budget value ($name) is refused, not met" -body {
         distil::size::budget_misses [with $path $value] 6.23
@@ -156,7 +170,8 @@ proc pick {a b {lag_budget 1e9}} {
         set ::distil::size::drop_x_choices {0.15}
         proc ::distil::size::design {gm ibc drop_n drop_x} {
             lassign [dict get $::candidates $ibc] lag supply sigma
-            dict create ibc_a $ibc budget [dict create mismatch [dict create f0_sigma_cells $sigma] \
+            dict create ibc_a $ibc budget [dict create mismatch [dict create f0_sigma_cells $sigma \
+                    alpha_n_sigma 0.005 alpha_p_sigma 0.0 gm_sigma 0.008] \
                 phase [dict create worst_loop [list tt $lag]] \
                 supply [dict create nominal_a $supply biquad_worst [list tt_hot 10e-6]]]
         }

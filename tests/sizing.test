@@ -12,7 +12,7 @@ proc close_to {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
 # The golden values below follow from these; a change to one of them is a change of
 # design and must show here first.
 set ::constants {
-    vref 1.5   vcn 1.9   vcp 1.6   kb 8   kc 8   kr 8   outputs {xp1 xp2 xm}
+    vref 1.5   vcn 1.85   vcp 1.6   kb 8   kc 8   kr 8   outputs {xp1 xp2 xm}
     pair_l 1.0   pair_doubling 0.98   pair_finger_w 10.0
     tail_w 0.84   tail_l 20.0   source_w 0.42   source_l 8.0
     gate_w 4.0   gate_l 1.0   cascode_w 2.0   cascode_l 1.0
@@ -20,7 +20,9 @@ set ::constants {
     res_w 0.69   res_mismatch 4.64e-2
     ibc_choices {0.3e-6 0.4e-6 0.5e-6 0.6e-6}   drop_n_choices {0.3 0.4 0.5}   drop_x_choices {0.15 0.2 0.25}
     f0_sigma_max 0.017   isupply_max 5.0e-6   isupply_margin 0.96   biquad_max 20.0e-6
-    bias_share 2.0e-6   node_wiring 20e-15   w_grid 0.01   w_min 0.42
+    bias_share 2.0e-6   w_grid 0.01   w_min 0.42
+    junction 0.45e-15   wiring_gn 23e-15   wiring_d 33e-15   wiring_p 45e-15
+    mismatch_terms {alpha_n_sigma 0.010 alpha_p_sigma 0.003 gm_sigma 0.012}
 }
 
 test sizing-constants {the size stage's design constants} -body {
@@ -56,7 +58,7 @@ test sizing-golden-ports {the result's ports, bias voltages and port currents} -
     set r $::r
     list [dict get $r ports] [dict get $r vref_v] [dict get $r vcn_v] [dict get $r vcp_v] \
         [sig4 [expr {[dict get $r ib_port_a] * 1e6}]] [sig4 [expr {[dict get $r ibc_port_a] * 1e6}]]
-} -result {{p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss} 1.5 1.9 1.6 0.1272 0.05}
+} -result {{p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss} 1.5 1.85 1.6 0.1272 0.05}
 
 test sizing-golden-gm {the predicted gm at every corner, uS} -body {
     dict map {c g} [dict get $::r gm_pred_s] { sig4 [expr {$g * 1e6}] }
@@ -64,7 +66,7 @@ test sizing-golden-gm {the predicted gm at every corner, uS} -body {
 
 test sizing-golden-lag {the loop lag at every corner, deg} -body {
     dict map {c v} [dict get $::r budget phase loop_deg] { sig4 $v }
-} -result {tt 2.732 ss 2.725 ff 2.74 sf 2.731 fs 2.733 tt_cold 2.526 tt_hot 3.033}
+} -result {tt 3.809 ss 3.802 ff 3.818 sf 3.807 fs 3.811 tt_cold 3.49 tt_hot 4.275}
 
 test sizing-golden-budgets {supply, loop budget and mismatch of the reference sizing} -body {
     set b [dict get $::r budget]
@@ -72,7 +74,7 @@ test sizing-golden-budgets {supply, loop budget and mismatch of the reference si
         [sig4 [expr {[lindex [dict get $b supply biquad_worst] 1] * 1e6}]] \
         [sig4 [dict get $b phase loop_budget_deg]] \
         [dict map {k v} [dict get $b mismatch] { sig4 [expr {$v * 100}] }]
-} -result {4.481 tt_hot 14.54 6.231 {alpha_n_sigma 0.9063 alpha_p_sigma 0 x_copy_sigma 0.7599 tail_sigma 0.814 gm_sigma 1.114 f0_sigma_cells 0.9085}}
+} -result {4.481 tt_hot 14.54 6.231 {alpha_n_sigma 0.5971 alpha_p_sigma 0 x_copy_sigma 0.5245 tail_sigma 0.814 gm_sigma 0.9683 f0_sigma_cells 0.747}}
 
 # ---- every device against the design table ------------------------------------------
 # name (NAME_* for units), count, kind, d g s b (r0 r1 b of a resistor), W, L, nf.
@@ -173,27 +175,41 @@ test sizing-devices-planted {the table check names a missing unit, a changed L a
 
 # ---- the loop lag as the sum of its terms -------------------------------------------
 # Each node as C (R + 1/gm) with the tables' values, written out here with their own
-# operating points:
+# operating points. A degenerated gate loads its node with Cgg - Cgs (1 - 1/(1 + gm R)),
+# since its source follows it; junctions count 0.45 fF a um of width on the node.
 #   lag_n  the follower's gate gn: nfet L 2 um at VDS 0.35 V, VSB the n drop, ibc in
-#          W = 0.5 um; R = (1 + gm R) / gm, C = 2 Cgg + 20 fF
+#          W = 0.5 um; R = (1 + gm R) / gm; C = two gates, Cgd and junctions of mng
+#          (nfet L 1 um W 4 um, VDS 0.4 V, VSB 0.8 V) and of mcnc (pfet L 1 um W 2 um,
+#          VSD 1.2 V), and 23 fF of wiring
 #   lag_p  the common-gate input p: R = 1 / gm of mpg (nfet L 1 um W 4 um, VDS 0.6 V,
-#          VSB 0.8 V, ibc); C = Cgd of a pair device (pfet L 1 um, VSD 1.0 V) + 40 fF
+#          VSB 0.8 V, ibc); C = Cgd and junction of a pair device (pfet L 1 um, VSD
+#          1.0 V), junctions of mpg and a load copy, and 45 fF of wiring
 #   lag_g  the load mirror's gate: nfet L 2 um W 1 um at VDS 0.8 V, VSB the x drop,
-#          the pair's half current; C = 2 Cgg + Cgd of the pair + 20 fF, half its lag
+#          the pair's half current; C = two gates, Cgd and junction of the pair, the
+#          diode's junction and 33 fF of wiring; half its lag
 proc lag {fp} { expr {atan(159.155e3 / $fp) * 180.0 / acos(-1)} }
 proc fp {r c} { expr {1.0 / (2.0 * acos(-1) * $r * $c)} }
+proc gate {op w dn} {
+    set f [expr {1.0 + [dict get $op gmid] * $dn}]
+    expr {([dict get $op cggw] - [dict get $op cgsw] * (1.0 - 1.0 / $f)) * $w}
+}
 proc lag_terms {r c} {
+    set j 0.45e-15
     set ibc [dict get $r ibc_a]; set ih [dict get $r ihalf_a]; set wp [dict get $r devices m1a w]
     set dn [dict get $r drop_n_v]; set dx [dict get $r drop_x_v]
     set n [distil::tables::lookup nfet $c -L 2.0 -vds 0.35 -vsb $dn -idw [expr {$ibc / 0.5}]]
+    set fo [distil::tables::lookup nfet $c -L 1.0 -vds 0.4 -vsb 0.8 -idw [expr {$ibc / 4.0}]]
+    set cs [distil::tables::lookup pfet $c -L 1.0 -vds 1.2 -vsb 0 -idw [expr {$ibc / 2.0}]]
     set gm [expr {[dict get $n gmid] * $ibc}]
-    set lag_n [lag [fp [expr {(1.0 + [dict get $n gmid] * $dn) / $gm}] [expr {2.0 * [dict get $n cggw] * 0.5 + 20e-15}]]]
+    set c_gn [expr {2.0 * [gate $n 0.5 $dn] + ([dict get $fo cgdw] + $j) * 4.0 + ([dict get $cs cgdw] + $j) * 2.0 + 23e-15}]
+    set lag_n [lag [fp [expr {(1.0 + [dict get $n gmid] * $dn) / $gm}] $c_gn]]
     set g [distil::tables::lookup nfet $c -L 1.0 -vds 0.6 -vsb 0.8 -idw [expr {$ibc / 4.0}]]
     set p [distil::tables::lookup pfet $c -L 1.0 -vds 1.0 -vsb 0 -idw [expr {$ih / $wp}]]
-    set lag_p [lag [fp [expr {1.0 / ([dict get $g gmid] * $ibc)}] [expr {[dict get $p cgdw] * $wp + 40e-15}]]]
+    set c_p [expr {([dict get $p cgdw] + $j) * $wp + $j * (4.0 + 1.0) + 45e-15}]
+    set lag_p [lag [fp [expr {1.0 / ([dict get $g gmid] * $ibc)}] $c_p]]
     set x [distil::tables::lookup nfet $c -L 2.0 -vds 0.8 -vsb $dx -idw [expr {$ih / 1.0}]]
     set gmx [expr {[dict get $x gmid] * $ih}]
-    set cx [expr {2.0 * [dict get $x cggw] * 1.0 + [dict get $p cgdw] * $wp + 20e-15}]
+    set cx [expr {2.0 * [gate $x 1.0 $dx] + ([dict get $p cgdw] + $j) * $wp + $j * 1.0 + 33e-15}]
     set lag_g [expr {0.5 * [lag [fp [expr {(1.0 + [dict get $x gmid] * $dx) / $gmx}] $cx]]}]
     return [list $lag_n $lag_p $lag_g]
 }
@@ -204,7 +220,7 @@ foreach corner $::corners {
         set ph [dict get $::r budget phase]
         list [close_to [dict get $ph loop_deg $corner] [expr {$lag_n + $lag_p + 2.0 * $lag_g}]] \
             [close_to [dict get $ph gm_phase_deg $corner] $lag_g] \
-            [close_to [dict get $ph alpha_phase_deg $corner] [expr {max($lag_n, $lag_p)}]]
+            [close_to [dict get $ph alpha_phase_deg $corner] $lag_n]
     } -result {1 1 1}
 }
 
@@ -215,34 +231,36 @@ test sizing-lag-worst {the worst loop lag is the largest of the corners', at tt_
 } -result {tt_hot 1}
 
 # The gn node at tt by hand. The tables give, for nfet L = 2 um, VDS = 0.35 V,
-# VSB = 0.3 V, ID/W = 0.4 uA / 0.5 um = 0.8 uA/um: gm/ID = 10.1833 /V and Cgg/W =
-# 5.0805 fF/um. Then gm = 4.0733 uS, 1 + gm R = 1 + 10.1833 x 0.3 = 4.0550,
-# R = 4.0550 / 4.0733 uS = 0.99550 MOhm, C = 2 x 5.0805 x 0.5 + 20 = 25.0805 fF,
-# fp = 1 / (2 pi x 0.99550 MOhm x 25.0805 fF) = 6.3745 MHz and the lag at
-# 159.155 kHz is atan(0.159155 / 6.3745) = 1.4302 deg, the larger of the two input
-# lags at tt.
+# VSB = 0.3 V, ID/W = 0.4 uA / 0.5 um = 0.8 uA/um: gm/ID = 10.1833 /V, Cgg/W =
+# 5.0805 fF/um and Cgs/W = 3.5790 fF/um; Cgd/W is 0.3687 fF/um for mng and 0.2138
+# fF/um for mcnc. Then gm = 4.0733 uS, 1 + gm R = 1 + 10.1833 x 0.3 = 4.0550,
+# R = 4.0550 / 4.0733 uS = 0.99550 MOhm, a gate loads (5.0805 - 3.5790 x 0.75339) x
+# 0.5 = 1.1921 fF, C = 2 x 1.1921 + (0.3687 + 0.45) x 4 + (0.2138 + 0.45) x 2 + 23 =
+# 29.987 fF, fp = 1 / (2 pi x 0.99550 MOhm x 29.987 fF) = 5.3315 MHz and the lag at
+# 159.155 kHz is atan(0.159155 / 5.3315) = 1.7102 deg.
 test sizing-pole-gn {the gn node's pole and lag at tt against the hand calculation} -body {
     set n [distil::tables::lookup nfet tt -L 2.0 -vds 0.35 -vsb 0.3 -idw 0.8e-6]
     set op [distil::size::degenerated tt nfet 0.5 2.0 0.4e-6 0.3 0.35]
     list [format %.4f [dict get $n gmid]] [format %.4f [expr {[dict get $n cggw] * 1e15}]] \
-        [format %.4f [dict get $op factor]] \
-        [format %.4f [expr {[distil::size::pole [expr {[dict get $op factor] / [dict get $op gm]}] \
-            [expr {2.0 * [dict get $op cgg] + 20e-15}]] / 1e6}]] \
-        [format %.4f [dict get $::r budget phase alpha_phase_deg tt]]
-} -result {10.1833 5.0805 4.0550 6.3745 1.4302}
+        [format %.4f [expr {[dict get $n cgsw] * 1e15}]] [format %.4f [dict get $op factor]] \
+        [format %.4f [expr {[dict get $op gate] * 1e15}]] \
+        [format %.3f [dict get $::r budget phase alpha_phase_deg tt]]
+} -result {10.1833 5.0805 3.5790 4.0550 1.1921 1.710}
 
 # ---- the mismatch budget ------------------------------------------------------------
 # The n input's mirror by hand, mirror_sigma nfet 0.5 2.0 {gm/ID 10.1833, 1 + gm R
-# 4.0550} 237.75 with the tables' A_VT = 13.23 mV um and A_beta = 0.1305 % um:
+# 4.0550, slope 0.55460} 237.75 with the tables' A_VT = 13.23 mV um and A_beta =
+# 0.1305 % um. The slope is 1 + ln(9.76008 / 10.1833) / ln(1.1), from gm/ID at 1.1 ID.
 #   sigma VT = 13.23 mV / sqrt(0.5 x 2.0) = 13.23 mV, sigma beta = 0.1305 %
-#   device   = hypot(10.1833 x 0.01323 / 4.0550, 0.001305) / 4.0550 = 0.0081998
+#   device   = hypot(0.55460 x 10.1833 x 0.01323 / 4.0550, 0.001305) / 4.0550 = 0.0045555
 #   resistor = sqrt(2) x 0.0464 / sqrt(0.69 x 237.75) x 3.0550 / 4.0550 = 0.0038598
-#   sigma    = hypot(0.0081998, 0.0038598) = 0.0090628
-test sizing-mismatch-mirror {one degenerated mirror's sigma against the hand value 0.0090628} -body {
+#   sigma    = hypot(0.0045555, 0.0038598) = 0.0059708
+test sizing-mismatch-mirror {one degenerated mirror's sigma against the hand value 0.0059708} -body {
     set pel [distil::tables::pelgrom nfet]
-    list [dict get $pel avt_mv_um] [dict get $pel abeta_pct_um] \
-        [format %.5g [distil::size::mirror_sigma nfet 0.5 2.0 {gmid 10.1833 factor 4.0550} 237.75]]
-} -result {13.23 0.1305 0.0090628}
+    set op [distil::size::degenerated tt nfet 0.5 2.0 0.4e-6 0.3 0.35]
+    list [dict get $pel avt_mv_um] [dict get $pel abeta_pct_um] [format %.5f [dict get $op slope]] \
+        [format %.5g [distil::size::mirror_sigma nfet 0.5 2.0 {gmid 10.1833 factor 4.0550 slope 0.55460} 237.75]]
+} -result {13.23 0.1305 0.55460 0.0059708}
 
 test sizing-mismatch-an {alpha_n_sigma of the budget is the n mirror's sigma at its operating point} -body {
     set op [distil::size::degenerated tt nfet 0.5 2.0 0.4e-6 0.3 0.35]

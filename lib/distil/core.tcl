@@ -270,6 +270,10 @@ proc ::distil::core::circuit {run bias mode {hold_v 1} {ramp_s 0}} {
             lappend lines "* input current into iin; io1, io2 held by 0 V-AC sources at a CDTA input's DC"
             lappend lines "iiin vss iin dc 0 ac 1"
             lappend lines "vio1 io1 vss dc [$n $hold_v]" "vio2 io2 vss dc [$n $hold_v]"
+            # The core has a second DC solution, z2 near vss with CDTA1's follower gate at
+            # vdd, which gmin stepping can land in but no supply ramp or input step
+            # reaches. Source stepping ramps every source together, as a power-up does.
+            lappend lines ".option gminsteps=0"
         }
         ramp {
             if {!($ramp_s > 0)} { error "core: a supply ramp needs a time, not '$ramp_s'" }
@@ -350,6 +354,12 @@ proc ::distil::core::ac {run {options {}}} {
     # Measure each sweep
     set dir [dict get $run dir]
     set op [::distil::measure::read_results [file join $dir op.txt]]
+    foreach node {xcore.z1 xcore.z2} {
+        set v [::distil::measure::real_part [::distil::measure::value_at $op v($node)]]
+        if {abs($v - [dict get $bias vref_v]) > 0.1} {
+            error "[dict get $run bench]: the op has v($node) = [format %.4g $v] V, more than 0.1 V off vref: the core sits in its second DC solution"
+        }
+    }
     set figures {}
     for {set k 1} {$k <= [llength $ibs]} {incr k} {
         set bp [::distil::measure::to_db [::distil::measure::read_wrdata [file join $dir bp_$k.txt]] "Io1/Iin"]

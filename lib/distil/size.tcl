@@ -33,7 +33,7 @@ namespace eval ::distil::size {
     variable isupply_margin 0.96  ;# share of the row the nominal estimate may take
     variable biquad_max 20.0e-6   ;# the biquad's isupply_ua row, A
     variable bias_share 2.0e-6    ;# the bias generator's supply at 27 C, A
-    variable junction 0.3e-15     ;# drain and source junctions a um of width on a node, F
+    variable junction 0.45e-15    ;# drain and source junctions a um of width on a node, F
     # Wiring of the loop nodes, fitted to the cell bench on the extraction of the
     # second layout (gn 35 fF, da 20 fF and p 31 fF extracted, coupling included)
     variable wiring_gn 23e-15     ;# the follower's gate, F
@@ -115,15 +115,19 @@ proc ::distil::size::units {devicesVar name k kind d g s b w l} {
 }
 
 # The operating point of a degenerated mirror unit: gm/ID of its device, the
-# degeneration factor 1 + gm R with gm R = (gm/ID) * drop, and the slope
-# d ln(gm) / d ln(ID), which is 1 in weak inversion and falls towards 1/2 in strong.
+# degeneration factor 1 + gm R with gm R = (gm/ID) * drop, the slope
+# d ln(gm) / d ln(ID), which is 1 in weak inversion and falls towards 1/2 in strong,
+# and the gate's load on its node. The source follows the gate, so Cgs loads the
+# node only by 1 / (1 + gm R) of itself.
 proc ::distil::size::degenerated {corner kind w l id drop vds} {
     set p [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {$id / $w}]]
     set q [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {1.1 * $id / $w}]]
     set gmid [dict get $p gmid]
     set slope [expr {1.0 + log([dict get $q gmid] / $gmid) / log(1.1)}]
-    return [dict create gmid $gmid factor [expr {1.0 + $gmid * $drop}] gm [expr {$gmid * $id}] \
-        cgg [expr {[dict get $p cggw] * $w}] vgs [dict get $p vgs] slope $slope]
+    set factor [expr {1.0 + $gmid * $drop}]
+    return [dict create gmid $gmid factor $factor gm [expr {$gmid * $id}] \
+        cgg [expr {[dict get $p cggw] * $w}] vgs [dict get $p vgs] slope $slope \
+        gate [expr {([dict get $p cggw] - [dict get $p cgsw] * (1.0 - 1.0 / $factor)) * $w}]]
 }
 
 # sigma of a degenerated 1:1 mirror's small-signal gain. A device's VT and beta error
@@ -196,6 +200,7 @@ proc ::distil::size::design {gm ibc drop_n drop_x} {
     variable cascode_w; variable cascode_l; variable n_mirror_w; variable n_mirror_l
     variable x_mirror_w; variable x_mirror_l; variable res_w
     if {![string is double -strict $gm] || $gm <= 0} { error "size: gm '$gm' is not a positive number" }
+    if {$kc % $kr} { error "size: kr = $kr does not divide kc = $kc, so the p sink's reference takes no whole number of units" }
 
     # Size the pair
     lassign [pair_point tt] idw_pair gmid_pair
@@ -278,7 +283,10 @@ proc ::distil::size::phase_budget {r} {
     foreach c [::distil::corners::names] {
         set nm [degenerated $c nfet $n_mirror_w $n_mirror_l $ibc [dict get $r drop_n_v] 0.35]
         set r_gn [expr {[dict get $nm factor] / [dict get $nm gm]}]
-        set c_gn [expr {2.0 * [dict get $nm cgg] + $junction * ($gate_w + $cascode_w) + $wiring_gn}]
+        set fo [::distil::tables::lookup nfet $c -L $gate_l -vds 0.4 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
+        set cs [::distil::tables::lookup pfet $c -L 1.0 -vds 1.2 -vsb 0 -idw [expr {$ibc / $cascode_w}]]
+        set c_gn [expr {2.0 * [dict get $nm gate] + ([dict get $fo cgdw] + $junction) * $gate_w \
+            + ([dict get $cs cgdw] + $junction) * $cascode_w + $wiring_gn}]
         set lag_n [lag_deg $f_phase [pole $r_gn $c_gn]]
 
         set cg [::distil::tables::lookup nfet $c -L $gate_l -vds 0.6 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
@@ -288,7 +296,7 @@ proc ::distil::size::phase_budget {r} {
 
         set xm [degenerated $c nfet $x_mirror_w $x_mirror_l $ihalf [dict get $r drop_x_v] 0.8]
         set r_d [expr {[dict get $xm factor] / [dict get $xm gm]}]
-        set c_d [expr {2.0 * [dict get $xm cgg] + ([dict get $pp cgdw] + $junction) * $wpair + $junction * $x_mirror_w + $wiring_d}]
+        set c_d [expr {2.0 * [dict get $xm gate] + ([dict get $pp cgdw] + $junction) * $wpair + $junction * $x_mirror_w + $wiring_d}]
         set lag_g [expr {0.5 * [lag_deg $f_phase [pole $r_d $c_d]]}]
 
         dict set gm_lag $c $lag_g
@@ -375,30 +383,40 @@ proc ::distil::size::cdta {gm {lag_budget_deg 1e9}} {
         }
     }
     if {$best eq ""} {
-        error "size: no branch current and degeneration meets the budgets for gm [format %.3g [expr {$gm * 1e6}]] uS ([lindex $misses end])"
+        error "size: no branch current and degeneration meets the budgets for gm [format %.3g [expr {$gm * 1e6}]] uS ([join [lindex $misses end] {, }])"
     }
     return [lindex $best 2]
 }
 
-# The budgets a design misses, as short phrases; empty when it meets all four
+# The budgets a design misses, as short phrases; empty when it meets all four. A
+# budget figure that is not a number stops, since it can neither pass nor miss.
 proc ::distil::size::budget_misses {r lag_budget_deg} {
-    variable f0_sigma_max; variable isupply_max; variable biquad_max
-    set out {}
+    variable f0_sigma_max; variable isupply_max; variable isupply_margin; variable biquad_max
     variable mismatch_terms
-    set s [dict get $r budget mismatch f0_sigma_cells]
+    set out {}
+    set s [figure $r budget mismatch f0_sigma_cells]
     if {$s > $f0_sigma_max} { lappend out [format "sigma(f0) %.2f %% over %.2f %%" [expr {100 * $s}] [expr {100 * $f0_sigma_max}]] }
     dict for {term share} $mismatch_terms {
-        set s [dict get $r budget mismatch $term]
+        set s [figure $r budget mismatch $term]
         if {$s > $share} { lappend out [format "%s %.2f %% over %.2f %%" $term [expr {100 * $s}] [expr {100 * $share}]] }
     }
     lassign [dict get $r budget phase worst_loop] c v
-    if {$v > $lag_budget_deg} { lappend out [format "loop lag %.3g deg at %s over %.3g deg" $v $c $lag_budget_deg] }
-    set i [dict get $r budget supply nominal_a]
-    variable isupply_margin
+    if {[figure [list v $v] v] > $lag_budget_deg} { lappend out [format "loop lag %.3g deg at %s over %.3g deg" $v $c $lag_budget_deg] }
+    set i [figure $r budget supply nominal_a]
     if {$i > $isupply_margin * $isupply_max} { lappend out [format "cell supply %.3f uA over %.2f uA" [expr {$i * 1e6}] [expr {$isupply_margin * $isupply_max * 1e6}]] }
     lassign [dict get $r budget supply biquad_worst] c v
-    if {$v > $biquad_max} { lappend out [format "biquad supply %.2f uA at %s over %.1f uA" [expr {$v * 1e6}] $c [expr {$biquad_max * 1e6}]] }
+    if {[figure [list v $v] v] > $biquad_max} { lappend out [format "biquad supply %.2f uA at %s over %.1f uA" [expr {$v * 1e6}] $c [expr {$biquad_max * 1e6}]] }
     return $out
+}
+
+# A budget figure of a result: a finite number, or a stop naming it
+proc ::distil::size::figure {r args} {
+    if {![dict exists $r {*}$args]} { error "size: the design has no [join $args { }]" }
+    set v [dict get $r {*}$args]
+    if {![string is double -strict $v] || $v != $v || abs($v) > 1e300} {
+        error "size: [lindex $args end] of the design is '$v', not a number"
+    }
+    return $v
 }
 
 # The sizing result of a chip: CDTA1 at gm1 of the chip's Table 1 solution, with its
