@@ -13,8 +13,11 @@ extracted CDTA at the seven corners, SIGNOFF PASS, on the tree of commit 4d83f85
 the same day; its figures are in build/signoff/cdta/spec/table.md of that run.
 
 Severity is the finding's own where it gives one; otherwise high where the fault
-breaks a binding row and medium where it does not, with the reason. R10 to R17 are
-open: the CDTA redesign that answers them is the next piece of work.
+breaks a binding row and medium where it does not, with the reason. N1 to N4 are
+findings of the second CDTA's own work. *Sign-off of 2026-12-24* is ``signoff run
+signoff/cdta.toml`` on the second design's extracted cell, SIGNOFF PASS, by ``.ci/run``
+on a clean clone; ``make core`` and ``make core-mc`` ran the filter core on its
+schematic the same day.
 
 .. list-table::
    :header-rows: 1
@@ -149,89 +152,94 @@ open: the CDTA redesign that answers them is the next piece of work.
      - the first cell's mirrors cannot meet the f0 mismatch row
      - Mirrors of 2.4 um2 (nfet) and 6.1 um2 (pfet) at 0.25 uA: sigma(alpha_p) 5.2 %,
        alpha_n 4.5 %, gm 4.2 %, 33 of 40 samples outside 0.97 to 1.03; sigma(f0)/f0
-       about 9 % against 3 %. Current cell: mirrors 0.61 x 4 um (nfet) and
-       1.53 x 4 um (pfet) in cells/cdta.spice; ``distil-gm size chips/ref.tcl``,
-       2026-12-23: sigma(f0)/f0 from the cells 9.7 %.
+       about 9 % against 3 %. The first cell's size stage gave 9.7 %.
      - high (judged: breaks f0_mismatch)
-     - None yet (next issue). Plan: mirrors source-degenerated with res_xhigh_po,
-       tails as long-L stacks, w0^2 = an1 ap2 k1 k2 gm1 gm2 / (C1 C2) in the size
-       budget.
-     - Asked for: cell_match rows under 40 samples; the filter core's ``mc`` on its
-       schematic, sigma(f0)/mean at most 2.5 %.
-     - open
+     - Second design: the p input is a common-gate nfet (no mirror in ap), the n
+       input a follower over a res_xhigh_po-degenerated mirror, each output its own
+       transconductor with a degenerated load mirror and a tail of stacked L = 20 um
+       units. The size stage's budget is w0^2 = an1 ap2 k1 k2 gm1 gm2 / (C1 C2), with
+       a share a term (alpha_n 1.0 %, alpha_p 0.3 %, gm 1.2 %).
+     - Sign-off of 2026-12-24 (``.ci/run``, clean clone), 40 samples at tt on the
+       extracted cell: sigma alpha_n 0.49 %, alpha_p 0.0006 %, gm of xp1, xp2, xm
+       0.88, 0.86, 0.79 %. ``make core-mc``, 2026-12-24: the filter core's
+       sigma(f0)/mean 0.90 % over 40 samples against 2.0 %.
+     - answered
    * - R11
      - one vss-referenced vref biases both cascode types
      - pfet cascode at -6 mV of saturation at fs, 125 C, and in triode (-160 mV) at
-       ff, 125 C, 3.6 V. Current cell: every cascode gate, nfet and pfet, and m2's
-       gate on vref (cells/cdta.spice).
-     - medium (judged: seen at corner crossings outside the seven corners, where
-       sign-off of 2026-12-23 passed)
-     - None yet (next issue). Plan: cascode biases vcn (from vss) and vcp (from vdd)
-       from the bias block; 100 mV of VDS - VDSAT on every branch.
-     - Asked for: an operating point at every corner and at the crossings.
-     - open
+       ff, 125 C, 3.6 V.
+     - medium (judged: seen at corner crossings outside the seven corners)
+     - Own cascode biases vcn (1.85 V from vss) and vcp (1.6 V); the cell bench prints
+       the least VDS - VDSAT over every transistor, the upper devices of the tail
+       stacks left out. vcn 1.9 V left the follower mng at 80 mV at sf, 125 C.
+     - Sign-off of 2026-12-24: vds_margin rows at least 100 mV, read 203 mV at the
+       seven corners, 181 mV at ss, -40 C, 135 mV at ff, 125 C, 3.0 V (144 mV at
+       3.6 V), 119 mV at sf, 125 C.
+     - answered; the bias block must give vcn and vcp
    * - R12
      - tables swept at W = 5 um miss the narrow-device model bins
      - A 0.6 um device: VSG 62 to 94 mV off the tables, gds 2.5x (nfet cascode 10.2
-       against 25.9 nS); gm within 0.6 %. Current cell: mirrors 0.61 and 0.62 um,
-       sources 0.42 um wide (cells/cdta.spice); its gm holds, gm_pred_err_pct at most
-       0.73 % in sign-off of 2026-12-23.
-     - medium (judged: gm, which the binding rows use, holds; headroom and rz
-       estimates are off)
-     - None yet (next issue). Plan: tables at the widths used, or an operating point
-       check of each pick.
-     - Asked for: a test of one narrow device's table value against its operating
-       point.
-     - open
+       against 25.9 nS); gm within 0.6 %. The second design's mirrors are 0.5 and
+       1.0 um wide.
+     - medium (judged: gm, which the binding rows use, holds; the estimates use the
+       narrow devices)
+     - The size stage checks its pick with an operating point of each device the
+       budgets use, at its own width and fingers at every corner, takes the budgets
+       again on those points and refuses a pick that then misses one. The tables'
+       gm/ID and VGS of the n mirror's 0.5 um device read 10.18 /V and 1.074 V, the
+       device itself 10.12 /V and 1.066 V at tt.
+     - tests/opcheck.test; ``distil-gm size chips/ref.tcl``, 2026-12-24: loop lag
+       4.28 deg and sigma(f0) 0.750 % on the operating points, 4.28 deg and 0.747 %
+       on the tables.
+     - answered
    * - R13
      - an instance m= leaves the kit's mult at 1
      - An m=8 device on the schematic draws one device's mismatch: x_copy error 4.0 %
-       mean with m= against 3.1 % with separate instances. Current cell: mcp, mcn and
-       mt at m=8, the gm mirrors and x copies at m=2 (cells/cdta.spice).
-     - medium (judged: misstates the schematic's mismatch; no row at the nominal
-       point moves)
-     - None yet (next issue). Plan: parallel copies as separate instances, as the
-       layout draws them.
-     - Asked for: the cell_match rows on the schematic and on the extracted netlist
-       agree.
-     - open
+       mean with m= against 3.1 % with separate instances.
+     - medium (judged: misstates the schematic's mismatch)
+     - Every parallel copy is a separate instance (mcz_1 to mcz_16 and so on), as the
+       layout draws them; no m= in cells/cdta.spice. nf > 1 is left to the wide pair:
+       at L = 20 um, 16 fingers of 0.42 um carried half the current of 16 separate
+       devices, and 4 fingers stopped ngspice (Vsat not positive).
+     - tests/sizing.test (every device's count, W, L and nf against the design
+       table); the cell_match rows of sign-off of 2026-12-24 on the extraction.
+     - answered
    * - R14
      - the x outputs saturate at about 1 uA while an input is class A at ibc
      - At power-up z can sit at a rail: x1 sinks 1.04 uA from p2's 0.265 uA diode and
-       the p node collapses; recovery is unverified. Current cell: IB = 1.018 uA
-       against ibc = 0.25 uA (cells/cdta.spice header).
+       the p node collapses; recovery was unverified.
      - high (judged: a loop held at a rail fails every binding row of the biquad)
-     - None yet (next issue). Plan: bench ``powerup`` (10 us and 10 ms ramps) on the
-       filter core and the biquad at every corner.
-     - Asked for: ``powerup`` settles to the DC point and repeats the AC figures.
-     - open
+     - The filter core's ``powerup`` bench: supply ramps of 10 us and 10 ms with every
+       bias following the supply. See N1 for a second DC solution that no ramp
+       reaches.
+     - ``make core``, 2026-12-24: z1 and z2 within 0.02 mV of the op after both ramps
+       at tt, ss, ff, tt_cold and tt_hot, no node off by 10 mV, the AC figures
+       unchanged to 0.01 %; sf and fs not run.
+     - answered on the schematic; the biquad's own bench is open
    * - R15
      - the loop's excess phase breaks the BP peak row
-     - About 12 deg in the loop from the extracted cell: Q 1.26, +2 dB; a probe of two
-       extracted first cells with ideal 10 pF read Q 1.19 to 1.23 and +1.5 to +1.8 dB
-       (schematic Q 1.04, +0.46 dB at tt); with an ideal 17 kOhm in series with C2,
-       Q 0.97 to 1.03 and -0.14 to +0.37 dB at the seven corners. Current cell:
-       sign-off of 2026-12-23, gm_phase_deg 2.86 and alpha_phase_deg 3.07 deg
-       (tt_hot), against 0.93 and 0.88 deg estimated by ``distil-gm size
-       chips/ref.tcl``, 2026-12-23, and the 6.23 deg loop budget at Q = 1.
+     - About 12 deg in the first cell's extracted loop: Q 1.26, +2 dB; two extracted
+       first cells with ideal 10 pF read Q 1.19 to 1.23 and +1.5 to +1.8 dB.
      - high
-     - None yet (next issue). Plan: degeneration off the capacitive nodes, a compact
-       layout with short loop nets, a stated compensation (a series res_xhigh_po with
-       C2), the budget net of the cell's H0 error, lag per node as C (R + 1/gm) with
-       extracted C.
-     - Asked for: the lag estimate held to the extracted bench within 25 %; Q and BP
-       peak of the filter core on its schematic, then of the extracted biquad.
-     - open
+     - Second design: no degeneration on p, n or the pairs' output drains; the lag
+       estimate takes each node as C (R + 1/gm) with bootstrapped gates, junctions and
+       wiring fitted to the extracted cell. The loop estimate is 3.5 to 4.3 deg
+       against 6.23 deg, so no compensation is added.
+     - Sign-off of 2026-12-24: gm_phase_deg at most 0.89 deg, alpha_phase_deg at most
+       1.93 deg (extracted). ``tclsh benches/ac.tcl --cdta`` the extracted cell,
+       2026-12-24: Q 1.04 to 1.06 and BP peak +0.42 to +0.57 dB at the seven
+       corners. The biquad's own extraction is open.
+     - answered for the cells; the biquad is open
    * - R16
      - CDTA1 at 0.5 uA a branch exceeds the cell supply row
-     - 4 x 0.5 + 1.0 + 0.75 + 3 x 0.5 + 0.2 = 5.45 uA against at most 5.0 uA. Current
-       cell (0.25 uA branches): isupply_ua 4.59 uA (ff), sign-off of 2026-12-23; the
-       fault is in the planned cell.
+     - 4 x 0.5 + 1.0 + 0.75 + 3 x 0.5 + 0.2 = 5.45 uA against at most 5.0 uA.
      - high
-     - None yet (next issue). Plan: the size stage holds 5.0 uA a cell as a fourth
-       budget; CDU branches about 0.4 uA, reference diodes at 1:16.
-     - Asked for: the cell's isupply_ua row in sign-off.
-     - open
+     - The size stage holds 0.96 x 5.0 uA a cell as a budget. The second design's CDU
+       needs 3 ibc from vdd instead of 4, and the three transconductors 3 IB with no
+       folding branches: 4.48 uA by formula at ibc = 0.4 uA.
+     - Sign-off of 2026-12-24: isupply_ua at most 4.457 uA (tt_hot); ``distil-gm
+       size``: the biquad 14.54 uA at tt_hot with core-following currents.
+     - answered
    * - R17
      - the trim DAC's mismatch was given half weight in f0
      - One DAC feeds IB1 and IB2, so its error enters w0 whole: with core 0.6 %, DAC
@@ -271,3 +279,42 @@ open: the CDTA redesign that answers them is the next piece of work.
      - answered in solve and size; open: predict's Q and peak of the biquad at every
        corner, the extracted chip at Q about 5 (biquad not built), wiring in the
        estimate (R15)
+   * - N1
+     - the filter core has a second DC solution
+     - ngspice's op finds z2 near vss (0.14 to 0.15 V) with CDTA1's follower gate at
+       vdd, at io holds of 0.813 V and in 3 of 40 mismatch samples (seeds 15, 18, 32)
+       even by source stepping; a transient started there stays. Supply ramps of
+       10 us and 10 ms, and input steps of +/-2 and +/-5 uA for 30 us, all settle to
+       the normal point.
+     - high (judged: a latched biquad fails every row)
+     - The core benches solve the op by source stepping, check z1 and z2 against vref,
+       and start a latched op again from the end of a 10 us supply ramp. The cell is
+       not changed yet: the state's basin is not known.
+     - tests/core.test core-restart-seed-15; ``make core-mc``, 2026-12-24, 3 restarts
+       of 40.
+     - open
+   * - N2
+     - the kit's g5v0d10v5 models break with narrow fingers at L = 20 um
+     - pfet W 6.72 nf 16 L 20 carries 0.515 uA where 16 single 0.42 um devices carry
+       1.0 uA at the same bias; W 1.68 nf 4 L 20 stops ngspice (Vsat not positive).
+     - medium (judged: a unit count written as nf would misstate every ratio)
+     - Every unit is a separate single-finger instance; only the pair uses nf, at 8.66
+       um a finger.
+     - tests/sizing.test (nf of every device against the design table)
+     - answered
+   * - N3
+     - the gm prediction is for the named corner only
+     - At the crossings the cell bench reads gm_pred_err_pct 18 to 33 %, since it takes
+       the prediction of the named corner while the crossing moves the temperature.
+     - medium (judged: the row holds at the seven corners it is written for)
+     - None: the tables hold the seven corners, and the tool predicts there only.
+     - ``signoff sim signoff/cdta.toml cell --schematic --at``, 2026-12-23
+     - open
+   * - N4
+     - the layout script's single-band fallback is not DRC clean
+     - A device list whose groups differ from the second design's is drawn in one
+       band, and there Magic finds 8 n-well overlap errors (diff/tap.19).
+     - medium (judged: the reference chip's list draws clean)
+     - None yet.
+     - tests/layout.test layout-magic-fixture, a listed miss
+     - open

@@ -65,14 +65,20 @@ test sizing-golden-gm {the predicted gm at every corner, uS} -body {
 } -result {tt 9.955 ss 9.958 ff 9.951 sf 9.94 fs 9.971 tt_cold 12.46 tt_hot 7.626}
 
 test sizing-golden-lag {the loop lag at every corner, deg} -body {
-    dict map {c v} [dict get $::r budget phase loop_deg] { sig4 $v }
+    dict map {c v} [dict get $::r budget_tables phase loop_deg] { sig4 $v }
 } -result {tt 3.809 ss 3.802 ff 3.818 sf 3.807 fs 3.811 tt_cold 3.49 tt_hot 4.275}
 
+# The budgets below are those of the tables; the size stage then takes them again on
+# the picked devices' own operating points (opcheck.test), and reports those.
+test sizing-golden-checked {the loop lag and sigma(f0) on the devices' own operating points} -body {
+    list [sig4 [lindex [dict get $::r budget phase worst_loop] 1]] [sig4 [expr {100 * [dict get $::r budget mismatch f0_sigma_cells]}]]
+} -result {4.282 0.7495}
+
 test sizing-golden-budgets {supply, loop budget and mismatch of the reference sizing} -body {
-    set b [dict get $::r budget]
+    set b [dict get $::r budget_tables]
     list [sig4 [expr {[dict get $b supply nominal_a] * 1e6}]] [dict get $b supply worst_corner] \
         [sig4 [expr {[lindex [dict get $b supply biquad_worst] 1] * 1e6}]] \
-        [sig4 [dict get $b phase loop_budget_deg]] \
+        [sig4 [dict get $::r budget phase loop_budget_deg]] \
         [dict map {k v} [dict get $b mismatch] { sig4 [expr {$v * 100}] }]
 } -result {4.481 tt_hot 14.54 6.231 {alpha_n_sigma 0.5971 alpha_p_sigma 0 x_copy_sigma 0.5245 tail_sigma 0.814 gm_sigma 0.9683 f0_sigma_cells 0.747}}
 
@@ -217,7 +223,7 @@ proc lag_terms {r c} {
 foreach corner $::corners {
     test sizing-lag-$corner "loop lag at $corner = lag_n + lag_p + 2 lag_g, each term from the tables" -body {
         lassign [lag_terms $::r $corner] lag_n lag_p lag_g
-        set ph [dict get $::r budget phase]
+        set ph [dict get $::r budget_tables phase]
         list [close_to [dict get $ph loop_deg $corner] [expr {$lag_n + $lag_p + 2.0 * $lag_g}]] \
             [close_to [dict get $ph gm_phase_deg $corner] $lag_g] \
             [close_to [dict get $ph alpha_phase_deg $corner] $lag_n]
@@ -225,7 +231,7 @@ foreach corner $::corners {
 }
 
 test sizing-lag-worst {the worst loop lag is the largest of the corners', at tt_hot} -body {
-    set ph [dict get $::r budget phase]
+    set ph [dict get $::r budget_tables phase]
     set top [tcl::mathfunc::max {*}[dict values [dict get $ph loop_deg]]]
     list [lindex [dict get $ph worst_loop] 0] [expr {[lindex [dict get $ph worst_loop] 1] == $top}]
 } -result {tt_hot 1}
@@ -244,7 +250,7 @@ test sizing-pole-gn {the gn node's pole and lag at tt against the hand calculati
     list [format %.4f [dict get $n gmid]] [format %.4f [expr {[dict get $n cggw] * 1e15}]] \
         [format %.4f [expr {[dict get $n cgsw] * 1e15}]] [format %.4f [dict get $op factor]] \
         [format %.4f [expr {[dict get $op gate] * 1e15}]] \
-        [format %.3f [dict get $::r budget phase alpha_phase_deg tt]]
+        [format %.3f [dict get $::r budget_tables phase alpha_phase_deg tt]]
 } -result {10.1833 5.0805 3.5790 4.0550 1.1921 1.710}
 
 # ---- the mismatch budget ------------------------------------------------------------
@@ -264,17 +270,17 @@ test sizing-mismatch-mirror {one degenerated mirror's sigma against the hand val
 
 test sizing-mismatch-an {alpha_n_sigma of the budget is the n mirror's sigma at its operating point} -body {
     set op [distil::size::degenerated tt nfet 0.5 2.0 0.4e-6 0.3 0.35]
-    close_to [dict get $::r budget mismatch alpha_n_sigma] [distil::size::mirror_sigma nfet 0.5 2.0 $op 237.75]
+    close_to [dict get $::r budget_tables mismatch alpha_n_sigma] [distil::size::mirror_sigma nfet 0.5 2.0 $op 237.75]
 } -result 1
 
 test sizing-mismatch-x {x_copy_sigma is half the load mirror's sigma at its operating point} -body {
     set ih [dict get $::r ihalf_a]
     set op [distil::size::degenerated tt nfet 1.0 2.0 $ih 0.15 0.8]
-    close_to [dict get $::r budget mismatch x_copy_sigma] [expr {0.5 * [distil::size::mirror_sigma nfet 1.0 2.0 $op 93.43]}]
+    close_to [dict get $::r budget_tables mismatch x_copy_sigma] [expr {0.5 * [distil::size::mirror_sigma nfet 1.0 2.0 $op 93.43]}]
 } -result 1
 
 test sizing-mismatch-f0 {f0_sigma_cells = 0.5 sqrt(an^2 + 2 gm^2), gm = hypot(x copy, tail)} -body {
-    set m [dict get $::r budget mismatch]
+    set m [dict get $::r budget_tables mismatch]
     set gm [expr {hypot([dict get $m x_copy_sigma], [dict get $m tail_sigma])}]
     list [close_to [dict get $m gm_sigma] $gm] \
         [close_to [dict get $m f0_sigma_cells] [expr {0.5 * sqrt([dict get $m alpha_n_sigma] ** 2 + 2.0 * $gm ** 2)}]]

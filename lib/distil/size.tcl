@@ -42,6 +42,9 @@ namespace eval ::distil::size {
     variable w_grid 0.01          ;# width grid, um
     variable w_min 0.42           ;# the kit's least width of the 5 V devices, um
     variable f_phase 159.155e3    ;# where the lags are taken (the chip's f0), Hz
+    variable measured {}          ;# operating points of the picked devices, from op_check
+    variable measured_last {}     ;# the points of the last check, kept for its report
+    variable wanted {}            ;# the points the budgets looked up, while op_check lists them
 }
 
 proc ::distil::size::round_width {w} {
@@ -89,6 +92,18 @@ proc ::distil::size::pair_density {corner vsd} {
     return $ok
 }
 
+# One device's operating point: gm/ID, VGS and Cgg, Cgs, Cgd a um of width, for a
+# device of width w and length l carrying id at |VDS| vds and |VSB| vsb. An operating
+# point measured by op_check for this very device stands in for the tables, which
+# are swept at one width.
+proc ::distil::size::point {kind corner l vds vsb id w} {
+    variable measured; variable wanted
+    set key [list $kind $corner $l $vds $vsb [format %.6g $id] $w]
+    if {[dict exists $measured $key]} { return [dict get $measured $key] }
+    dict set wanted $key 1
+    return [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $vsb -idw [expr {$id / $w}]]
+}
+
 proc ::distil::size::device {kind d g s b w l} {
     return [dict create kind $kind d $d g $g s $s b $b w $w l $l nf 1 m 1]
 }
@@ -120,8 +135,8 @@ proc ::distil::size::units {devicesVar name k kind d g s b w l} {
 # and the gate's load on its node. The source follows the gate, so Cgs loads the
 # node only by 1 / (1 + gm R) of itself.
 proc ::distil::size::degenerated {corner kind w l id drop vds} {
-    set p [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {$id / $w}]]
-    set q [::distil::tables::lookup $kind $corner -L $l -vds $vds -vsb $drop -idw [expr {1.1 * $id / $w}]]
+    set p [point $kind $corner $l $vds $drop $id $w]
+    set q [point $kind $corner $l $vds $drop [expr {1.1 * $id}] $w]
     set gmid [dict get $p gmid]
     set slope [expr {1.0 + log([dict get $q gmid] / $gmid) / log(1.1)}]
     set factor [expr {1.0 + $gmid * $drop}]
@@ -283,14 +298,14 @@ proc ::distil::size::phase_budget {r} {
     foreach c [::distil::corners::names] {
         set nm [degenerated $c nfet $n_mirror_w $n_mirror_l $ibc [dict get $r drop_n_v] 0.35]
         set r_gn [expr {[dict get $nm factor] / [dict get $nm gm]}]
-        set fo [::distil::tables::lookup nfet $c -L $gate_l -vds 0.4 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
-        set cs [::distil::tables::lookup pfet $c -L 1.0 -vds 1.2 -vsb 0 -idw [expr {$ibc / $cascode_w}]]
+        set fo [point nfet $c $gate_l 0.4 0.8 $ibc $gate_w]
+        set cs [point pfet $c 1.0 1.2 0 $ibc $cascode_w]
         set c_gn [expr {2.0 * [dict get $nm gate] + ([dict get $fo cgdw] + $junction) * $gate_w \
             + ([dict get $cs cgdw] + $junction) * $cascode_w + $wiring_gn}]
         set lag_n [lag_deg $f_phase [pole $r_gn $c_gn]]
 
-        set cg [::distil::tables::lookup nfet $c -L $gate_l -vds 0.6 -vsb 0.8 -idw [expr {$ibc / $gate_w}]]
-        set pp [::distil::tables::lookup pfet $c -L 1.0 -vds 1.0 -vsb 0 -idw [expr {$ihalf / $wpair}]]
+        set cg [point nfet $c $gate_l 0.6 0.8 $ibc $gate_w]
+        set pp [point pfet $c 1.0 1.0 0 $ihalf $wpair]
         set c_p [expr {([dict get $pp cgdw] + $junction) * $wpair + $junction * ($gate_w + $x_mirror_w) + $wiring_p}]
         set lag_p [lag_deg $f_phase [pole [expr {1.0 / ([dict get $cg gmid] * $ibc)}] $c_p]]
 
@@ -419,6 +434,115 @@ proc ::distil::size::figure {r args} {
     return $v
 }
 
+# Check the picked devices with operating points
+# Every point the budgets of design R looked up in the tables is simulated as the
+# device itself, its width and fingers included, at every corner: its drain sits
+# VDS and its source VSB off the body, and a DC sweep of its gate finds the VGS of
+# its drain current. The measured
+# points then stand in for the tables, and the budgets are taken again. Returns
+# the design with those budgets; the table-based ones go to budget_tables.
+proc ::distil::size::op_check {r} {
+    variable measured; variable measured_last; variable wanted; variable pair_finger_w
+    set models {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
+    set measured {}
+    set wanted {}
+    design [dict get $r gm_target_s] [dict get $r ibc_a] [dict get $r drop_n_v] [dict get $r drop_x_v]
+    set keys [dict keys $wanted]
+    if {![llength $keys]} { error "size: the budgets looked up no device, so nothing can be checked" }
+
+    # Write one deck a corner
+    set root [file join $::distil::root build size op]
+    set cmds {}; set decks {}
+    foreach corner [::distil::corners::names] {
+        set lines [list "* operating points of the picked devices, corner $corner; written by distil-gm size" \
+            [string trimright [::distil::corners::header $corner] \n]]
+        set k 0
+        foreach key $keys {
+            lassign $key kind c l vds vsb id w
+            if {$c ne $corner} continue
+            incr k
+            set model [dict get $models $kind]
+            set nf [expr {$w > $pair_finger_w ? int(ceil($w / $pair_finger_w)) : 1}]
+            set sign [expr {$kind eq "nfet" ? 1 : -1}]
+            lappend lines "vs$k s$k 0 [expr {$sign * $vsb}]" "vd$k d$k 0 [expr {$sign * ($vsb + $vds)}]"
+            lappend lines "vg$k g$k 0 [expr {$sign * $vsb}]"
+            lappend lines "x$k d$k g$k s$k 0 $model w=$w l=$l nf=$nf m=1"
+        }
+        lappend lines ".control"
+        set j 0
+        foreach key $keys {
+            lassign $key kind c l vds vsb id w
+            if {$c ne $corner} continue
+            incr j
+            set sign [expr {$kind eq "nfet" ? 1 : -1}]
+            set from [expr {$sign * $vsb}]
+            set to [expr {$sign * ($vsb + 3.0)}]
+            lappend lines "dc vg$j $from $to [expr {$sign * 0.002}]" \
+                "meas dc m$j when i(vd$j)=[expr {-$sign * $id}]" "alter vg$j dc = m$j"
+        }
+        lappend lines "op"
+        for {set j 1} {$j <= $k} {incr j} {
+            set kind [lindex [lsearch -inline -all -index 1 $keys $corner] [expr {$j - 1}] 0]
+            set m "@m.x$j.m[dict get $models $kind]"
+            lappend lines "print v(g$j)-v(s$j) v(d$j)-v(s$j)"
+            foreach q {id gm cgg cgs cgd cgso cgdo} { lappend lines "print $m\[$q\]" }
+        }
+        lappend lines ".endc" ".end"
+        set dir [::distil::util::mkdir [file join $root $corner]]
+        set deck [file join $dir op.sp]
+        ::distil::util::write $deck "[join $lines \n]\n"
+        lappend cmds [::distil::util::ngspice_cmd $deck [file join $dir op.log]]
+        lappend decks $corner $dir
+    }
+
+    # Run the decks
+    set results [::distil::util::pool $cmds]
+    foreach {corner dir} $decks result $results {
+        set log [file join $dir op.log]
+        if {![file exists $log]} { error "size: the operating point check at $corner wrote no log ([lindex $result 1])" }
+        set text [::distil::util::read $log]
+        set bad [::distil::util::spice_errors $text]
+        if {[llength $bad] || [lindex $result 0]} { error "size: the operating point check at $corner failed: [lindex $bad 0]" }
+        set measured [dict merge $measured [op_points $text [lsearch -all -inline -index 1 $keys $corner] $corner]]
+    }
+
+    # Take the budgets again
+    set checked [design [dict get $r gm_target_s] [dict get $r ibc_a] [dict get $r drop_n_v] [dict get $r drop_x_v]]
+    set measured_last $measured
+    set measured {}
+    dict set checked budget_tables [dict get $r budget]
+    return $checked
+}
+
+# The operating points printed by an op_check deck: nine values a device (VGS, VDS,
+# ID, gm and the five capacitances, in the order of KEYS), each a number, and each
+# device at the VDS and ID of its key. Returns key -> {gmid vgs cggw cgsw cgdw}.
+proc ::distil::size::op_points {text keys corner} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name v]} { lappend values $v }
+    }
+    if {[llength $values] != 9 * [llength $keys]} {
+        error "size: the operating point check at $corner printed [llength $values] values where [expr {9 * [llength $keys]}] were due"
+    }
+    set out {}
+    set j 0
+    foreach key $keys {
+        lassign $key kind c l vds vsb id w
+        lassign [lrange $values [expr {9 * $j}] [expr {9 * $j + 8}]] vgs vdrain i gm cgg cgs cgd cgso cgdo
+        incr j
+        foreach v [list $vgs $vdrain $i $gm $cgg $cgs $cgd $cgso $cgdo] {
+            if {![string is double -strict $v] || $v != $v} { error "size: the operating point check at $corner gave '$v' for $kind W $w L $l" }
+        }
+        if {abs(abs($vdrain) - $vds) > 1e-6 || abs(abs($i) - $id) > 1e-3 * $id} {
+            error "size: the operating point of $kind W $w L $l at $corner missed its bias (VDS [format %.4g $vdrain] V, ID [format %.4g $i] A)"
+        }
+        dict set out $key [dict create gmid [expr {abs($gm / $i)}] vgs [expr {abs($vgs)}] \
+            cggw [expr {($cgg + $cgso + $cgdo) / $w}] cgsw [expr {(-$cgs + $cgso) / $w}] cgdw [expr {(-$cgd + $cgdo) / $w}]]
+    }
+    return $out
+}
+
 # The sizing result of a chip: CDTA1 at gm1 of the chip's Table 1 solution, with its
 # phase estimated at the chip's f0. The loop's lag phi gives 1/Q_eff = 1/Q - phi, so
 # the estimate at every corner is held to the solver's budget, which scales with 1/Q;
@@ -430,7 +554,11 @@ proc ::distil::size::chip {chip} {
     set q [dict get $c targets Q]
     set f_phase [dict get $c targets f0]
     set budget_deg [::distil::solve::phase_budget $q]
-    set r [cdta [dict get $s gm1] $budget_deg]
+    set r [op_check [cdta [dict get $s gm1] $budget_deg]]
+    set misses [budget_misses $r $budget_deg]
+    if {[llength $misses]} {
+        error "size: the picked design misses its budgets on the devices' own operating points ([join $misses {, }])"
+    }
     set qeff {}
     dict for {corner lag} [dict get $r budget phase loop_deg] {
         dict set qeff $corner [::distil::solve::q_with_lag $q [expr {$lag * acos(-1) / 180.0}]]
@@ -479,6 +607,11 @@ proc ::distil::size::report {r} {
     set m [dict get $r budget mismatch]
     foreach k {alpha_n_sigma x_copy_sigma tail_sigma gm_sigma f0_sigma_cells} {
         lappend out [format "%s_pct = %.3g (tt, Pelgrom)" $k [expr {[dict get $m $k] * 100}]]
+    }
+    if {[dict exists $r budget_tables]} {
+        set t [dict get $r budget_tables]
+        lappend out [format "op_check_loop_lag_deg = %.3g (the tables: %.3g)" [lindex [dict get $ph worst_loop] 1] [lindex [dict get $t phase worst_loop] 1]]
+        lappend out [format "op_check_f0_sigma_cells_pct = %.3g (the tables: %.3g)" [expr {100 * [dict get $m f0_sigma_cells]}] [expr {100 * [dict get $t mismatch f0_sigma_cells]}]]
     }
     dict for {c g} [dict get $r gm_pred_s] { lappend out [format "gm_pred_us_%s = %.4g" $c [expr {$g * 1e6}]] }
     return [join $out \n]

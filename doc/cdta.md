@@ -1,130 +1,151 @@
-# The CDTA cell: a user guide
+# The CDTA cell
 
 ## The design
 
-`cdta` is one current-differencing transconductance amplifier of the biquad, on the
-5 V devices of SKY130 (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`)
-at 3.3 V. Its current-differencing unit (CDU) takes two input currents at p and n and
-delivers iz = ip - in at z; its transconductor turns the z voltage into three output
-currents, xp1 = xp2 = +gm vz and xm = -gm vz. The reference chip sizes it for
-gm = 10 uS. The size stage (lib/distil/size.tcl) makes the device list and
-`distil-gm views` writes cells/cdta.spice from it; the table below is that netlist.
-Connections are drain, gate, source, body; sizes are W and L in um, fingers nf and
-multiplier m.
+`cdta` is one current-differencing transconductance amplifier of the biquad, built of
+`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5` and
+`sky130_fd_pr__res_xhigh_po_0p69` at 3.3 V. Its current-differencing unit (CDU) takes
+the input currents at p and n and delivers iz = ip - in at z. Three transconductors
+turn the z voltage into the output currents xp1 = xp2 = +gm vz and xm = -gm vz. The
+reference chip sizes it for gm = 10 uS.
 
-| device | type | role | d g s b | W / L, nf, m |
+This is the second design. The first kept matched mirrors of 2.4 and 6.1 um2 at
+0.25 uA and missed the biquad's f0 mismatch by a factor of about 4. The second sets
+every gain in w0 by resistor ratios or by no mirror at all:
+
+- The p input is a common-gate nfet. It passes ip straight into z, so alpha_p
+  carries no mirror error.
+- The n input is a flipped voltage follower. It holds n at a low impedance, and its
+  degenerated nfet mirror copies in out of z.
+- Each output has its own five-transistor transconductor: a pfet pair in its own
+  n-well over a tail, and a degenerated nfet load mirror. Half of the signal passes
+  the load mirror, the other half leaves the pair's drain directly.
+- Each tail is a stack of two L = 20 um devices (the kit's bins stop at 20 um), eight
+  units copying one unit of the ib reference.
+
+With x1 into p2 and x2 into n1, w0^2 = an1 ap2 k1 k2 gm1 gm2 / (C1 C2), so the terms
+of f0 are an (the n mirror), ap (none), and each output's gm (its tail and its load
+mirror).
+
+`distil-gm size` picks the CDU branch current and the two degeneration drops from
+the candidates in lib/distil/size.tcl. It keeps the design of least loop lag whose
+cells' sigma(f0) stays within 1.7 %, whose mismatch terms stay within their shares,
+and whose cell and biquad supply hold. For the reference chip it takes ibc = 0.4 uA,
+0.3 V across the n mirror's resistors and 0.15 V across the load mirrors'.
+
+| group | devices | type | role | W / L um |
 |---|---|---|---|---|
-| mrc | pfet | diode of the ibc port; reference of the two CDU sources (1:8) | ibc ibc vdd vdd | 0.42 / 8, 1, 1 |
-| mcp | pfet | source of the p input's bias current ibc | p ibc vdd vdd | 0.42 / 8, 1, 8 |
-| mcn | pfet | source of the n input's bias current ibc | n ibc vdd vdd | 0.42 / 8, 1, 8 |
-| mp1 | nfet | p input diode (through its cascode) | p1c p vss vss | 0.61 / 4, 1, 1 |
-| mp1c | nfet | cascode of mp1, gate on vref | p vref p1c vss | 0.85 / 1, 1, 1 |
-| mp2 | nfet | copy of p into the pfet diode at a | p2c p vss vss | 0.61 / 4, 1, 1 |
-| mp2c | nfet | cascode of mp2 | a vref p2c vss | 0.85 / 1, 1, 1 |
-| mpa | pfet | pfet diode at a (through its cascode) | a1c a vdd vdd | 1.53 / 4, 1, 1 |
-| mpac | pfet | cascode of mpa | a vref a1c vdd | 2.18 / 1, 1, 1 |
-| mpb | pfet | copy of a: sources the p current into z | b1c a vdd vdd | 1.53 / 4, 1, 1 |
-| mpbc | pfet | cascode of mpb | z vref b1c vdd | 2.18 / 1, 1, 1 |
-| mn1 | nfet | n input diode (through its cascode) | n1c n vss vss | 0.61 / 4, 1, 1 |
-| mn1c | nfet | cascode of mn1 | n vref n1c vss | 0.85 / 1, 1, 1 |
-| mn2 | nfet | copy of n: sinks the n current out of z | n2c n vss vss | 0.61 / 4, 1, 1 |
-| mn2c | nfet | cascode of mn2 | z vref n2c vss | 0.85 / 1, 1, 1 |
-| mrb | pfet | diode of the ib port; reference of the tail (1:8) | ib ib vdd vdd | 1.01 / 8, 1, 1 |
-| mt | pfet | tail of the pair, IB | cs ib vdd vdd | 1.01 / 8, 1, 8 |
-| m1 | pfet | pair input, gate on z, in its own n-well tied to cs | d1 z cs cs | 34.64 / 1, 4, 1 |
-| m2 | pfet | pair input, gate on vref, same well | d2 vref cs cs | 34.64 / 1, 4, 1 |
-| md1 | nfet | diode of the drain current I1 | d1 d1 vss vss | 0.62 / 4, 1, 2 |
-| md2 | nfet | diode of the drain current I2 | d2 d2 vss vss | 0.62 / 4, 1, 2 |
-| me1 | nfet | copy of I1 at half current, folded to e1 | e1 d1 vss vss | 0.62 / 4, 1, 1 |
-| mf1 | pfet | pfet diode at e1 (I1 / 2) | e1 e1 vdd vdd | 1.54 / 4, 1, 1 |
-| me2 | nfet | copy of I2, folded to e2 | e2 d2 vss vss | 0.62 / 4, 1, 2 |
-| mf2 | pfet | pfet diode at e2 (I2) | e2 e2 vdd vdd | 1.54 / 4, 1, 2 |
-| mx1p | pfet | sources I2 into xp1 | xp1 e2 vdd vdd | 1.54 / 4, 1, 2 |
-| mx1n | nfet | sinks I1 out of xp1 | xp1 d1 vss vss | 0.62 / 4, 1, 2 |
-| mx2p | pfet | sources I2 into xp2 | xp2 e2 vdd vdd | 1.54 / 4, 1, 2 |
-| mx2n | nfet | sinks I1 out of xp2 | xp2 d1 vss vss | 0.62 / 4, 1, 2 |
-| mxmp | pfet | sources I1 into xm | xm e1 vdd vdd | 1.54 / 4, 1, 2 |
-| mxmn | nfet | sinks I2 out of xm | xm d2 vss vss | 0.62 / 4, 1, 2 |
+| ibc reference | mrc | pfet | diode at the ibc port | 0.42 / 8 |
+| z source | mcz_1 to mcz_16, mczc | pfet | 2 ibc into z, cascode on vcp | 0.42 / 8, 2 / 1 |
+| follower source | mcn_1 to mcn_8, mcnc | pfet | ibc into gn, cascode on vcp | 0.42 / 8, 2 / 1 |
+| p sink | mcr_1, mnr, mps_1 to mps_8 | pfet, nfet | ibc out of p through an nfet reference | 0.42 / 8 |
+| p input | mpg | nfet | common gate, source p, drain z, gate vcn | 4 / 1 |
+| n input | mng, mn2, rn2 | nfet, res | follower: mng's source on n, mn2 degenerated by rn2 | 4 / 1, 0.5 / 2, 0.69 / 237.75 |
+| n copy | mn3, rn3, mn3c | nfet, res | copies mn2 out of z, cascode on vcn | 0.5 / 2, 0.69 / 237.75, 4 / 1 |
+| ib reference | mrb1, mrb2 | pfet | stacked diode at the ib port | 0.84 / 20 each |
+| tails | mt1X_1 to mt1X_8, mt2X_1 to mt2X_8 | pfet | eight stacked units a transconductor, X = a, b, m | 0.84 / 20 each |
+| pairs | m1X, m2X | pfet | pair in the n-well tied to csX | 34.64 / 1, 4 fingers |
+| load mirrors | mdX, rdX, mcX, rcX | nfet, res | diode on the pair's drain dX, copy on the output | 1 / 2, 0.69 / 93.43 |
 
-Every cascode gate sits on vref, so each nfet diode and its copies see the same
-VDS = vref - VGS(cascode), near 0.7 V, and the pfet mirrors about 0.8 V. The CDU is
-class A: a signal current must stay below its branch current ibc.
+The transconductors a and b drive xp1 and xp2, with z on m1 and vref on m2. The
+transconductor m drives xm and has its inputs turned.
 
 ## Ports
 
-In the order of `.subckt cdta` in cells/cdta.spice. The nominal bias is the one in
-the netlist's header line (gm = 10 uS).
+In the order of `.subckt cdta` in cells/cdta.spice. The nominal bias is the one the
+netlist's header line gives for the reference chip.
 
 | port | direction | what it carries | nominal |
 |---|---|---|---|
-| p | current input | the non-inverting input current ip, into a biased nfet diode | ibc = 0.25 uA of bias in the diode |
-| n | current input | the inverting input current in | ibc = 0.25 uA of bias in the diode |
-| z | current output | iz = ip - in; its voltage drives the pair (m1) | held at vref by the bench for the alpha rows |
+| p | current input | ip, into the common-gate input | about 0.81 V DC, 0.4 uA of bias |
+| n | current input | in, into the follower | about 0.81 V DC, 0.4 uA of bias |
+| z | current output | iz = ip - in; its voltage drives the pairs | held at vref for the alpha rows |
 | xp1 | current output | +gm vz | gm = 10 uS |
-| xp2 | current output | a second copy of +gm vz | gm = 10 uS |
-| xm | current output | the inverted copy, -gm vz (tied back to z in CDTA1 for g1) | gm = 10 uS |
-| ib | bias input | current drawn out of the pfet diode mrb; sets the tail IB at 8 times | 0.1272 uA (IB = 1.018 uA) |
-| ibc | bias input | current drawn out of the pfet diode mrc; sets each CDU branch at 8 times | 0.03125 uA (ibc = 0.25 uA) |
-| vref | bias voltage | gate of every cascode and of m2, the pair's reference input | 1.5 V |
+| xp2 | current output | a second +gm vz | gm = 10 uS |
+| xm | current output | -gm vz, tied back to z in CDTA1 for g1 | gm = 10 uS |
+| ib | bias input | current drawn out of the ib reference; each tail runs at 8 times it | 0.1272 uA (IB = 1.018 uA) |
+| ibc | bias input | current drawn out of mrc; each CDU branch runs at 8 times it | 0.05 uA (ibc = 0.4 uA) |
+| vcn | bias input | gates of mpg, mng and mn3c | 1.85 V |
+| vcp | bias input | gates of mczc and mcnc | 1.6 V |
+| vref | bias input | the pairs' reference input | 1.5 V |
 | vdd | supply | positive supply | 3.3 V |
-| vss | supply | ground, body of the nfets | 0 V |
+| vss | supply | ground, body of the nfets and the resistors | 0 V |
 
-## Build and check
+## Building and checking it
 
-    make                          # tables, sizing, cells/cdta.spice and xschem views, layout, all into build/
-    make bench                    # the cell bench on the schematic at the seven corners (build/bench/cell/CORNER/)
-    signoff run signoff/cdta.toml # DRC, LVS, extraction, the bench on the extracted cell, rebuilt views, the fault
+    make                           # tables, sizing, views and the layout, into build/
+    make bench                     # the cell testbench on the schematic at the seven corners
+    signoff run signoff/cdta.toml  # DRC, LVS, extraction, LEF, the testbench on the extraction
 
-`make` writes the generated views into build/; `make update-views` copies them over
-the committed cells/cdta.spice and xschem/cdta.sch, cdta.sym, which sign-off holds
-equal to a fresh build. The last line of `signoff run` reads `SIGNOFF PASS` only when
-the cell is signed off. Run `make test` for the tool's own tests.
+The layout script layout/cdta.tcl draws the device list that the views stage writes
+to build/views/cdta.devices.tcl. It places each group's units side by side in one
+guard ring, in four bands: one a transconductor's tails, and a core band with the
+mirrors, inputs and pairs around a metal2 channel that carries the loop nets.
 
-## Results at the worst corners
+The testbench benches/cell.tcl also prints gm of each output and the least VDS -
+VDSAT over the cell's transistors, the upper device of each tail stack left out.
+signoff/cdta.toml adds the project's own rows on them: the margin at the seven
+corners and at the corner crossings, and the spread of each gain under 40 mismatch
+samples.
 
-From the sign-off of 2026-12-23, `signoff run signoff/cdta.toml` on the extracted
-cell at the seven corners (tt, ss, ff, sf, fs at 27 C; tt_cold at -40 C and tt_hot at
-125 C, all at 3.3 V): SIGNOFF PASS. Each figure is the worst of the seven corners;
-the limits are those of signoff/cdta.limits.toml.
+## Results
 
-| row | figure | worst corner | limit | state |
-|---|---|---|---|---|
-| alpha_p | 0.9887 | ff | 0.97 to 1.03 | met |
-| alpha_n | 0.9885 | ff | 0.97 to 1.03 | met |
-| gm_prediction_pct | 0.73 % | ff | at most 5.0 % | met |
-| gm_doubling | 1.934 | tt_cold | 1.8 to 2.2 | met |
-| x_copy_pct | 0.18 % | ff | at most 2.0 % | met |
-| rz_mohm | 8701 MOhm | fs | at least 10 MOhm | met |
-| isupply_ua | 4.59 uA | ff | at most 5.0 uA | met |
+From `signoff run signoff/cdta.toml` on the extracted cell, run by `.ci/run` on a
+clean clone on 2026-12-23: SIGNOFF PASS. Each figure is the worst of the seven
+corners, or of the samples where the row says so.
+
+| row | figure | worst where | limit |
+|---|---|---|---|
+| alpha_p | 0.99946 | fs | 0.97 to 1.03 |
+| alpha_n | 0.99924 | ss | 0.97 to 1.03 |
+| gm_prediction_pct | 1.73 % | ss | at most 5 % |
+| gm_doubling | 1.904 | tt_cold | 1.8 to 2.2 |
+| x_copy_pct | 0.55 % | fs | at most 2 % |
+| rz_mohm | 3996 MOhm | ss | at least 10 MOhm |
+| isupply_ua | 4.457 uA | tt_hot | at most 5 uA |
+| vds_margin | 203 mV | sf | at least 100 mV |
+| vds_margin_cold_slow | 181 mV | ss, -40 C | at least 100 mV |
+| vds_margin_hot_fast | 135 mV | ff, 125 C, 3.0 V | at least 100 mV |
+| vds_margin_skewed | 119 mV | sf, 125 C | at least 100 mV |
+| alpha_n_sigma | 0.49 % | tt, 40 samples | at most 1.0 % |
+| alpha_p_sigma | 0.0006 % | tt, 40 samples | at most 0.3 % |
+| gm_xp1_sigma | 0.88 % | tt, 40 samples | at most 1.2 % |
+| gm_xp2_sigma | 0.86 % | tt, 40 samples | at most 1.2 % |
+| gm_xm_sigma | 0.79 % | tt, 40 samples | at most 1.2 % |
 
 Stretch rows, printed and gating nothing:
 
 | row | figure | worst corner | limit | state |
 |---|---|---|---|---|
-| zin_p_kohm | 502 kOhm | tt_hot | at most 10 kOhm | missed: the p input is a diode at 0.25 uA, about 1/gm; 10 kOhm needs a regulated input |
-| zout_x_mohm | 62 MOhm | sf | at least 10 MOhm | met |
-| gm_phase_deg | 2.86 deg | tt_hot | at most 1 deg | missed: the schematic reads 1.23 deg (`make bench`); the layout's wiring doubles it |
-| alpha_phase_deg | 3.07 deg | tt_hot | at most 1 deg | missed: the schematic reads 0.96 deg (`make bench`); the layout's wiring more than triples it |
+| zin_p_kohm | 122 kOhm | tt_hot | at most 10 kOhm | missed: 1/gm of the common-gate input at 0.4 uA |
+| zout_x_mohm | 16.2 MOhm | tt_cold | at least 10 MOhm | met |
+| gm_phase_deg | 0.89 deg | tt_hot | at most 1 deg | met |
+| alpha_phase_deg | 1.93 deg | ss | at most 1 deg | missed: 35 fF of wiring on the follower's gate gn |
 
-The three misses stand on signoff/pending as `distil:stretch:cdta:ROW` rows. Their
-reasons start with `tool:`, because signoff drops a stretch row under which nothing
-fails and its lock admits no other new row. The layout of the same run: 340.8 um x 26.6 um, 9055 um2, with 787 fF of wiring capacitance.
+The layout covers 27014 um2 with 1974 fF of wiring. On the schematic (`make bench`)
+the two phase rows read 0.32 to 0.42 deg and 0.36 to 0.46 deg.
 
-## What the budgets say about the next design
+## The budgets behind the results
 
-This cell meets every binding row, but not the biquad's budgets behind them. Its
-mirrors are too small to match: the size stage (`distil-gm size chips/ref.tcl`,
-2026-12-23) gives sigma(f0)/f0 of 9.7 % from the cells against a budget of 2 %. Yet
-they are already too slow: the extracted cell lags 2.86 and 3.07 deg at 159 kHz, and
-the loop's budget is 6.23 deg in all at Q = 1.
+`distil-gm size chips/ref.tcl` estimates the cells' share of sigma(f0)/f0 at 0.75 %
+against 1.7 %. The 40 samples of the signoff run give each term lower than its
+estimate: alpha_n 0.49 % against 0.60 %, gm 0.79 to 0.88 % against 0.97 %.
 
-By the Pelgrom formula (arithmetic, with A_VT of 13 to 18 mV um from the tables), a
-mirror of sigma about 1 % at gm/ID 5 to 10 needs 50 to 200 um2 of gate. At 0.25 uA that gate puts the
-mirror's pole near 1 MHz, about 10 deg a pole at 159 kHz. Larger mirrors alone cannot
-meet both f0_mismatch and the Q and BP peak rows.
+The size stage's lag estimate takes each loop node as C (R + 1/gm). A degenerated
+gate loads its node by Cgg less the part of Cgs that its source follows, junctions
+count 0.45 fF a um of width, fitted to the schematic testbench, and the wiring of gn,
+of the load mirrors' gates and of the p input is fitted to this extraction. The
+estimate then meets the extracted testbench within 12 % at every corner. It puts
+3.5 to 4.3 deg in the loop (tt_cold to tt_hot) against the solver's budget of
+6.23 deg at Q = 1.
 
-The next cell keeps the topology and changes the devices and the phase budget, as
-the review of this cell asks (Review table of distil-gm, R10 and R15): mirrors
-source-degenerated with res_xhigh_po, whose ratio is set by resistors that add no
-gate capacitance; more current in each branch, within the 5.0 uA cell row (R16); and
-a stated phase compensation, for example a series res_xhigh_po with C2.
+## Corner crossings
+
+The testbench ran once on the schematic at the crossings, with `signoff sim
+signoff/cdta.toml cell --schematic --at` on 2026-12-23 (vcn 1.9 V) and again with
+the margin rows above on the extraction. Every binding row held at ss and -40 C, ff
+and 125 C at 3.0 V, sf and fs at -40 C and 125 C, and ss with low passives against
+ff with high, with one exception. gm_prediction_pct reads 18 to 33 %, since the
+testbench takes the prediction of the named corner while the crossing moves the
+temperature, and the tables hold the seven corners only. The tool makes no
+prediction there.
