@@ -253,6 +253,21 @@ test sizing-pole-gn {the gn node's pole and lag at tt against the hand calculati
         [format %.3f [dict get $::r budget_tables phase alpha_phase_deg tt]]
 } -result {10.1833 5.0805 3.5790 4.0550 1.1921 1.710}
 
+# The estimate against the extracted cell's testbench at every corner, within 25 %.
+# The fixture holds the sign-off's figures of the last extraction.
+test sizing-lag-extracted {the lag estimates of the gm and n paths against the extracted testbench, within 25 %} -body {
+    set bad {}
+    set n 0
+    foreach line [split [distil::util::read [file join $::testdir fixtures cdta_extracted_lags.csv]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line ,] row corner value
+        set est [dict get $::r budget phase $row $corner]
+        incr n
+        if {abs($est / $value - 1) > 0.25} { lappend bad [format "%s at %s: %.3f against %.3f" $row $corner $est $value] }
+    }
+    list $n $bad
+} -result {14 {}}
+
 # ---- the mismatch budget ------------------------------------------------------------
 # The n input's mirror by hand, mirror_sigma nfet 0.5 2.0 {gm/ID 10.1833, 1 + gm R
 # 4.0550, slope 0.55460} 237.75 with the tables' A_VT = 13.23 mV um and A_beta =

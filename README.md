@@ -49,7 +49,7 @@ last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is
 | `layout/` | the Magic Tcl scripts that draw each cell with the kit's device generators |
 | `benches/` | the testbenches: `cell.tcl`, which sign-off runs, and the filter core's `ac.tcl`, `tune.tcl`, `mc.tcl`, `powerup.tcl` |
 | `signoff/` | `cdta.toml`, the CDTA's sign-off; `cdta.limits.toml`, `bias.limits.toml` and `biquad.limits.toml`, the locked specifications; `pending`, the open items |
-| `tests/` | the tcltest suites (`*.test`, run by `all.tcl`); `cases/`, their input files; `faults/`, the planted faults' patches; `misses`, the listed misses |
+| `tests/` | the tcltest suites (`*.test`, run by `all.tcl`); `cases/`, their own input files; `fixtures/`, figures of other tools' runs that tests read; `faults/`, the planted faults' patches; `misses`, the listed misses |
 | `doc/` | `cdta.md` and `core.md`, the user guides of the cell and the filter core, and `design_review.rst`, the review table |
 | `.ci/` | `run`, the CI script |
 | `build/` | everything else that is made (tables, sizing, views, layout, benches, sign-off); never committed |
