@@ -7,21 +7,21 @@ set ::key {nfet tt 2.0 0.35 0.3 4e-07 0.5}
 # By hand: gm/ID = 4.0499 / 0.39999934 = 10.1248, Cgg/W = (2.18816 + 0.16017 + 0.16017)
 # / 0.5 = 5.0170 fF/um and Cgs/W = (1.58305 + 0.16017) / 0.5 = 3.4864 fF/um.
 test opcheck-points-1 {a device's nine values give gm/ID, VGS and the capacitances a um} -body {
-    set p [dict get [distil::size::op_points [distil::util::read [file join $::cases good.log]] [list $::key] tt] $::key]
+    set p [dict get [distil::size::op_points [distil::util::read [file join $::cases good.txt]] [list $::key] tt] $::key]
     list [format %.4f [dict get $p gmid]] [format %.4f [dict get $p vgs]] \
         [format %.4f [expr {[dict get $p cggw] * 1e15}]] [format %.4f [expr {[dict get $p cgsw] * 1e15}]]
 } -result {10.1248 1.0656 5.0170 3.4864}
 
 test opcheck-points-nan {a value that is no number stops} -body {
-    distil::size::op_points [distil::util::read [file join $::cases nan.log]] [list $::key] tt
+    distil::size::op_points [distil::util::read [file join $::cases nan.txt]] [list $::key] tt
 } -returnCodes error -match glob -result {size: the operating point check at tt gave 'nan' for nfet W 0.5 L 2.0}
 
 test opcheck-points-short {a device with a value missing stops} -body {
-    distil::size::op_points [distil::util::read [file join $::cases short.log]] [list $::key] tt
+    distil::size::op_points [distil::util::read [file join $::cases short.txt]] [list $::key] tt
 } -returnCodes error -match glob -result {size: the operating point check at tt printed 8 values where 9 were due}
 
 test opcheck-points-bias {a device 1 % off its drain current stops} -body {
-    distil::size::op_points [distil::util::read [file join $::cases off_bias.log]] [list $::key] tt
+    distil::size::op_points [distil::util::read [file join $::cases off_bias.txt]] [list $::key] tt
 } -returnCodes error -match glob -result {size: the operating point of nfet W 0.5 L 2.0 at tt missed its bias*}
 
 # The n input's mirror device, 0.5 um wide, against the tables swept at 5 um: the
