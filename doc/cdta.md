@@ -91,7 +91,7 @@ samples.
 ## Results
 
 From `signoff run signoff/cdta.toml` on the extracted cell, run by `.ci/run` on a
-clean clone on 2026-12-23: SIGNOFF PASS. Each figure is the worst of the seven
+clean clone on 2026-12-24: SIGNOFF PASS. Each figure is the worst of the seven
 corners, or of the samples where the row says so.
 
 | row | figure | worst where | limit |
@@ -127,11 +127,13 @@ the two phase rows read 0.32 to 0.42 deg and 0.36 to 0.46 deg.
 
 ## The budgets behind the results
 
-`distil-gm size chips/ref.tcl` estimates the cells' share of sigma(f0)/f0 at 0.75 %
-against 1.7 %. The 40 samples of the signoff run give each term lower than its
+`distil-gm size chips/ref.tcl` (2026-12-24) estimates the cells' share of
+sigma(f0)/f0 at 0.75 % against 1.7 %. The 40 samples of the signoff run give each term lower than its
 estimate: alpha_n 0.49 % against 0.60 %, gm 0.79 to 0.88 % against 0.97 %.
 
-The size stage's lag estimate takes each loop node as C (R + 1/gm). A degenerated
+The size stage checks its pick with an operating point of each device its budgets
+use, at the device's own width and fingers at every corner, and takes the budgets
+again on those points. Its lag estimate takes each loop node as C (R + 1/gm). A degenerated
 gate loads its node by Cgg less the part of Cgs that its source follows, junctions
 count 0.45 fF a um of width, fitted to the schematic testbench, and the wiring of gn,
 of the load mirrors' gates and of the p input is fitted to this extraction. The

@@ -98,34 +98,50 @@ repeats the op and the AC figures. A latched core would keep its state in that o
 
 All figures come from the schematic (`build/cells/core.spice` on
 `build/cells/cdta.spice`, sizing of chips/ref.tcl). The corner figures were made by
-`make core` on 2026-12-23 at 23:33 UTC, the mismatch figures by `make core-mc` on
-2026-12-23 at 23:36 UTC, and the table by `make core-report`.
+`make core` on 2026-12-24 between 00:30 and 00:35 UTC, the mismatch figures by
+`make core-mc` at 00:35 UTC, and the table by `make core-report`.
 
 | figure | worst | corner | target | met |
 |---|---|---|---|---|
-| ac.q | 1.007 | sf | 1 +/- 15 % (aim 1 +/- 8 %) | met, aim met |
-| ac.bp_peak_gain_db | 0.130 dB | sf | 0 +/- 1 dB (aim +/- 0.5 dB) | met, aim met |
-| ac.lp_dc_gain_db | 0.015 dB | tt_hot | 0 +/- 1 dB (aim +/- 0.5 dB) | met, aim met |
-| tune.f0_ratio | 1.901 | tt_cold | 2.0 +/- 10 % | met |
-| powerup.z_settle_err_mv | 0.019 mV | ss | at most 10 mV | met |
-| powerup.moved_nodes | 0 | every corner | no node off the op by 10 mV | met |
-| mc sigma(f0)/mean, 40 samples | 0.92 % | tt | at most 2.0 % | met |
+| ac.q | 1.006 | tt_cold | 1 +/- 15 % (aim 1 +/- 8 %) | met, aim met |
+| ac.bp_peak_gain_db | 0.116 dB | sf | 0 +/- 1 dB (aim +/- 0.5 dB) | met, aim met |
+| ac.lp_dc_gain_db | 0.010 dB | tt_hot | 0 +/- 1 dB (aim +/- 0.5 dB) | met, aim met |
+| tune.f0_ratio | 1.900 | tt_cold | 2.0 +/- 10 % | met |
+| powerup.z_settle_err_mv | 0.021 mV | ss | at most 10 mV | met |
+| powerup.moved_nodes | 0 | every corner run | no node off the op by 10 mV | met |
+| mc sigma(f0)/mean, 40 samples | 0.90 % | tt | at most 2.0 % | met |
 | mc Q, mean and sigma (worst sample) | 1.004, 0.010 (1.022) | tt | 1 +/- 15 % | met |
-| mc BP peak, mean and sigma (worst sample) | 0.069 dB, 0.072 dB (0.185 dB) | tt | 0 +/- 1 dB | met |
+| mc BP peak, mean and sigma (worst sample) | 0.061 dB, 0.072 dB (0.179 dB) | tt | 0 +/- 1 dB | met |
 | ac.bp_f0_khz | 117.6 to 192.1 kHz | tt_hot to tt_cold | printed, the trim takes it out | not judged |
-| ac.isupply_ua | 8.91 uA | tt_hot | printed | not judged |
+| ac.isupply_ua | 8.92 uA | tt_hot | printed | not judged |
 
 The figures of each corner, from the same run:
 
 | corner | bp_f0_khz | q | bp_peak_gain_db | lp_dc_gain_db | isupply_ua | f0_ratio | z_settle_err_mv |
 |---|---|---|---|---|---|---|---|
-| tt | 153.6 | 1.0038 | 0.093 | 0.003 | 8.87 | 1.918 | 0.017 |
-| ss | 136.6 | 1.0023 | 0.075 | 0.002 | 8.85 | 1.902 | 0.019 |
-| ff | 173.5 | 1.0054 | 0.127 | 0.006 | 8.89 | 1.931 | 0.019 |
-| sf | 153.3 | 1.0068 | 0.130 | 0.008 | 8.84 | 1.910 | not run |
-| fs | 153.8 | 1.0024 | 0.074 | 0.002 | 8.89 | 1.914 | not run |
-| tt_cold | 192.1 | 1.0067 | 0.114 | 0.002 | 8.82 | 1.901 | 0.018 |
-| tt_hot | 117.6 | 1.0013 | 0.088 | 0.015 | 8.91 | 1.929 | 0.015 |
+| tt | 153.6 | 1.0033 | 0.087 | 0.003 | 8.87 | 1.917 | 0.018 |
+| ss | 136.6 | 1.0018 | 0.071 | 0.002 | 8.85 | 1.900 | 0.021 |
+| ff | 173.5 | 1.0042 | 0.115 | 0.004 | 8.89 | 1.930 | 0.020 |
+| sf | 153.3 | 1.0054 | 0.116 | 0.006 | 8.85 | 1.909 | not run |
+| fs | 153.7 | 1.0019 | 0.069 | 0.002 | 8.89 | 1.913 | not run |
+| tt_cold | 192.1 | 1.0063 | 0.109 | 0.001 | 8.82 | 1.900 | 0.019 |
+| tt_hot | 117.6 | 1.0001 | 0.074 | 0.010 | 8.92 | 1.928 | 0.020 |
+
+With the extracted cell in place of the schematic (`tclsh benches/ac.tcl --cdta
+build/signoff/cdta/netlists/cdta.spice`, 2026-12-24), the wiring of the cells
+raises Q to 1.04 to 1.06 and the BP peak to +0.42 to +0.57 dB at the seven corners,
+while the wiring between the cells and to the capacitors is still left out.
+
+## The second DC solution
+
+The core has a second stable DC point: z2 near vss (0.14 to 0.15 V) with CDTA1's
+follower gate at vdd. Supply ramps of 10 us and 10 ms, and input steps of +/-2 and
++/-5 uA for 30 us, all settle to the normal point, but ngspice's operating point can
+land in the second one. The testbenches therefore solve the op by source stepping,
+which ramps every source together as a power-up does, check that z1 and z2 sit
+within 0.1 V of vref, and start a latched op again from the end of a 10 us supply
+ramp. In the run above, 3 of the 40 mismatch samples (seeds 15, 18 and 32) needed
+that restart. Each testbench says so in its `.figures` file.
 
 f0 moves with the bias currents held fixed by the testbench: gm follows UT at a fixed
 tail current, so the cold corner is fast and the hot one slow, and ss and ff carry
