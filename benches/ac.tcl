@@ -14,7 +14,7 @@ proc main {argv} {
     set op [dict get $r op]
     set figures [::distil::measure::core_ac_figures $m $op]
     set notes {}
-    if {[dict get $r restarted]} { lappend notes "the op fell into the second DC solution and was started again from a supply ramp" }
+    if {[dict get $r restarted]} { lappend notes "the op fell into the false DC solution and was started again from a supply ramp" }
     foreach v {v(iin) v(io1) v(xcore.z1) v(xcore.z2) v(xcore.p2) v(xcore.n1)} {
         lappend notes [format "%s = %.6g V" $v [::distil::measure::real_part [::distil::measure::value_at $op $v]]]
     }

@@ -23,7 +23,7 @@ proc sample {argv} {
     set figures [dict create f0_khz [expr {[dict get $m bp_f0_hz] / 1e3}] q [dict get $m q] \
         bp_peak_gain_db [dict get $m bp_peak_gain_db]]
     set notes [list "seed $::seed, the kit's mismatch"]
-    if {[dict get $r restarted]} { lappend notes "the op fell into the second DC solution and was started again from a supply ramp" }
+    if {[dict get $r restarted]} { lappend notes "the op fell into the false DC solution and was started again from a supply ramp" }
     ::distil::core::report $run $figures $notes
 }
 

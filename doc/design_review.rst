@@ -210,7 +210,7 @@ schematic the same day.
        the p node collapses; recovery was unverified.
      - high (judged: a loop held at a rail fails every binding row of the biquad)
      - The filter core's ``powerup`` bench: supply ramps of 10 us and 10 ms with every
-       bias following the supply. See N1 for a second DC solution that no ramp
+       bias following the supply. See N1 for a false DC solution that no ramp
        reaches.
      - ``make core``, 2026-12-24: z1 and z2 within 0.02 mV of the op after both ramps
        at tt, ss, ff, tt_cold and tt_hot, no node off by 10 mV, the AC figures
@@ -280,19 +280,20 @@ schematic the same day.
        corner, the extracted chip at Q about 5 (biquad not built), wiring in the
        estimate (R15)
    * - N1
-     - the filter core has a second DC solution
-     - ngspice's op finds z2 near vss (0.14 to 0.15 V) with CDTA1's follower gate at
-       vdd, at io holds of 0.813 V and in 3 of 40 mismatch samples (seeds 15, 18, 32)
-       even by source stepping; a transient started there stays. Supply ramps of
-       10 us and 10 ms, and input steps of +/-2 and +/-5 uA for 30 us, all settle to
-       the normal point.
-     - high (judged: a latched biquad fails every row)
+     - ngspice's op can land the filter core in a false DC solution
+     - z2 near vss (0.14 to 0.15 V) and CDTA1's follower gate at vdd, at io holds of
+       0.813 V and in 3 of 40 mismatch samples (seeds 15, 18, 32) even by source
+       stepping; a transient started there stays. In it CDTA2's xp1 load resistor
+       stands at 1.2 MV, where the kit's voltage-dependent res_xhigh_po passes a fixed
+       current, so no circuit reaches it. Supply ramps of 10 us and 10 ms, and input
+       steps of +/-2 and +/-5 uA for 30 us, all settle to the normal point.
+     - high (judged: a bench that measures it reports a broken filter)
      - The core benches solve the op by source stepping, check z1 and z2 against vref,
-       and start a latched op again from the end of a 10 us supply ramp. The cell is
-       not changed yet: the state's basin is not known.
+       and start a false op again from the end of a 10 us supply ramp. The biquad's
+       benches need the same guard.
      - tests/core.test core-restart-seed-15; ``make core-mc``, 2026-12-24, 3 restarts
-       of 40.
-     - open
+       of 40; a transient from the false state with ammeters in place, 2026-12-24.
+     - answered for the core benches
    * - N2
      - the kit's g5v0d10v5 models break with narrow fingers at L = 20 um
      - pfet W 6.72 nf 16 L 20 carries 0.515 uA where 16 single 0.42 um devices carry

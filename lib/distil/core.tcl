@@ -270,9 +270,10 @@ proc ::distil::core::circuit {run bias mode {hold_v 1} {ramp_s 0}} {
             lappend lines "* input current into iin; io1, io2 held by 0 V-AC sources at a CDTA input's DC"
             lappend lines "iiin vss iin dc 0 ac 1"
             lappend lines "vio1 io1 vss dc [$n $hold_v]" "vio2 io2 vss dc [$n $hold_v]"
-            # The core has a second DC solution, z2 near vss with CDTA1's follower gate at
-            # vdd, which gmin stepping can land in but no supply ramp or input step
-            # reaches. Source stepping ramps every source together, as a power-up does.
+            # gmin stepping can land in a false DC solution: CDTA2's xp1 load resistor
+            # stands at about 1 MV, where the kit's voltage-dependent res_xhigh_po
+            # passes a fixed current, z2 sits near vss and CDTA1's follower gate at vdd.
+            # Source stepping ramps every source together, as a power-up does.
             lappend lines ".option gminsteps=0"
         }
         ramp {
@@ -346,9 +347,9 @@ proc ::distil::core::ac {run {options {}}} {
     if {[dict get $result latched] eq ""} { return $result }
 
     # Restart from a supply ramp
-    # The op fell into the core's second DC solution; the end of a 10 us supply ramp
-    # is the state a power-up reaches, so every node is set from it and the op is
-    # solved again.
+    # The op fell into the false DC solution; the end of a 10 us supply ramp is the
+    # state a power-up reaches, so every node is set from it and the op is solved
+    # again.
     set hold [::distil::measure::real_part [::distil::measure::value_at [dict get $result op] v(iin)]]
     set end [ramp $run [dict get $o title]_ramp 10e-6 $hold]
     set nodeset [list "* operating point started from the end of a 10 us supply ramp"]

@@ -132,16 +132,18 @@ build/signoff/cdta/netlists/cdta.spice`, 2026-12-24), the wiring of the cells
 raises Q to 1.04 to 1.06 and the BP peak to +0.42 to +0.57 dB at the seven corners,
 while the wiring between the cells and to the capacitors is still left out.
 
-## The second DC solution
+## A false DC solution
 
-The core has a second stable DC point: z2 near vss (0.14 to 0.15 V) with CDTA1's
-follower gate at vdd. Supply ramps of 10 us and 10 ms, and input steps of +/-2 and
-+/-5 uA for 30 us, all settle to the normal point, but ngspice's operating point can
-land in the second one. The testbenches therefore solve the op by source stepping,
-which ramps every source together as a power-up does, check that z1 and z2 sit
-within 0.1 V of vref, and start a latched op again from the end of a 10 us supply
-ramp. In the run above, 3 of the 40 mismatch samples (seeds 15, 18 and 32) needed
-that restart. Each testbench says so in its `.figures` file.
+ngspice's operating point can land the core in a state with z2 near vss (0.14 to
+0.15 V) and CDTA1's follower gate at vdd. It is a solution of the models only: in it
+the source of CDTA2's xp1 load copy stands at about 1.2 MV, where the kit's
+voltage-dependent res_xhigh_po model passes a fixed current. Supply ramps of 10 us
+and 10 ms, and input steps of +/-2 and +/-5 uA for 30 us, all settle to the normal
+point. The testbenches therefore solve the op by source stepping, which ramps every
+source together as a power-up does, check that z1 and z2 sit within 0.1 V of vref,
+and start a false op again from the end of a 10 us supply ramp. In the run above, 3
+of the 40 mismatch samples (seeds 15, 18 and 32) needed that restart. Each testbench
+says so in its `.figures` file.
 
 f0 moves with the bias currents held fixed by the testbench: gm follows UT at a fixed
 tail current, so the cold corner is fast and the hot one slow, and ss and ff carry
