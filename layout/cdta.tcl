@@ -5,6 +5,8 @@ set ::cdta_here [file dirname [file normalize [info script]]]
 set ::cdta_root [file dirname $::cdta_here]
 source [file join $::cdta_here place.tcl]
 source [file join $::cdta_here draw.tcl]
+lappend auto_path [file join $::cdta_root lib]
+package require distil
 
 # Floorplan of the second design, bands from the bottom up
 # The tails fill three bands with their series units face to face. The core band
@@ -38,7 +40,7 @@ proc ::cdta::main {} {
         set path build/views/cdta.devices.tcl
     }
     if {[file pathtype $path] ne "absolute"} { set path [file join $::cdta_root $path] }
-    set devices [::cdta::place::read_list $path]
+    set devices [::distil::views::read_devices $path]
     puts "cdta layout: devices from $path"
 
     # Choose the floorplan

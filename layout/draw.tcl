@@ -408,7 +408,7 @@ proc ::cdta::draw::cell {top d plan} {
     }
     set groups [::cdta::place::groups $devices]
 
-    # Check the plan against the groups
+    # Check the floorplan against the groups
     set planned {}
     foreach band $plan {
         foreach side {bottom top} {

@@ -4,7 +4,7 @@
 namespace eval ::cdta::place {
     variable grid 0.005 ;# manufacturing grid, um
     namespace export snap snap_up columns span_needed tracks well_groups fingers \
-        read_list group_key groups folds assign_columns runs
+        group_key groups folds assign_columns runs
 }
 
 # Snap to the nearest grid point
@@ -105,43 +105,6 @@ proc ::cdta::place::fingers {name dev {wmin 0.42}} {
     }
     # Snapping moves W by at most 0.6 % at 0.42 um and up, inside the comparison's 1 %.
     return [list [snap $finger_width] [expr {$nf * $m}]]
-}
-
-# Read a device list
-# Transistors carry kind d g s b w l nf m and resistors kind r0 r1 b w l. The list
-# is Tcl dict text with comment lines, as the views stage writes it.
-proc ::cdta::place::read_list {path} {
-    if {![file readable $path]} { error "devices: $path is missing or unreadable" }
-    set f [open $path]; set text [read $f]; close $f
-    set lines {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*#} $line]} { lappend lines $line }
-    }
-    set d [join $lines \n]
-    if {[catch {dict size $d}] || ![dict exists $d ports] || ![dict exists $d devices]
-        || [catch {dict size [dict get $d devices]}]} {
-        error "devices: $path is not a dict with ports and devices"
-    }
-    dict for {name dev} [dict get $d devices] {
-        if {[catch {dict size $dev}] || ![dict exists $dev kind]} { error "devices: $name in $path has no kind" }
-        switch -- [dict get $dev kind] {
-            nfet - pfet { set keys {d g s b w l nf m}; set counts {nf m} }
-            res         { set keys {r0 r1 b w l}; set counts {} }
-            default     { error "devices: $name in $path has kind '[dict get $dev kind]', not nfet, pfet or res" }
-        }
-        foreach key $keys {
-            if {![dict exists $dev $key]} { error "devices: $name in $path has no $key" }
-        }
-        foreach key {w l} {
-            set v [dict get $dev $key]
-            if {![string is double -strict $v] || $v <= 0} { error "devices: $name in $path has $key = '$v'" }
-        }
-        foreach key $counts {
-            set v [dict get $dev $key]
-            if {![string is integer -strict $v] || $v < 1} { error "devices: $name in $path has $key = '$v'" }
-        }
-    }
-    return $d
 }
 
 # Name the group of a device

@@ -131,11 +131,11 @@ puts "core.test: bench setup"
 
 test core-dut-missing {a core without vcp stops the bench} -body {
     distil::core::dut_line {iin io1 io2 ib1 ib2 ibc1 ibc2 vcn vref vdd vss}
-} -returnCodes error -result {core: core has no port vcp, which the bench drives}
+} -returnCodes error -result {bench: core has no port vcp, which the bench drives}
 
 test core-dut-extra {a port the bench does not drive stops} -body {
     distil::core::dut_line {iin io1 io2 ib1 ib2 ibc1 ibc2 vcn vcp vref vdd vss trim0}
-} -returnCodes error -match glob -result {core: port trim0 of core is not a node of the bench*}
+} -returnCodes error -match glob -result {bench: port trim0 of core is not a node of the bench*}
 
 test core-setup-option {an unknown option stops} -body {
     distil::core::setup ac {--corners tt}

@@ -94,21 +94,21 @@ test layout-read-list-resistor {a list with a resistor reads back} -body {
     set f [open $path w]
     puts $f "# list\nports {a vss}\ndevices {\n  m1 {kind nfet d a g a s r b vss w 1 l 2 nf 1 m 1}\n  r1 {kind res r0 r r1 vss b vss w 0.69 l 126.8}\n}"
     close $f
-    dict get [read_list $path] devices r1 l
+    dict get [distil::views::read_devices $path] devices r1 l
 } -result 126.8
 
 test layout-read-list-kind {a device of another kind is refused} -body {
     set dir [scratch layout-read-kind]
     set path [file join $dir devices.tcl]
     set f [open $path w]; puts $f "ports {a}\ndevices {c1 {kind cap a b}}"; close $f
-    read_list $path
+    distil::views::read_devices $path
 } -returnCodes error -match glob -result {devices: c1 in * has kind 'cap', not nfet, pfet or res}
 
 test layout-read-list-resistor-field {a resistor without r1 is refused} -body {
     set dir [scratch layout-read-field]
     set path [file join $dir devices.tcl]
     set f [open $path w]; puts $f "ports {a}\ndevices {r1 {kind res r0 a b vss w 0.69 l 10}}"; close $f
-    read_list $path
+    distil::views::read_devices $path
 } -returnCodes error -match glob -result {devices: r1 in * has no r1}
 
 test layout-group-key {unit copies share a prefix, a pair shares its well net} -body {

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set ::cases [file join $::testdir cases opcheck]
 set ::key {nfet tt 2.0 0.35 0.3 4e-07 0.5}
 
-# By hand: gm/ID = 4.0499 / 0.39999934 = 10.1248, Cgg/W = (2.18816 + 0.16017 + 0.16017)
+# The expected values: gm/ID = 4.0499 / 0.39999934 = 10.1248, Cgg/W = (2.18816 + 0.16017 + 0.16017)
 # / 0.5 = 5.0170 fF/um and Cgs/W = (1.58305 + 0.16017) / 0.5 = 3.4864 fF/um.
 test opcheck-points-1 {a device's nine values give gm/ID, VGS and the capacitances a um} -body {
     set p [dict get [distil::size::op_points [distil::util::read [file join $::cases good.txt]] [list $::key] tt] $::key]

@@ -236,7 +236,7 @@ test sizing-lag-worst {the worst loop lag is the largest of the corners', at tt_
     list [lindex [dict get $ph worst_loop] 0] [expr {[lindex [dict get $ph worst_loop] 1] == $top}]
 } -result {tt_hot 1}
 
-# The gn node at tt by hand. The tables give, for nfet L = 2 um, VDS = 0.35 V,
+# The gn node at tt, worked from the tables. They give, for nfet L = 2 um, VDS = 0.35 V,
 # VSB = 0.3 V, ID/W = 0.4 uA / 0.5 um = 0.8 uA/um: gm/ID = 10.1833 /V, Cgg/W =
 # 5.0805 fF/um and Cgs/W = 3.5790 fF/um; Cgd/W is 0.3687 fF/um for mng and 0.2138
 # fF/um for mcnc. Then gm = 4.0733 uS, 1 + gm R = 1 + 10.1833 x 0.3 = 4.0550,
@@ -269,7 +269,7 @@ test sizing-lag-extracted {the lag estimates of the gm and n paths against the e
 } -result {14 {}}
 
 # ---- the mismatch budget ------------------------------------------------------------
-# The n input's mirror by hand, mirror_sigma nfet 0.5 2.0 {gm/ID 10.1833, 1 + gm R
+# The n input's mirror worked out, mirror_sigma nfet 0.5 2.0 {gm/ID 10.1833, 1 + gm R
 # 4.0550, slope 0.55460} 237.75 with the tables' A_VT = 13.23 mV um and A_beta =
 # 0.1305 % um. The slope is 1 + ln(9.76008 / 10.1833) / ln(1.1), from gm/ID at 1.1 ID.
 #   sigma VT = 13.23 mV / sqrt(0.5 x 2.0) = 13.23 mV, sigma beta = 0.1305 %

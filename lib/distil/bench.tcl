@@ -10,17 +10,7 @@ namespace eval ::distil::bench {
 # parameters (key=value) after the ports are left out.
 proc ::distil::bench::subckt_ports {path {name cdta}} {
     if {![file exists $path]} { error "bench: netlist $path is missing" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    set joined {}
-    foreach line [split $text \n] {
-        if {[regexp {^\+(.*)$} $line -> rest] && [llength $joined]} {
-            lset joined end "[lindex $joined end] $rest"
-        } else {
-            lappend joined $line
-        }
-    }
+    set joined [::distil::util::netlist_lines [::distil::util::read $path]]
     set found {}
     foreach line $joined {
         set w [regexp -all -inline {\S+} $line]
@@ -41,9 +31,10 @@ proc ::distil::bench::subckt_ports {path {name cdta}} {
 
 # The DUT line: each port of the subcircuit, in its order, to the bench node of the
 # same name. A port the bench does not drive, a port twice, or a bench node that no
-# port takes stops with one line.
-proc ::distil::bench::dut_line {ports {inst xdut} {cell cdta}} {
-    set known $::distil::bench::ports
+# port takes stops with one line. KNOWN names the bench's nodes, the cell bench's by
+# default.
+proc ::distil::bench::dut_line {ports {inst xdut} {cell cdta} {known ""}} {
+    if {$known eq ""} { set known $::distil::bench::ports }
     set seen {}
     foreach p $ports {
         if {$p ni $known} { error "bench: port $p of $cell is not a node of the bench ([join $known { }])" }

@@ -234,18 +234,11 @@ proc ::distil::core::bias {} {
         gm_pred_s [dict get $size gm_pred_s]]
 }
 
-# The DUT line, each port of the core to the bench node of its name.
+# The DUT line, each port of the core to the bench node of its name
 proc ::distil::core::dut_line {ports} {
     variable signal_pins
     variable bias_ports
-    set known [concat $signal_pins $bias_ports]
-    foreach p $ports {
-        if {$p ni $known} { error "core: port $p of core is not a node of the bench ([join $known])" }
-    }
-    foreach p $known {
-        if {$p ni $ports} { error "core: core has no port $p, which the bench drives" }
-    }
-    return "xcore [join $ports] core"
+    return [::distil::bench::dut_line $ports xcore core [concat $signal_pins $bias_ports]]
 }
 
 # The circuit lines of a core bench. RUN is the dict of setup, BIAS that of bias.

@@ -557,14 +557,7 @@ proc ::distil::measure::biquad {bp lp} {
 # name (lower case) -> {d g s b model}. Continuation lines are joined; resistors,
 # capacitors and other instances are left out. A cell with no transistor stops.
 proc ::distil::measure::netlist_fets {path cell} {
-    set lines {}
-    foreach line [split [::distil::util::read $path] \n] {
-        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [::distil::util::netlist_lines [::distil::util::read $path]]
     set fets {}
     set inside 0
     foreach line $lines {

@@ -416,20 +416,23 @@ proc ::distil::size::budget_misses {r lag_budget_deg} {
         if {$s > $share} { lappend out [format "%s %.2f %% over %.2f %%" $term [expr {100 * $s}] [expr {100 * $share}]] }
     }
     lassign [dict get $r budget phase worst_loop] c v
-    if {[figure [list v $v] v] > $lag_budget_deg} { lappend out [format "loop lag %.3g deg at %s over %.3g deg" $v $c $lag_budget_deg] }
+    if {[finite "the loop lag" $v] > $lag_budget_deg} { lappend out [format "loop lag %.3g deg at %s over %.3g deg" $v $c $lag_budget_deg] }
     set i [figure $r budget supply nominal_a]
     if {$i > $isupply_margin * $isupply_max} { lappend out [format "cell supply %.3f uA over %.2f uA" [expr {$i * 1e6}] [expr {$isupply_margin * $isupply_max * 1e6}]] }
     lassign [dict get $r budget supply biquad_worst] c v
-    if {[figure [list v $v] v] > $biquad_max} { lappend out [format "biquad supply %.2f uA at %s over %.1f uA" [expr {$v * 1e6}] $c [expr {$biquad_max * 1e6}]] }
+    if {[finite "the biquad supply" $v] > $biquad_max} { lappend out [format "biquad supply %.2f uA at %s over %.1f uA" [expr {$v * 1e6}] $c [expr {$biquad_max * 1e6}]] }
     return $out
 }
 
 # A budget figure of a result: a finite number, or a stop naming it
 proc ::distil::size::figure {r args} {
     if {![dict exists $r {*}$args]} { error "size: the design has no [join $args { }]" }
-    set v [dict get $r {*}$args]
+    return [finite [lindex $args end] [dict get $r {*}$args]]
+}
+
+proc ::distil::size::finite {what v} {
     if {![string is double -strict $v] || $v != $v || abs($v) > 1e300} {
-        error "size: [lindex $args end] of the design is '$v', not a number"
+        error "size: $what of the design is '$v', not a number"
     }
     return $v
 }
@@ -442,8 +445,7 @@ proc ::distil::size::figure {r args} {
 # points then stand in for the tables, and the budgets are taken again. Returns
 # the design with those budgets; the table-based ones go to budget_tables.
 proc ::distil::size::op_check {r} {
-    variable measured; variable measured_last; variable wanted; variable pair_finger_w
-    set models {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
+    variable measured; variable measured_last; variable wanted
     set measured {}
     set wanted {}
     design [dict get $r gm_target_s] [dict get $r ibc_a] [dict get $r drop_n_v] [dict get $r drop_x_v]
@@ -454,43 +456,9 @@ proc ::distil::size::op_check {r} {
     set root [file join $::distil::root build size op]
     set cmds {}; set decks {}
     foreach corner [::distil::corners::names] {
-        set lines [list "* operating points of the picked devices, corner $corner; written by distil-gm size" \
-            [string trimright [::distil::corners::header $corner] \n]]
-        set k 0
-        foreach key $keys {
-            lassign $key kind c l vds vsb id w
-            if {$c ne $corner} continue
-            incr k
-            set model [dict get $models $kind]
-            set nf [expr {$w > $pair_finger_w ? int(ceil($w / $pair_finger_w)) : 1}]
-            set sign [expr {$kind eq "nfet" ? 1 : -1}]
-            lappend lines "vs$k s$k 0 [expr {$sign * $vsb}]" "vd$k d$k 0 [expr {$sign * ($vsb + $vds)}]"
-            lappend lines "vg$k g$k 0 [expr {$sign * $vsb}]"
-            lappend lines "x$k d$k g$k s$k 0 $model w=$w l=$l nf=$nf m=1"
-        }
-        lappend lines ".control"
-        set j 0
-        foreach key $keys {
-            lassign $key kind c l vds vsb id w
-            if {$c ne $corner} continue
-            incr j
-            set sign [expr {$kind eq "nfet" ? 1 : -1}]
-            set from [expr {$sign * $vsb}]
-            set to [expr {$sign * ($vsb + 3.0)}]
-            lappend lines "dc vg$j $from $to [expr {$sign * 0.002}]" \
-                "meas dc m$j when i(vd$j)=[expr {-$sign * $id}]" "alter vg$j dc = m$j"
-        }
-        lappend lines "op"
-        for {set j 1} {$j <= $k} {incr j} {
-            set kind [lindex [lsearch -inline -all -index 1 $keys $corner] [expr {$j - 1}] 0]
-            set m "@m.x$j.m[dict get $models $kind]"
-            lappend lines "print v(g$j)-v(s$j) v(d$j)-v(s$j)"
-            foreach q {id gm cgg cgs cgd cgso cgdo} { lappend lines "print $m\[$q\]" }
-        }
-        lappend lines ".endc" ".end"
         set dir [::distil::util::mkdir [file join $root $corner]]
         set deck [file join $dir op.sp]
-        ::distil::util::write $deck "[join $lines \n]\n"
+        ::distil::util::write $deck [op_deck $corner [lsearch -all -inline -index 1 $keys $corner]]
         lappend cmds [::distil::util::ngspice_cmd $deck [file join $dir op.log]]
         lappend decks $corner $dir
     }
@@ -512,6 +480,32 @@ proc ::distil::size::op_check {r} {
     set measured {}
     dict set checked budget_tables [dict get $r budget]
     return $checked
+}
+
+# The op_check deck of one corner for the points KEYS: each device with its drain
+# VDS and its source VSB off the body, a DC sweep of its gate that finds the VGS of
+# its drain current, then one op that prints its nine values.
+proc ::distil::size::op_deck {corner keys} {
+    variable pair_finger_w
+    set models {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
+    set circuit [list "* operating points of the picked devices, corner $corner; written by distil-gm size" \
+        [string trimright [::distil::corners::header $corner] \n]]
+    set sweeps {}; set prints {}
+    set k 0
+    foreach key $keys {
+        lassign $key kind c l vds vsb id w
+        incr k
+        set model [dict get $models $kind]
+        set nf [expr {$w > $pair_finger_w ? int(ceil($w / $pair_finger_w)) : 1}]
+        set sign [expr {$kind eq "nfet" ? 1 : -1}]
+        lappend circuit "vs$k s$k 0 [expr {$sign * $vsb}]" "vd$k d$k 0 [expr {$sign * ($vsb + $vds)}]" \
+            "vg$k g$k 0 [expr {$sign * $vsb}]" "x$k d$k g$k s$k 0 $model w=$w l=$l nf=$nf m=1"
+        lappend sweeps "dc vg$k [expr {$sign * $vsb}] [expr {$sign * ($vsb + 3.0)}] [expr {$sign * 0.002}]" \
+            "meas dc m$k when i(vd$k)=[expr {-$sign * $id}]" "alter vg$k dc = m$k"
+        lappend prints "print v(g$k)-v(s$k) v(d$k)-v(s$k)"
+        foreach q {id gm cgg cgs cgd cgso cgdo} { lappend prints "print @m.x$k.m$model\[$q\]" }
+    }
+    return "[join [concat $circuit .control $sweeps op $prints .endc .end] \n]\n"
 }
 
 # The operating points printed by an op_check deck: nine values a device (VGS, VDS,

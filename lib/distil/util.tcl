@@ -152,5 +152,19 @@ proc ::distil::util::values {text} {
     return $d
 }
 
+# The lines of a SPICE netlist with each continuation line ('+') joined to the line
+# before it
+proc ::distil::util::netlist_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Format a number for a netlist or a table: at most 6 significant digits.
 proc ::distil::util::num {x} { return [format %.6g $x] }

@@ -1,7 +1,4 @@
-# Device list of one CDTA of the second design, as the views stage writes it to
-# build/views/cdta.devices.tcl for the reference chip's sizing (a views test input).
-# Each device: kind (nfet|pfet), terminals d g s b, W and L in um, fingers nf, multiplier m;
-# a resistor: kind res, terminals r0 r1 b, W and L in um.
+# Second-design device list
 ports {p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss}
 devices {
   mrc {kind pfet d ibc g ibc s vdd b vdd w 0.42 l 8.0 nf 1 m 1}
