@@ -9,10 +9,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB     := $(wildcard lib/distil/*.tcl)
 CORNERS := tt ss ff sf fs tt_cold tt_hot
 
-.PHONY: all tables size views layout bench update-views test signoff clean help core core-views core-mc core-report
+.PHONY: all tables size views layout bench update-views test signoff clean help core core-views core-mc core-report bias-views bias-layout predict
 
 # Build everything
-all: tables size views layout core-views
+all: tables size views layout core-views bias-views bias-layout
 
 tables: build/tables/done
 size: build/size/cdta.dict
@@ -39,6 +39,25 @@ build/layout/cdta.mag: build/cells/cdta.spice $(wildcard layout/*.tcl)
 	    ../../layout/cdta.tcl < /dev/null > cdta.magic.log 2>&1 || { tail -30 cdta.magic.log; exit 1; }
 	test -s build/layout/cdta.mag && test -s build/layout/cdta.lef
 
+# Size the bias generator and write its views
+bias-views: build/cells/bias.spice
+
+build/cells/bias.spice: build/size/cdta.dict $(CHIP) $(LIB)
+	set -o pipefail; $(TCLSH) bin/distil-gm bias $(CHIP) | tee build/bias.txt
+
+# Draw the bias generator's layout
+bias-layout: build/layout/bias.mag
+
+build/layout/bias.mag: build/cells/bias.spice $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/bias.tcl < /dev/null > bias.magic.log 2>&1 || { tail -30 bias.magic.log; exit 1; }
+	test -s build/layout/bias.mag && test -s build/layout/bias.lef
+
+# Print the bias prediction at every code and corner
+predict: bias-views
+	$(TCLSH) bin/distil-gm predict $(CHIP)
+
 # Run the cell testbench at every corner
 bench: build/cells/cdta.spice
 	for c in $(CORNERS); do $(TCLSH) benches/cell.tcl --corner $$c || exit 1; done
@@ -48,6 +67,8 @@ bench: build/cells/cdta.spice
 update-views: views
 	cp build/cells/cdta.spice cells/cdta.spice
 	cp build/xschem/cdta.sch build/xschem/cdta.sym xschem/
+	cp build/cells/bias.spice cells/bias.spice
+	cp build/xschem/bias.sch build/xschem/bias.sym xschem/
 
 # Run the tests
 test:
@@ -77,6 +98,9 @@ help:
 	@echo "make core          run ac and tune at every corner and powerup on the core"
 	@echo "make core-mc       run 40 mismatch samples of the core at tt"
 	@echo "make core-report   print the core's results table"
+	@echo "make bias-views    size the bias generator and write its views"
+	@echo "make bias-layout   draw the bias generator in Magic and write GDS and LEF"
+	@echo "make predict       print IB1 and IB2 at every code and corner"
 	@echo "make help          list the targets"
 
 # Run the filter core on its schematic

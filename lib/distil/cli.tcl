@@ -7,6 +7,8 @@ namespace eval ::distil::cli {
         views  CHIP                            "SPICE and xschem views of the sized cell into build/"
         ideal  CHIP                            "the ideal biquad of a chip in ngspice against the closed forms"
         core   {CHIP ?-xm2 vss|vref? ?-dir DIR?} "SPICE and xschem views of the filter core into build/"
+        bias   CHIP                            "sizes and views of the bias generator, with its prediction"
+        predict CHIP                           "IB1 and IB2 at every code and corner, the code for each corner"
     }
 }
 
@@ -111,4 +113,53 @@ proc ::distil::cli::core {chip args} {
     }
     set files [::distil::core::write $c [dict get $o -dir] [dict get $o -xm2]]
     puts "core: [join $files]"
+}
+
+# Refuse a CDTA sizing that is not this chip's
+proc ::distil::cli::chip_sizing {chip} {
+    set c [::distil::chip::load $chip]
+    set r [::distil::size::result]
+    if {![dict exists $r chip] || [dict get $r chip] ne [dict get $c name]} {
+        error "the sizing result is not chip [dict get $c name]'s (run distil-gm size $chip first)"
+    }
+    return $r
+}
+
+proc ::distil::cli::bias {chip} {
+    set r [chip_sizing $chip]
+    puts "bias: fitting the resistor at tt"
+    set b [::distil::bias::size $chip $r]
+    ::distil::util::write [::distil::bias::result_path] $b
+    ::distil::bias::write_views [file join $::distil::root build] $b
+    puts "views: build/cells/bias.spice build/views/bias.devices.tcl build/xschem/bias.sch build/xschem/bias.sym"
+    puts [::distil::bias::report $b]
+}
+
+proc ::distil::cli::predict {chip} {
+    set c [::distil::chip::load $chip]
+    set b [::distil::bias::result]
+    if {[dict get $b chip] ne [dict get $c name]} {
+        error "the bias sizing is not chip [dict get $c name]'s (run distil-gm bias $chip first)"
+    }
+    set p [dict get $b sizing]
+    puts "# distil-gm predict: IB1 and IB2 in uA at every code, from the tables and R, chip [dict get $c name]"
+    set corners [::distil::corners::names]
+    puts "code [join $corners { }]"
+    set prs {}
+    foreach corner $corners { dict set prs $corner [::distil::predict::bias $p $corner] }
+    for {set code 0} {$code < 32} {incr code} {
+        set row [format %4d $code]
+        foreach corner $corners {
+            set pr [dict get $prs $corner]
+            append row [format " %.5f/%.5f" [expr {[lindex [dict get $pr ib1] $code] * 1e6}] [expr {[lindex [dict get $pr ib2] $code] * 1e6}]]
+        }
+        puts $row
+    }
+    foreach corner $corners {
+        set pr [dict get $prs $corner]
+        lassign [::distil::bias::code_for $b $pr $corner] code need
+        puts [format "%s: largest step %.4f %%, code %d (IB1 %.4g uA for %.4g uA), bias supply %.4g uA" $corner \
+            [dict get $pr figures trim_step_pct] $code [expr {[lindex [dict get $pr ib1] $code] * 1e6}] [expr {$need * 1e6}] \
+            [expr {[::distil::bias::supply $p $pr $code] * 1e6}]]
+    }
 }

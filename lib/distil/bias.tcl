@@ -1,0 +1,286 @@
+# Bias generator
+namespace eval ::distil::bias {
+    variable bits        5                 ;# trim width
+    variable base_halves 31                ;# half units always on
+    variable ports_fixed {ib1 ib2 ibc1 ibc2 vcn vcp vref vdd vss}
+    # Sizing choices; the size stage fills in the resistor, the output counts and
+    # the ibc copies. The diode stacks of vcn, vref and vcp were set on the kit's
+    # models at tt, 27 C, to the cell's bench values 1.85, 1.5 and 1.6 V.
+    variable defaults {
+        core_w 5.0 core_l 16.0 core_stack 2 core_diode 2 core_k 16
+        res_w 1.41 res_l 340.0 res_segments 4
+        unit_w 0.84 unit_l 16.0 unit_stack 2 mirror_units 32
+        switch_w 0.84 switch_l 1.0
+        logic_w 0.84 logic_l 0.5
+        dist_w 0.84 dist_l 16.0 dist_stack 3 dist_diode 32 dist_out1 8 dist_out2 8
+        out_cascode_w 2.0 out_cascode_l 1.0
+        ibc_w 2.1 ibc_l 16.0 ibc_stack 2
+        copy_units 8
+        dac_drop 2.0 dist_vds 0.85
+        diode_w 0.42 diode_l 20.0 vcn_stack 14 vref_stack 6
+        vcp_sink_w 2.5 vcp_sink_l 16.0 vcp_w 0.42 vcp_l 16.0 vcp_stack 4
+        pullup_w 0.42 pullup_l 20.0 pullup_stack 4 chain_diodes 3
+        sense_w 1.0 sense_l 1.0 kick_w 1.0 kick_l 1.0
+    }
+    variable out_units  8          ;# distribution units of the larger output
+    variable w_grid     0.01       ;# width grid, um
+    variable l_grid     0.01       ;# resistor length grid, um
+    variable fit_steps  12         ;# secant steps on the resistor length
+    variable fit_tol    1e-4       ;# relative error the resistor fit stops at
+}
+
+# The bias cell's ports: the trim bits from the top bit down, then the rest.
+proc ::distil::bias::ports {} {
+    variable bits
+    variable ports_fixed
+    set out {}
+    for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} { lappend out "trim\[$k\]" }
+    return [concat $out $ports_fixed]
+}
+
+proc ::distil::bias::device {kind d g s b w l} {
+    return [dict create kind $kind d $d g $g s $s b $b w $w l $l nf 1 m 1]
+}
+
+# Add a series stack of COUNT devices from node d to node s, named NAME_a, NAME_b, ...
+# The kit's bins stop at L = 20 um, so a long device is a stack; the bodies sit on b.
+proc ::distil::bias::stack {devicesVar name count kind d g s b w l} {
+    upvar 1 $devicesVar devices
+    set letters {a b c d e f g h i j k l m n o p}
+    set top $d
+    for {set i 0} {$i < $count} {incr i} {
+        set bottom [expr {$i == $count - 1 ? $s : "${name}_s[expr {$i + 1}]"}]
+        dict set devices ${name}_[lindex $letters $i] [device $kind $top $g $bottom $b $w $l]
+        set top $bottom
+    }
+}
+
+# The device dict {ports devices} of the bias cell from the sizing choices P.
+proc ::distil::bias::devices {p} {
+    variable bits
+    variable base_halves
+    variable defaults
+    set p [dict merge $defaults $p]
+    dict with p {}
+    set devices {}
+
+    # Draw the core: nfet diode and degenerated nfet, pfet mirror
+    for {set i 1} {$i <= $core_diode} {incr i} {
+        stack devices mc1_$i $core_stack nfet gn gn vss vss $core_w $core_l
+    }
+    for {set i 1} {$i <= $core_diode * $core_k} {incr i} {
+        stack devices mc2_$i $core_stack nfet gp gn sr vss $core_w $core_l
+    }
+    set seg_l [expr {$res_l / $res_segments}]
+    for {set i 1} {$i <= $res_segments} {incr i} {
+        set top [expr {$i == 1 ? "sr" : "sr$i"}]
+        set bottom [expr {$i == $res_segments ? "vss" : "sr[expr {$i + 1}]"}]
+        dict set devices rc_$i [dict create kind res r0 $top r1 $bottom b vss w $res_w l [format %.2f $seg_l]]
+    }
+    for {set i 1} {$i <= $mirror_units} {incr i} {
+        stack devices mc3_$i $unit_stack pfet gp gp vdd vdd $unit_w $unit_l
+        stack devices mc4_$i $unit_stack pfet gn gp vdd vdd $unit_w $unit_l
+    }
+
+    # Draw the start-up. A chain of pfet diodes, each in its own well, splits the
+    # supply and sets a few nA in the pull-up, which holds the sense node high and the
+    # kick device on until the core's nfet gate rises.
+    set top vdd
+    for {set i 1} {$i <= $chain_diodes} {incr i} {
+        set bottom [expr {$i == $chain_diodes ? "vss" : "sc$i"}]
+        stack devices msc$i $pullup_stack pfet $bottom $bottom $top $top $pullup_w $pullup_l
+        set top $bottom
+    }
+    stack devices msu $pullup_stack pfet su sc1 vdd vdd $pullup_w $pullup_l
+    dict set devices mss [device nfet su gn vss vss $sense_w $sense_l]
+    dict set devices msk [device nfet gp su vss vss $kick_w $kick_l]
+
+    # Invert the trim bits
+    for {set k 0} {$k < $bits} {incr k} {
+        dict set devices mip_$k [device pfet tn$k "trim\[$k\]" vdd vdd $logic_w $logic_l]
+        dict set devices min_$k [device nfet tn$k "trim\[$k\]" vss vss $logic_w $logic_l]
+    }
+
+    # Draw the trim: half units, each with its own switch, into the DAC node
+    set cell 0
+    for {set i 1} {$i <= $base_halves} {incr i} {
+        incr cell
+        stack devices mu$cell $unit_stack pfet us$cell gp vdd vdd $unit_w $unit_l
+        dict set devices mw$cell [device pfet dac vss us$cell vdd $switch_w $switch_l]
+    }
+    for {set k 0} {$k < $bits} {incr k} {
+        for {set i 1} {$i <= 2 * (1 << $k)} {incr i} {
+            incr cell
+            stack devices mu$cell $unit_stack pfet us$cell gp vdd vdd $unit_w $unit_l
+            dict set devices mw$cell [device pfet dac tn$k us$cell vdd $switch_w $switch_l]
+        }
+    }
+
+    # Distribute the trimmed current: nfet diode, cascoded sinks at ib1 and ib2
+    for {set i 1} {$i <= $dist_diode} {incr i} {
+        stack devices md0_$i $dist_stack nfet dac dac vss vss $dist_w $dist_l
+    }
+    foreach out {1 2} count [list $dist_out1 $dist_out2] {
+        for {set i 1} {$i <= $count} {incr i} {
+            stack devices md${out}_$i $dist_stack nfet ds$out dac vss vss $dist_w $dist_l
+        }
+        dict set devices mk$out [device nfet ib$out vcn ds$out vss $out_cascode_w $out_cascode_l]
+    }
+
+    # Sink ibc from copies of the core's nfet diode
+    foreach out {1 2} {
+        stack devices mb$out $ibc_stack nfet bs$out gn vss vss $ibc_w $ibc_l
+        dict set devices mbk$out [device nfet ibc$out vcn bs$out vss $out_cascode_w $out_cascode_l]
+    }
+
+    # Build vcn and vref on long nfet diodes fed from pfet copies. A diode in strong
+    # inversion drifts with temperature far less than a stack of weak ones.
+    for {set i 1} {$i <= $copy_units} {incr i} {
+        stack devices mpn_$i $unit_stack pfet vcn gp vdd vdd $unit_w $unit_l
+        stack devices mpr_$i $unit_stack pfet vref gp vdd vdd $unit_w $unit_l
+    }
+    stack devices mvn $vcn_stack nfet vcn vcn vss vss $diode_w $diode_l
+    stack devices mvr $vref_stack nfet vref vref vss vss $diode_w $diode_l
+
+    # Build vcp on pfet diodes over an nfet copy
+    stack devices mnp $ibc_stack nfet vcp gn vss vss $vcp_sink_w $vcp_sink_l
+    stack devices mvp $vcp_stack pfet vcp vcp vdd vdd $vcp_w $vcp_l
+
+    return [dict create ports [ports] devices $devices]
+}
+
+# ---------------------------------------------------------------- sizing
+
+# Size the bias generator for a chip on the CDTA's sizing result R: IB1 and IB2 at
+# the chip's ratio, each at code 16 and tt equal to the cell's ib port current for
+# its transconductance, and ibc at the cell's ibc port current. The resistor is
+# fitted on the prediction, so the tables set it.
+proc ::distil::bias::size {chip r} {
+    variable defaults; variable out_units; variable w_grid; variable l_grid
+    variable fit_steps; variable fit_tol
+    set c [::distil::chip::load $chip]
+    set s [::distil::solve::table1 $c]
+    foreach k {ib_port_a ibc_port_a gm_target_s} {
+        if {![dict exists $r $k]} { error "bias: the CDTA's sizing result has no $k" }
+    }
+
+    # Set the outputs at the chip's ratio
+    set ib1 [expr {[dict get $r ib_port_a] * [dict get $s gm1] / [dict get $r gm_target_s]}]
+    set ib2 [expr {[dict get $r ib_port_a] * [dict get $s gm2] / [dict get $r gm_target_s]}]
+    set p $defaults
+    set big [expr {max($ib1, $ib2)}]
+    dict set p dist_out1 [expr {max(1, round($out_units * $ib1 / $big))}]
+    dict set p dist_out2 [expr {max(1, round($out_units * $ib2 / $big))}]
+
+    # Fit the resistor so that IB1 at code 16 and tt meets its target
+    set l0 [dict get $p res_l]
+    set e0 [fit_error $p $l0 $ib1]
+    set l1 [expr {$l0 * (1.0 + $e0)}]
+    for {set n 0} {$n < $fit_steps} {incr n} {
+        set e1 [fit_error $p $l1 $ib1]
+        if {abs($e1) < $fit_tol} break
+        if {$e1 == $e0} { error "bias: the resistor fit stalled at l = $l1 um" }
+        set l2 [expr {$l1 - $e1 * ($l1 - $l0) / ($e1 - $e0)}]
+        if {!($l2 > 0)} { error "bias: the resistor fit left the positive lengths (l = $l2 um)" }
+        set l0 $l1; set e0 $e1; set l1 $l2
+    }
+    if {abs($e1) >= $fit_tol} { error "bias: the resistor fit missed IB1 by [format %.3g [expr {100 * $e1}]] % after $fit_steps steps" }
+    set seg [expr {ceil($l1 / [dict get $p res_segments] / $l_grid) * $l_grid}]
+    dict set p res_l [format %.2f [expr {$seg * [dict get $p res_segments]}]]
+
+    # Copy ibc from the core's nfet diode at the unit's density
+    set pr [::distil::predict::bias $p tt]
+    set unit [expr {[dict get $pr core i] / [dict get $p core_diode]}]
+    set w [expr {[dict get $p core_w] * [dict get $r ibc_port_a] / $unit}]
+    dict set p ibc_w [format %.2f [expr {ceil($w / $w_grid - 1e-9) * $w_grid}]]
+
+    return [dict create chip [dict get $c name] sizing $p ib1_target_a $ib1 ib2_target_a $ib2 \
+        ibc_target_a [dict get $r ibc_port_a] gm_target_s [dict get $r gm_target_s] \
+        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s]]
+}
+
+# Relative error of IB1 at code 16 and tt against its target, at resistor length l
+proc ::distil::bias::fit_error {p l target} {
+    dict set p res_l $l
+    set pr [::distil::predict::bias $p tt]
+    return [expr {[lindex [dict get $pr ib1] 16] / $target - 1.0}]
+}
+
+# The supply current of the bias generator at a code, from a prediction PR: both core
+# branches, the trim's half units, the outputs, the copies and the ibc sinks.
+proc ::distil::bias::supply {p pr code} {
+    set p [dict merge [set ::distil::bias::defaults] $p]
+    set c [dict get $pr core]
+    set i3 [expr {[dict get $c i] / [dict get $c mirror]}]
+    set half [dict get $pr half]
+    set dac [expr {$half * ($::distil::bias::base_halves + 2 * $code)}]
+    set copies [expr {2 * [dict get $p copy_units] * $i3 / [dict get $p mirror_units]}]
+    set unit [expr {[dict get $c i] / [dict get $p core_diode] / [dict get $p core_w]}]
+    set sinks [expr {$unit * (2 * [dict get $p ibc_w] + [dict get $p vcp_sink_w])}]
+    return [expr {[dict get $c i] + $i3 + $dac + [lindex [dict get $pr ib1] $code] \
+        + [lindex [dict get $pr ib2] $code] + $copies + $sinks}]
+}
+
+# The saved bias sizing
+proc ::distil::bias::result_path {} { return [file join $::distil::root build size bias.dict] }
+
+proc ::distil::bias::result {} {
+    set path [result_path]
+    set d [::distil::util::read $path]
+    if {[catch {dict size $d}] || ![dict exists $d sizing]} { error "bias: $path is not a bias sizing result" }
+    return $d
+}
+
+# The code whose IB1 brings gm to its target at a corner. The cell's gm at the bench's
+# ib port current is gm_pred at that corner; gm follows IB there, and f0 follows gm
+# over C, so the capacitors' corner enters too.
+proc ::distil::bias::code_for {b pr corner} {
+    set gm [dict get $b gm_pred_s $corner]
+    set need [expr {[dict get $b ib1_target_a] * [dict get $b gm_target_s] / $gm}]
+    set cap [expr {[dict get [::distil::tables::passives $corner] cap_ca_ff_per_um2] / [dict get [::distil::tables::passives tt] cap_ca_ff_per_um2]}]
+    set need [expr {$need * $cap}]
+    set best 0; set err ""
+    set k 0
+    foreach i [dict get $pr ib1] {
+        set e [expr {abs($i - $need)}]
+        if {$err eq "" || $e < $err} { set err $e; set best $k }
+        incr k
+    }
+    return [list $best $need]
+}
+
+# The bias generator's prediction at every corner, one line a figure.
+proc ::distil::bias::report {b} {
+    set p [dict get $b sizing]
+    set out {}
+    lappend out [format "ib1_target_ua = %.5g" [expr {[dict get $b ib1_target_a] * 1e6}]]
+    lappend out [format "ib2_target_ua = %.5g" [expr {[dict get $b ib2_target_a] * 1e6}]]
+    lappend out [format "res_l_um = %s (%s segments of res_xhigh_po w = %s um)" [dict get $p res_l] [dict get $p res_segments] [dict get $p res_w]]
+    lappend out "dist_out = [dict get $p dist_out1] [dict get $p dist_out2] of [dict get $p dist_diode] units"
+    lappend out "ibc_w_um = [dict get $p ibc_w]"
+    foreach corner [::distil::corners::names] {
+        set pr [::distil::predict::bias $p $corner]
+        set f [dict get $pr figures]
+        lassign [code_for $b $pr $corner] code need
+        lappend out [format "%s: core %.4g uA, IB1 code 0/16/31 %.4g/%.4g/%.4g uA, step %.4f %% (at %d), least %.4f %%, low %.4f, full scale %.4f, code %d for %.4g uA, supply %.4g uA at code 16" \
+            $corner [expr {[dict get $pr core i] * 1e6}] \
+            [expr {[lindex [dict get $pr ib1] 0] * 1e6}] [expr {[lindex [dict get $pr ib1] 16] * 1e6}] [expr {[lindex [dict get $pr ib1] 31] * 1e6}] \
+            [dict get $f trim_step_pct] [dict get $f trim_step_code] [dict get $f trim_min_step_pct] \
+            [dict get $f trim_low_ratio] [dict get $f trim_full_scale_ratio] $code [expr {$need * 1e6}] \
+            [expr {[supply $p $pr 16] * 1e6}]]
+    }
+    return [join $out \n]
+}
+
+# Write the bias cell's views under root
+proc ::distil::bias::write_views {root b} {
+    set d [devices [dict get $b sizing]]
+    ::distil::views::check_devices $d "the bias sizing"
+    set head [format "bias generator for IB1 %.4g uA and IB2 %.4g uA at code 16, ibc %.4g uA, vcn, vcp and vref" \
+        [expr {[dict get $b ib1_target_a] * 1e6}] [expr {[dict get $b ib2_target_a] * 1e6}] [expr {[dict get $b ibc_target_a] * 1e6}]]
+    ::distil::views::write_all $root [list \
+        cells/bias.spice [::distil::views::spice bias $d $head] \
+        views/bias.devices.tcl [::distil::views::devices_text bias $d] \
+        xschem/bias.sch [::distil::views::xschem_sch bias $d] \
+        xschem/bias.sym [::distil::views::xschem_sym bias $d]]
+}
