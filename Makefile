@@ -9,10 +9,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIB     := $(wildcard lib/distil/*.tcl)
 CORNERS := tt ss ff sf fs tt_cold tt_hot
 
-.PHONY: all tables size views layout bench update-views test signoff clean help core core-views core-mc core-report bias-views bias-layout predict
+.PHONY: all tables size views layout bench update-views test signoff clean help core core-views core-mc core-report bias-views bias-layout predict biquad-views
 
 # Build everything
-all: tables size views layout core-views bias-views bias-layout
+all: tables size views layout core-views bias-views bias-layout biquad-views
 
 tables: build/tables/done
 size: build/size/cdta.dict
@@ -54,6 +54,12 @@ build/layout/bias.mag: build/cells/bias.spice $(wildcard layout/*.tcl)
 	    ../../layout/bias.tcl < /dev/null > bias.magic.log 2>&1 || { tail -30 bias.magic.log; exit 1; }
 	test -s build/layout/bias.mag && test -s build/layout/bias.lef
 
+# Write the biquad's netlist
+biquad-views: build/cells/biquad.spice
+
+build/cells/biquad.spice: build/cells/cdta.spice build/cells/bias.spice $(CHIP) $(LIB)
+	$(TCLSH) bin/distil-gm biquad $(CHIP)
+
 # Print the bias prediction at every code and corner
 predict: bias-views
 	$(TCLSH) bin/distil-gm predict $(CHIP)
@@ -68,6 +74,7 @@ update-views: views
 	cp build/cells/cdta.spice cells/cdta.spice
 	cp build/xschem/cdta.sch build/xschem/cdta.sym xschem/
 	cp build/cells/bias.spice cells/bias.spice
+	cp build/cells/biquad.spice cells/biquad.spice
 	cp build/xschem/bias.sch build/xschem/bias.sym xschem/
 
 # Run the tests

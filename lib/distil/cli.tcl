@@ -9,6 +9,7 @@ namespace eval ::distil::cli {
         core   {CHIP ?-xm2 vss|vref? ?-dir DIR?} "SPICE and xschem views of the filter core into build/"
         bias   CHIP                            "sizes and views of the bias generator, with its prediction"
         predict CHIP                           "IB1 and IB2 at every code and corner, the code for each corner"
+        biquad CHIP                            "the biquad's netlist, two cdta, the capacitors and the bias, into build/"
     }
 }
 
@@ -162,4 +163,10 @@ proc ::distil::cli::predict {chip} {
             [dict get $pr figures trim_step_pct] $code [expr {[lindex [dict get $pr ib1] $code] * 1e6}] [expr {$need * 1e6}] \
             [expr {[::distil::bias::supply $p $pr $code] * 1e6}]]
     }
+}
+
+proc ::distil::cli::biquad {chip} {
+    set c [::distil::chip::load $chip]
+    set path [::distil::biquad::write $c [file join $::distil::root build]]
+    puts "biquad: $path"
 }

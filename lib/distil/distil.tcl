@@ -6,7 +6,7 @@ namespace eval ::distil {
 }
 
 # Load the stages
-foreach stage {util corners tables chip solve measure size views bench ideal core bias predict} {
+foreach stage {util corners tables chip solve measure size views bench ideal core bias predict biquad} {
     source [file join $::distil::libdir $stage.tcl]
 }
 package provide distil 0.1
