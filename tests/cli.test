@@ -18,17 +18,17 @@ test cli-usage-commands {the usage names every command there is, and no other} -
     set procs [lsort [lmap c [info commands ::distil::cli::*] { namespace tail $c }]]
     set procs [lsearch -all -inline -not -regexp $procs {^(names|usage)$}]
     list [expr {$procs eq [lsort [::distil::cli::names]]}] [::distil::cli::names]
-} -result {1 {tables solve size views ideal core}}
+} -result {1 {tables solve size views ideal core bias predict biquad}}
 
 test cli-no-arguments {without a command the usage goes to stderr and the exit is 2} -body {
     lassign [run] rc out err
     list $rc $out [lindex [split $err \n] 0]
-} -result {2 {} {usage: distil-gm tables|solve|size|views|ideal|core ?args?}}
+} -result {2 {} {usage: distil-gm tables|solve|size|views|ideal|core|bias|predict|biquad ?args?}}
 
 test cli-unknown-command {a command that does not exist is refused with exit 2} -body {
-    lassign [run predict [file join $::root chips ref.tcl]] rc out err
+    lassign [run route [file join $::root chips ref.tcl]] rc out err
     list $rc $out [lindex [split $err \n] 0]
-} -result {2 {} {distil-gm: no command 'predict'}}
+} -result {2 {} {distil-gm: no command 'route'}}
 
 test cli-ideal-ref {distil-gm ideal on the reference chip: Q and f0 of ngspice within 1 % of the closed forms} -body {
     lassign [run ideal [file join $::root chips ref.tcl]] rc out err
