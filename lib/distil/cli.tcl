@@ -116,18 +116,8 @@ proc ::distil::cli::core {chip args} {
     puts "core: [join $files]"
 }
 
-# Refuse a CDTA sizing that is not this chip's
-proc ::distil::cli::chip_sizing {chip} {
-    set c [::distil::chip::load $chip]
-    set r [::distil::size::result]
-    if {![dict exists $r chip] || [dict get $r chip] ne [dict get $c name]} {
-        error "the sizing result is not chip [dict get $c name]'s (run distil-gm size $chip first)"
-    }
-    return $r
-}
-
 proc ::distil::cli::bias {chip} {
-    set r [chip_sizing $chip]
+    set r [::distil::size::chip_result $chip]
     puts "bias: fitting the resistor at tt"
     set b [::distil::bias::size $chip $r]
     ::distil::util::write [::distil::bias::result_path] $b

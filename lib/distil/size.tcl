@@ -577,6 +577,16 @@ proc ::distil::size::result {} {
     return $d
 }
 
+# The saved result, refused when it is not this chip's
+proc ::distil::size::chip_result {chip} {
+    set c [::distil::chip::load $chip]
+    set r [result]
+    if {![dict exists $r chip] || [dict get $r chip] ne [dict get $c name]} {
+        error "the sizing result is not chip [dict get $c name]'s (run distil-gm size $chip first)"
+    }
+    return $r
+}
+
 proc ::distil::size::report {r} {
     set out {}
     foreach {k unit scale} {gm_target_s us 1e6 ib_tail_a ua 1e6 ib_port_a ua 1e6 ibc_a ua 1e6 ibc_port_a ua 1e6
