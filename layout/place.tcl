@@ -4,7 +4,7 @@
 namespace eval ::cdta::place {
     variable grid 0.005 ;# manufacturing grid, um
     namespace export snap snap_up columns span_needed tracks well_groups fingers \
-        group_key groups folds assign_columns runs
+        group_key groups group_of folds assign_columns runs centroid_grid
 }
 
 # Snap to the nearest grid point
@@ -139,14 +139,35 @@ proc ::cdta::place::groups {devices} {
     return $out
 }
 
+# Collect one group from named members
+# Returns {kind KIND body BODY members {name ...}} in the order given, for a caller
+# that groups devices by its own floorplan instead of by name.
+proc ::cdta::place::group_of {devices members} {
+    if {![llength $members]} { error "place: a group has no members" }
+    set first [lindex $members 0]
+    foreach name $members {
+        if {![dict exists $devices $name]} { error "place: group member $name is not in the device list" }
+    }
+    set kind [dict get $devices $first kind]
+    set body [dict get $devices $first b]
+    foreach name $members {
+        if {[dict get $devices $name kind] ne $kind || [dict get $devices $name b] ne $body} {
+            error "place: $name differs in kind or body from $first, the first of its group"
+        }
+    }
+    return [dict create kind $kind body $body members $members]
+}
+
 # Fold a resistor into segments
 # The count is even so that both ends sit on one side, and no segment is longer
-# than longest. Returns {nx segment_length}.
+# than longest. Returns {nx segment_length}. The segment snaps to the grid, since the
+# kit's generator leaves slivers that fail poly.9 at an off-grid length such as
+# 13.873 um.
 proc ::cdta::place::folds {l {longest 16.0}} {
     set nx [expr {int(ceil($l / $longest - 1e-9))}]
     if {$nx < 2} { set nx 2 }
     if {$nx % 2} { incr nx }
-    return [list $nx [format %.3f [expr {double($l) / $nx}]]]
+    return [list $nx [snap [expr {double($l) / $nx}]]]
 }
 
 # Give each connection a stub column
@@ -184,4 +205,127 @@ proc ::cdta::place::runs {nets} {
         incr i
     }
     return $out
+}
+
+# Fill a grid of positions in common-centroid order
+# classes is a list of {name count where}: count positions of class name, placed
+# nearest the centre (where = centre), farthest from it (edge) or spread evenly over
+# the rest (spread). Every position pairs with its point reflection, and both take
+# one class, so each class of even count has its centroid at the grid's centre. An
+# odd class leaves one position over. On a grid of odd size one of them takes the
+# centre; the others pair up nearest the centre. Returns the rows from row 0, each a
+# list of class names from column 0.
+proc ::cdta::place::centroid_grid {rows cols classes} {
+    if {![string is integer -strict $rows] || ![string is integer -strict $cols] || $rows < 1 || $cols < 1} {
+        error "place: a grid of $rows x $cols positions"
+    }
+    set size [expr {$rows * $cols}]
+    set total 0
+    foreach class $classes {
+        if {[llength $class] != 3} { error "place: class '$class' is not {name count where}" }
+        lassign $class name count where
+        if {![string is integer -strict $count] || $count < 0} { error "place: class $name has count '$count'" }
+        if {$where ni {centre edge spread}} { error "place: class $name has place '$where', not centre, edge or spread" }
+        incr total $count
+    }
+    if {$total != $size} { error "place: the classes fill $total positions of $size" }
+
+    # Order the half slots by distance from the centre
+    # Slot i stands for position i and its reflection size - 1 - i, counted row by row.
+    set half [expr {$size / 2}]
+    set row_centre [expr {($rows - 1) / 2.0}]
+    set col_centre [expr {($cols - 1) / 2.0}]
+    set slots {}
+    for {set i 0} {$i < $half} {incr i} {
+        set r [expr {$i / $cols}]; set c [expr {$i % $cols}]
+        lappend slots [list $i [expr {hypot($r - $row_centre, $c - $col_centre)}]]
+    }
+    set near [lmap s [lsort -real -index 1 $slots] {lindex $s 0}]
+    set far [lmap s [lsort -real -decreasing -index 1 $slots] {lindex $s 0}]
+    set grid [lrepeat $size {}]
+    set free {}
+    foreach i $near { dict set free $i 1 }
+
+    # Split off the odd positions
+    set pairs {}
+    set singles {}
+    foreach class $classes {
+        lassign $class name count where
+        dict set pairs $name [expr {$count / 2}]
+        if {$count % 2} {
+            if {$where eq "centre"} { set singles [linsert $singles 0 $name] } else { lappend singles $name }
+        }
+    }
+    if {$size % 2} {
+        lset grid $half [lindex $singles 0]
+        set singles [lrange $singles 1 end]
+    }
+
+    # Place the centre classes and the odd positions
+    foreach class $classes {
+        lassign $class name count where
+        if {$where ne "centre"} continue
+        for {set k 0} {$k < [dict get $pairs $name]} {incr k} {
+            set i [take_slot free $near]
+            lset grid $i $name
+            lset grid [expr {$size - 1 - $i}] $name
+        }
+    }
+    foreach {one other} $singles {
+        set i [take_slot free $near]
+        lset grid $i $one
+        lset grid [expr {$size - 1 - $i}] $other
+    }
+
+    # Place the edge classes
+    foreach class $classes {
+        lassign $class name count where
+        if {$where ne "edge"} continue
+        for {set k 0} {$k < [dict get $pairs $name]} {incr k} {
+            set i [take_slot free $far]
+            lset grid $i $name
+            lset grid [expr {$size - 1 - $i}] $name
+        }
+    }
+
+    # Spread the rest by the largest shortfall
+    # At each free slot, row by row, the class furthest behind its even share takes
+    # it; a tie goes to the class listed first.
+    set order [lsort -integer [dict keys $free]]
+    set count [llength $order]
+    set placed {}
+    set s 0
+    foreach i $order {
+        incr s
+        set best ""
+        set best_need 0.0
+        foreach class $classes {
+            lassign $class name - where
+            if {$where ne "spread"} continue
+            set share [dict get $pairs $name]
+            set have [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
+            if {$have >= $share} continue
+            set need [expr {double($share) * $s / $count - $have}]
+            if {$best eq "" || $need > $best_need + 1e-12} { set best $name; set best_need $need }
+        }
+        dict incr placed $best
+        lset grid $i $best
+        lset grid [expr {$size - 1 - $i}] $best
+    }
+
+    set out {}
+    for {set r 0} {$r < $rows} {incr r} { lappend out [lrange $grid [expr {$r * $cols}] [expr {($r + 1) * $cols - 1}]] }
+    return $out
+}
+
+# Take the first free slot in order
+proc ::cdta::place::take_slot {freeVar order} {
+    upvar 1 $freeVar free
+    foreach i $order {
+        if {[dict exists $free $i]} {
+            dict unset free $i
+            return $i
+        }
+    }
+    error "place: the grid has no free position left"
 }

@@ -134,6 +134,60 @@ test layout-folds-odd {an odd count goes up to the next even one} -body {
     folds 40
 } -result {4 10.000}
 
+test layout-folds-grid {a segment off the grid snaps to it} -body {
+    folds 83.24
+} -result {6 13.875}
+
+test layout-group-of {a group keeps its members in the order given} -body {
+    group_of {a {kind pfet b vdd} b {kind pfet b vdd} c {kind nfet b vss}} {b a}
+} -result {kind pfet body vdd members {b a}}
+
+test layout-group-of-mixed {a member of another body is refused} -body {
+    group_of {a {kind pfet b vdd} b {kind pfet b sc1}} {a b}
+} -returnCodes error -result {place: b differs in kind or body from a, the first of its group}
+
+test layout-group-of-missing {a member the list lacks is refused} -body {
+    group_of {a {kind pfet b vdd}} {a z}
+} -returnCodes error -result {place: group member z is not in the device list}
+
+# ---- common-centroid grids -----------------------------------------------------------
+
+test layout-centroid-cross {two classes of two on a 2 x 2 grid cross} -body {
+    centroid_grid 2 2 {{a 2 spread} {b 2 spread}}
+} -result {{a b} {b a}}
+
+test layout-centroid-odd-grid {on a 3 x 3 grid the odd class takes the centre} -body {
+    centroid_grid 3 3 {{a 5 spread} {b 4 spread}}
+} -result {{a b a} {b a b} {a b a}}
+
+test layout-centroid-centre {a centre class takes the middle of the core's 4 x 9 grid, the dummies its corners} -body {
+    set g [centroid_grid 4 9 {{mc1 2 centre} {mc2 32 spread} {dummy 2 edge}}]
+    list [lindex $g 1 4] [lindex $g 2 4] [lindex $g 0 0] [lindex $g 3 8] \
+        [llength [lsearch -all [concat {*}$g] mc2]]
+} -result {mc1 mc1 dummy dummy 32}
+
+test layout-centroid-symmetric {the trim grid is point-symmetric but for one pair next to the centre} -body {
+    set g [centroid_grid 16 10 {{mc3 32 spread} {mc4 32 spread} {tn4 32 spread} {tn3 16 spread}
+        {tn2 8 spread} {tn1 4 spread} {tn0 2 spread} {vss 31 spread} {dummy 3 edge}}]
+    set odd {}
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 10} {incr c} {
+            set one [lindex $g $r $c]
+            set other [lindex $g [expr {15 - $r}] [expr {9 - $c}]]
+            if {$one ne $other} { lappend odd $r $c $one $other }
+        }
+    }
+    list $odd [lindex $g 0 0] [lindex $g 15 9]
+} -result {{7 4 vss dummy} dummy dummy}
+
+test layout-centroid-short {classes that leave a position empty fail} -body {
+    centroid_grid 4 9 {{mc1 2 centre} {mc2 33 spread}}
+} -returnCodes error -result {place: the classes fill 35 positions of 36}
+
+test layout-centroid-where {a place other than centre, edge or spread fails} -body {
+    centroid_grid 2 2 {{a 2 middle} {b 2 spread}}
+} -returnCodes error -result {place: class a has place 'middle', not centre, edge or spread}
+
 test layout-assign-columns {a narrow span is served before a wide one} -body {
     assign_columns {{wide 0 10} {narrow 0 1.5}} 0 0.7
 } -result {narrow 0.000 wide 1.400}
