@@ -179,3 +179,185 @@ proc ::distil::bench::gm_pred {size corner} {
     }
     return [dict get $g $corner]
 }
+
+# ---------------------------------------------------------------- bias generator benches
+
+namespace eval ::distil::bench {
+    variable bias_tolerances {reltol=1e-6 abstol=1e-16 vntol=1e-9} ;# op tolerances the 0.025-point trim window needs
+    variable bias_vectors    {i(vib1) i(vib2) i(vibc1) i(vibc2) i(vdd) v(vcn) v(vref) v(vcp) v(vdd)}
+    variable bias_nominal    16                                    ;# trim code of the op benches
+    # Loads of the outputs: the CDTA's pfet reference diodes, w and l in um and the
+    # devices in series
+    variable bias_loads {
+        ib1  {0.84 20 2}
+        ib2  {0.84 20 2}
+        ibc1 {0.42 8 1}
+        ibc2 {0.42 8 1}
+    }
+}
+
+# The run of a bias bench: bench, corner, header, netlist, ports, dir, options. ARGV
+# takes --corner NAME with --netlist PATH and --dir DIR, and the bench's own options
+# in EXTRA (option -> default); without --corner, signoff's SIGNOFF_CORNER,
+# SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. HEADER_OF is called with the corner
+# and the options to write the header of a --corner run.
+proc ::distil::bench::bias_setup {bench argv {extra {}} {header_of ""}} {
+    set root $::distil::root
+    set own {--corner --netlist --dir}
+    set known [concat $own [dict keys $extra]]
+    set usage "usage: tclsh benches/$bench.tcl[join [lmap k [dict keys $extra] { string cat " \[$k VALUE\]" }] {}] \[--corner NAME \[--netlist PATH\] \[--dir DIR\]\] (or under signoff with SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)"
+
+    # Read the options
+    if {[llength $argv] % 2} { error "$bench: $usage" }
+    set o $extra
+    foreach {k v} $argv {
+        if {$k ni $known} { error "$bench: unknown option $k; $usage" }
+        dict set o $k $v
+    }
+    set options {}
+    dict for {k v} $o {
+        if {$k ni $own} { dict set options [string range $k 2 end] $v }
+    }
+
+    # Find the corner, header, netlist and folder
+    if {[dict exists $o --corner]} {
+        set corner [dict get $o --corner]
+        ::distil::corners::get $corner
+        set dir [expr {[dict exists $o --dir] ? [dict get $o --dir] : [file join $root build bench $bench $corner]}]
+        set dir [file normalize $dir]
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        set text [expr {$header_of eq "" ? [::distil::corners::header $corner] : [{*}$header_of $corner $options]}]
+        ::distil::util::write $header "* corner $corner: written by benches/$bench.tcl\n$text"
+        set netlist [expr {[dict exists $o --netlist] ? [dict get $o --netlist] : [file join $root cells bias.spice]}]
+    } else {
+        foreach k {--netlist --dir} {
+            if {[dict exists $o $k]} { error "$bench: $k needs --corner; $usage" }
+        }
+        foreach k {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+            if {![info exists ::env($k)] || $::env($k) eq ""} { error "$bench: $k is not set and no --corner is given; $usage" }
+        }
+        set corner $::env(SIGNOFF_CORNER)
+        ::distil::corners::get $corner
+        set header $::env(SIGNOFF_HEADER)
+        set netlist $::env(SIGNOFF_NETLIST)
+        set dir [file normalize $::env(SIGNOFF_DIR)]
+        if {![file isdirectory $dir]} { error "$bench: SIGNOFF_DIR $dir is not a folder" }
+    }
+    foreach {what path} [list header $header netlist $netlist] {
+        if {![file readable $path]} { error "$bench: $what $path is missing or unreadable" }
+    }
+    set netlist [file normalize $netlist]
+    set ports [subckt_ports $netlist bias]
+    bias_dut_line $ports
+    return [dict create bench $bench corner $corner header [file normalize $header] \
+        netlist $netlist ports $ports dir $dir options $options]
+}
+
+# Stop unless the run's temperature and supply are its corner's, as the prediction
+# assumes. Signoff gives them in SIGNOFF_TEMP and SIGNOFF_VDD; a --corner run takes the
+# corner's own.
+proc ::distil::bench::check_conditions {run} {
+    set c [::distil::corners::get [dict get $run corner]]
+    foreach {key var} {temp SIGNOFF_TEMP vdd SIGNOFF_VDD} {
+        if {![info exists ::env($var)] || $::env($var) eq ""} continue
+        set x $::env($var)
+        if {![::distil::measure::is_number $x] || abs($x - [dict get $c $key]) > 1e-9} {
+            error "[dict get $run bench]: $var = '$x' is not corner [dict get $run corner]'s $key [dict get $c $key], for which the tool predicts IB"
+        }
+    }
+}
+
+# The DUT line of the bias cell. Each port goes to the bench node of its name, a trim
+# bit trim[k] to node trimk, since ngspice's v() takes no brackets.
+proc ::distil::bench::bias_dut_line {ports} {
+    set line [dut_line $ports xdut bias [::distil::bias::ports]]
+    return [regsub -all {trim\[([0-9]+)\]} $line {trim\1}]
+}
+
+# The circuit lines of a bias bench. SUPPLY is the source of vdd ("dc {vdd}" or a
+# pwl); every trim bit set in CODE takes the same source, so that it follows the
+# supply, and every clear bit sits at vss. NODESET 1 starts the op at the bias nodes
+# of the real solution. OPTIONS are more .option words.
+proc ::distil::bench::bias_circuit {run supply code {nodeset 1} {options {}}} {
+    variable bias_tolerances
+    variable bias_loads
+    set bits $::distil::bias::bits
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        error "bench: trim code '$code' is not one of 0 to [expr {(1 << $bits) - 1}]"
+    }
+    set lines {}
+    foreach path [list [dict get $run header] [dict get $run netlist]] { lappend lines ".include $path" }
+
+    # Set the options
+    # Go straight to gmin stepping. At tt_cold the first Newton iterations overflow a
+    # power in the kit's res_xhigh_po model, and ngspice logs an error before it
+    # recovers.
+    lappend lines ".option [join [concat $bias_tolerances noopiter $options]]"
+
+    # Drive the supply and the trim bits
+    lappend lines "" "* supply; isupply = -i(vdd), the loads included" "vdd vdd 0 $supply" "vvss vss 0 0"
+    lappend lines "* trim bits: a set bit follows the supply"
+    for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
+        lappend lines "vtrim$k trim$k vss [expr {($code >> $k) & 1 ? $supply : "dc 0"}]"
+    }
+
+    # Load the outputs
+    lappend lines "* loads: pfet diodes to vdd, gates on the load node, each through a 0 V ammeter"
+    dict for {out load} $bias_loads {
+        lassign $load w l count
+        set top vdd
+        for {set i 1} {$i <= $count} {incr i} {
+            set bottom [expr {$i == $count ? "load_$out" : "load_${out}_$i"}]
+            lappend lines "xload_${out}_$i $bottom load_$out $top vdd sky130_fd_pr__pfet_g5v0d10v5 w=$w l=$l nf=1 m=1"
+            set top $bottom
+        }
+        lappend lines "v$out load_$out $out dc 0"
+    }
+    lappend lines [bias_dut_line [dict get $run ports]]
+    if {$nodeset} {
+        set ns {}
+        dict for {node v} $::distil::measure::bias_nodes { lappend ns "v($node)=$v" }
+        lappend lines "* the kit's res_xhigh_po model has a false solution with a node below vss" ".nodeset [join $ns]"
+    }
+    return $lines
+}
+
+# Write the deck NAME.sp of RUN with TITLE, the circuit lines and the control lines,
+# run it, and check that it wrote OUTPUTS.
+proc ::distil::bench::bias_run_deck {run name title circuit control outputs} {
+    set lines [list "* $title bench of the bias generator, corner [dict get $run corner]. Generated by benches/[dict get $run bench].tcl (lib/distil/bench.tcl, distil-gm)."]
+    lappend lines {*}$circuit "" ".control" "set wr_vecnames" "set wr_singlescale" {*}$control ".endc" ".end"
+    set t0 [clock milliseconds]
+    ::distil::core::run_deck $run $name "[join $lines \n]\n" $outputs
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+# The op of RUN at code 16 with the nodesets, checked against the prediction PR:
+# the op dict of ::distil::measure::bias_op.
+proc ::distil::bench::bias_nominal_op {run name pr} {
+    variable bias_vectors
+    variable bias_nominal
+    set circuit [bias_circuit $run "dc {vdd}" $bias_nominal]
+    set seconds [bias_run_deck $run $name "operating point" $circuit [list op "wrdata $name.txt [join $bias_vectors]"] [list $name.txt]]
+    set op [::distil::measure::bias_op [file join [dict get $run dir] $name.txt]]
+    ::distil::measure::check_bias_op $op [lindex [dict get $pr ib1] $bias_nominal] "the op at code $bias_nominal"
+    dict set op seconds $seconds
+    return $op
+}
+
+# The tool's prediction for the saved bias sizing at a corner
+proc ::distil::bench::bias_prediction {corner} {
+    set b [::distil::bias::result]
+    return [::distil::predict::bias [dict get $b sizing] $corner]
+}
+
+# Print FIGURES to stdout and write them with NOTES into FILE in the run's folder.
+proc ::distil::bench::bias_report {run file figures {notes {}}} {
+    set text [::distil::measure::format_figures $figures]
+    set head "# [dict get $run bench] bench of the bias generator, corner [dict get $run corner]: written by benches/[dict get $run bench].tcl\n"
+    append head "# netlist [dict get $run netlist]\n"
+    foreach line $notes { append head "# $line\n" }
+    ::distil::util::write [file join [dict get $run dir] $file] "$head$text\n"
+    puts $text
+}

@@ -744,3 +744,149 @@ proc ::distil::measure::meets {value lo hi} {
     if {$hi ne "" && $value > $hi} { return 0 }
     return 1
 }
+
+# ---------------------------------------------------------------- bias generator figures
+
+namespace eval ::distil::measure {
+    variable bias_nodes      {vcn 1.85 vref 1.5 vcp 1.6} ;# bias nodes at the real solution, V
+    variable bias_node_tol_v 0.5                         ;# a bias node farther off: a false solution
+    variable bias_ib_range   {0.5 2.0}                   ;# IB1 over its prediction at a real solution
+}
+
+# One operating point of a bias bench from its wrdata file, as a dict: ib1, ib2,
+# ibc1, ibc2 (A sunk by each output), isupply (A drawn from vdd), vcn, vref, vcp and
+# vdd (V), and path.
+proc ::distil::measure::bias_op {path} {
+    set data [read_results $path]
+    set op [dict create path $path]
+    foreach {key vec} {ib1 i(vib1) ib2 i(vib2) ibc1 i(vibc1) ibc2 i(vibc2) isupply -i(vdd)
+                       vcn v(vcn) vref v(vref) vcp v(vcp) vdd v(vdd)} {
+        dict set op $key [real_part [value_at $data $vec]]
+    }
+    return $op
+}
+
+# Stop unless OP is the real solution: each bias node within bias_node_tol_v of its
+# value there, and IB1 inside bias_ib_range of its prediction IB1_PRED.
+proc ::distil::measure::check_bias_op {op ib1_pred {what "the operating point"}} {
+    variable bias_nodes
+    variable bias_node_tol_v
+    variable bias_ib_range
+    if {![is_number $ib1_pred] || !($ib1_pred > 0)} { error "measure: the predicted IB1 '$ib1_pred' is not a positive current" }
+    dict for {node v} $bias_nodes {
+        if {![dict exists $op $node]} { error "measure: $what has no v($node)" }
+        set x [dict get $op $node]
+        if {![is_number $x]} { error "measure: $what holds '$x' for v($node)" }
+        if {abs($x - $v) > $bias_node_tol_v} {
+            error "measure: $what is a false solution: v($node) = [format %.4g $x] V, more than $bias_node_tol_v V off $v V"
+        }
+    }
+    if {![dict exists $op ib1] || ![is_number [dict get $op ib1]]} { error "measure: $what has no IB1" }
+    set ratio [expr {[dict get $op ib1] / double($ib1_pred)}]
+    lassign $bias_ib_range low high
+    if {$ratio < $low || $ratio > $high} {
+        error "measure: $what is a false solution: IB1 = [format %.4g [dict get $op ib1]] A, [format %.3g $ratio] times its prediction [format %.4g $ib1_pred] A"
+    }
+    return $ratio
+}
+
+# The largest |measured - predicted| / measured over two lists of currents, code 0
+# first, as {percent code}; the first of equal errors. The measured current is the
+# reference of the row.
+proc ::distil::measure::ib_pred_err {measured predicted} {
+    if {![llength $measured]} { error "measure: no measured current given" }
+    if {[llength $measured] != [llength $predicted]} {
+        error "measure: [llength $measured] measured currents against [llength $predicted] predicted ones"
+    }
+    set worst ""; set at ""
+    set code 0
+    foreach m $measured p $predicted {
+        foreach {what x} [list measured $m predicted $p] {
+            if {![is_number $x]} { error "measure: the $what current of code $code is '$x', not a number" }
+        }
+        if {!($m > 0)} { error "measure: the measured current of code $code is [format %.4g $m] A, not a positive current" }
+        set e [expr {100.0 * abs($m - $p) / $m}]
+        if {$worst eq "" || $e > $worst} { set worst $e; set at $code }
+        incr code
+    }
+    return [list $worst $at]
+}
+
+# The sweep's figures from IB1 and IB2 at every code (A, code 0 first), their
+# predictions at the corner and the supply current at code 16 (A). The trim figures
+# are those of IB1, the prediction error the largest over both outputs. Returns a
+# dict of figures and of where (the output and code of the largest error, the codes
+# of the largest and least step).
+proc ::distil::measure::sweep_figures {ib1 ib2 pred1 pred2 isupply} {
+    set codes [expr {1 << $::distil::bias::bits}]
+    foreach {what list} [list IB1 $ib1 IB2 $ib2 "predicted IB1" $pred1 "predicted IB2" $pred2] {
+        if {[llength $list] != $codes} { error "measure: sweep: $what holds [llength $list] codes where $codes were due" }
+    }
+    if {![is_number $isupply]} { error "measure: sweep: the supply current '$isupply' is not a number" }
+    lassign [ib_pred_err $ib1 $pred1] e1 c1
+    lassign [ib_pred_err $ib2 $pred2] e2 c2
+    set trim [::distil::predict::trim_figures $ib1]
+    set figures [dict create ib_pred_err_pct [expr {max($e1, $e2)}]]
+    foreach k {trim_step_pct trim_low_ratio trim_full_scale_ratio trim_min_step_pct} { dict set figures $k [dict get $trim $k] }
+    dict set figures isupply_ua [expr {1e6 * $isupply}]
+    set where [dict create ib_pred_err_output [expr {$e2 > $e1 ? "ib2" : "ib1"}] \
+        ib_pred_err_code [expr {$e2 > $e1 ? $c2 : $c1}] \
+        trim_step_code [dict get $trim trim_step_code] trim_min_step_code [dict get $trim trim_min_step_code]]
+    return [dict create figures $figures where $where]
+}
+
+# Values printed into FILE as "name = value" lines, as a dict of NAMES. A missing
+# file or name, or a value that is no number, stops.
+proc ::distil::measure::printed {path names} {
+    if {![file exists $path]} { error "measure: $path is missing" }
+    if {[catch {::distil::util::values [::distil::util::read $path]} d]} { error "measure: $path: $d" }
+    set out {}
+    foreach name $names {
+        if {![dict exists $d $name]} { error "measure: $path has no $name" }
+        if {![is_number [dict get $d $name]]} { error "measure: $path: $name = '[dict get $d $name]' is not a finite number" }
+        dict set out $name [dict get $d $name]
+    }
+    return $out
+}
+
+# IB1 averaged after a supply ramp over IB1 of the operating point
+proc ::distil::measure::ib_ratio {average op} {
+    foreach {what x} [list "averaged IB1" $average "IB1 of the op" $op] {
+        if {![is_number $x]} { error "measure: $what '$x' is not a number" }
+    }
+    if {!($op > 0)} { error "measure: IB1 of the op is [format %.4g $op] A, not a positive current" }
+    return [expr {double($average) / $op}]
+}
+
+# The first time at or after FROM where the current of ROWS ({t i}, t rising) reaches
+# LEVEL, linear between the samples around it; empty if it never does.
+proc ::distil::measure::rise_time {rows level {from 0}} {
+    if {![is_number $level]} { error "measure: rise time: level '$level' is not a number" }
+    set last ""
+    foreach r $rows {
+        lassign $r t i
+        foreach x [list $t $i] {
+            if {![is_number $x]} { error "measure: rise time: '$x' is not a number" }
+        }
+        if {$last ne "" && !($t >= [lindex $last 0])} { error "measure: rise time: time falls at t = $t s" }
+        if {$t >= $from} {
+            if {$i >= $level} {
+                if {$last eq "" || [lindex $last 0] < $from || [lindex $last 1] >= $level} { return $t }
+                lassign $last ta ia
+                return [expr {$ta + ($level - $ia) * ($t - $ta) / ($i - $ia)}]
+            }
+        }
+        set last [list $t $i]
+    }
+    return ""
+}
+
+# IB1 in uA and the error of IB2 against it in percent, from an op of the bias bench
+proc ::distil::measure::match_figures {op} {
+    foreach k {ib1 ib2} {
+        if {![dict exists $op $k] || ![is_number [dict get $op $k]]} { error "measure: the op has no number for $k" }
+    }
+    set ib1 [dict get $op ib1]
+    if {!($ib1 > 0)} { error "measure: IB1 is [format %.4g $ib1] A, not a positive current" }
+    return [dict create ib1_ua [expr {1e6 * $ib1}] ib2_ib1_err_pct [expr {100.0 * ([dict get $op ib2] / $ib1 - 1.0)}]]
+}
