@@ -41,9 +41,12 @@ schematic the same day.
      - tests/tables.test: a lookup between grid points against a direct ngspice
        operating point at VSB = 0 and 0.7 V, within 2 % (under 0.5 % seen).
        Sign-off of 2026-12-23: gm_pred_err_pct 0.43 to 0.73 % over the seven corners
-       (worst ff).
-     - answered for the pair; open for the bias core against predict and the
-       code-within-one test (bias generator not built)
+       (worst ff). ``signoff sim signoff/bias.toml sweep --schematic`` at the seven
+       corners, 2026-12-24: ib_pred_err_pct 2.25 to 2.73 % against at most 5 % (worst
+       tt_cold). tests/bias.test ``bias-hand-core``: the predicted core current at tt
+       1.07 times n UT ln(K) / R.
+     - answered for the pair and, on the schematic, for the bias core; open for the
+       code-within-one test
    * - R2
      - supply budget worked at the wrong corner, reference branches left out
      - tt_hot, not ss, is worst (core currents x1.33 at 125 C): 13.9 uA becomes 20 to
@@ -136,9 +139,12 @@ schematic the same day.
      - high (judged: breaks trim_step_pct)
      - Corrected in the plan; base and bits from one half-unit cell with its own
        switch, common-centroid; predict reports the largest step per corner.
-     - Asked for: tests just past 3.125 % and 3.2 % on the trim arithmetic, and the
-       bias sweep bench. None written yet.
-     - open (bias generator not built)
+     - tests/bias.test ``bias-trim-step-past-limit``, ``bias-trim-low-end`` and
+       ``bias-trim-full-scale``: steps just past 3.2 % and 3.125 %. ``signoff sim
+       signoff/bias.toml sweep --schematic`` at the seven corners, 2026-12-24:
+       trim_step_pct 3.1723 to 3.1728 %, trim_low_ratio at most 0.4925,
+       trim_full_scale_ratio at least 1.5073.
+     - answered on the schematic; open for the extracted layout (not drawn)
    * - R9
      - trim centring outside the seven corners
      - At ss with high R and C and -40 C (not a corner of the specification) the
@@ -248,7 +254,9 @@ schematic the same day.
      - medium
      - None yet (next issue). Plan: DAC and core at weight 1, distribution mirrors at
        half; one budget of 2.1 %: cells 1.7 %, bias 1.2 %.
-     - Asked for: the bias block's ``match`` bench and the biquad's ``mc``.
+     - ``signoff sim signoff/bias.toml match --schematic --samples 40`` at tt,
+       2026-12-24: sigma(IB1)/mean 1.02 % against at most 1.5 %, 3 sigma of IB2/IB1 - 1
+       2.06 % against at most 3 %. The biquad's ``mc`` is not run (biquad not built).
      - open
    * - S1
      - a fast start-up ramp can start a dead start-up circuit
@@ -259,9 +267,15 @@ schematic the same day.
      - high (judged: the startup row's bench would pass a dead start-up)
      - Rule for the bias generator: its start-up path conducts at DC until the core
        carries current.
-     - Asked for: a bench at every corner with a ramp of 10 ms or slower and a supply
-       dip, held to 0.98 to 1.02 like the startup row. Not built.
-     - open (signoff/pending bias:spec:startup*)
+     - Rows startup_slow and startup_dip of signoff/bias.toml (``benches/startup.tcl
+       --ramp slow`` and ``--ramp dip``). ``signoff sim --schematic`` at the seven
+       corners, 2026-12-24: after the 10 ms ramp IB1 reads 1.000 of the op at every
+       corner, the core starting 6.4 to 9.3 ms into the ramp. After the dip it reads
+       0.9999 to 1.000 at six corners and 0.643 at tt_hot, where IB1 reaches half its
+       op value 110 us after the supply starts to rise again: the core's gate gn keeps
+       about 0.45 V through the 100 us at 0 V, so the sense device holds its node low
+       and the kick device stays off.
+     - open: the dip misses at tt_hot (signoff/pending bias:spec:startup*)
    * - S2
      - excess phase budgeted in fixed degrees lets high-Q chips miss Q or oscillate
      - A lag phi gives 1/Q_eff = 1/Q - phi: harmless at Q = 1, but 4 deg at Q = 5
