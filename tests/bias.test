@@ -258,7 +258,7 @@ puts "bias.test: bench decks"
 
 proc run_of {netlist} {
     return [dict create bench test corner tt header [file join $::dir header.spice] netlist $netlist \
-        ports [distil::bench::subckt_ports $netlist bias]]
+        ports [distil::bench::subckt_ports $netlist bias] vdd 3.3]
 }
 
 test bias-dut-line {each port goes to its bench node by name, trim[k] to trimk, whatever the port order} -body {
@@ -282,6 +282,18 @@ test bias-circuit-loads {ib1 sinks from two series pfet diodes, gates on the loa
 test bias-circuit-nodeset {the op starts at the real solution's bias nodes} -body {
     lsearch -inline -glob [distil::bench::bias_circuit [run_of [file join $::root cells bias.spice]] "dc {vdd}" 16] .nodeset*
 } -result {.nodeset v(vcn)=1.85 v(vref)=1.5 v(vcp)=1.6}
+
+test bias-circuit-nodeset-supply {vcp's nodeset counts down from the supply} -body {
+    set run [dict replace [run_of [file join $::root cells bias.spice]] vdd 3.0]
+    lsearch -inline -glob [distil::bench::bias_circuit $run "dc {vdd}" 16] .nodeset*
+} -result {.nodeset v(vcn)=1.85 v(vref)=1.5 v(vcp)=1.3}
+
+# vcp follows the supply: 1.08 V is real at 3.0 V and 125 C (ff), and 0.52 V below
+# its place at 3.3 V
+test bias-op-vcp-supply {a vcp 1.08 V passes at vdd 3.0 V and fails at 3.3 V} -body {
+    set op [dict create ib1 1.3e-7 vcn 2.2 vref 1.6 vcp 1.08 vdd 3.0]
+    list [catch {distil::measure::check_bias_op $op 1.3e-7}] [catch {distil::measure::check_bias_op [dict replace $op vdd 3.3] 1.3e-7} msg] $msg
+} -result {0 1 {measure: the operating point is a false solution: v(vcp) = 1.08 V, more than 0.5 V off 1.6 V}}
 
 test bias-circuit-bad-code {code 32 stops} -body {
     distil::bench::bias_circuit [run_of [file join $::root cells bias.spice]] "dc {vdd}" 32

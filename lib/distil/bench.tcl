@@ -250,8 +250,11 @@ proc ::distil::bench::bias_setup {bench argv {extra {}} {header_of ""}} {
     set netlist [file normalize $netlist]
     set ports [subckt_ports $netlist bias]
     bias_dut_line $ports
+    set vdd [dict get [::distil::corners::get $corner] vdd]
+    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} { set vdd $::env(SIGNOFF_VDD) }
+    if {![::distil::measure::is_number $vdd]} { error "$bench: SIGNOFF_VDD '$vdd' is not a number" }
     return [dict create bench $bench corner $corner header [file normalize $header] \
-        netlist $netlist ports $ports dir $dir options $options]
+        netlist $netlist ports $ports dir $dir options $options vdd $vdd]
 }
 
 # Stop unless the run's temperature and supply are its corner's, as the prediction
@@ -317,7 +320,9 @@ proc ::distil::bench::bias_circuit {run supply code {nodeset 1} {options {}}} {
     lappend lines [bias_dut_line [dict get $run ports]]
     if {$nodeset} {
         set ns {}
-        dict for {node v} $::distil::measure::bias_nodes { lappend ns "v($node)=$v" }
+        dict for {node v} $::distil::measure::bias_nodes {
+            lappend ns "v($node)=[::distil::util::num [::distil::measure::bias_node_v $v [dict get $run vdd]]]"
+        }
         lappend lines "* the kit's res_xhigh_po model has a false solution with a node below vss" ".nodeset [join $ns]"
     }
     return $lines

@@ -748,7 +748,7 @@ proc ::distil::measure::meets {value lo hi} {
 # ---------------------------------------------------------------- bias generator figures
 
 namespace eval ::distil::measure {
-    variable bias_nodes      {vcn 1.85 vref 1.5 vcp 1.6} ;# bias nodes at the real solution, V
+    variable bias_nodes      {vcn 1.85 vref 1.5 vcp -1.7} ;# bias nodes at the real solution, V; a negative one counts down from vdd
     variable bias_node_tol_v 0.5                         ;# a bias node farther off: a false solution
     variable bias_ib_range   {0.5 2.0}                   ;# IB1 over its prediction at a real solution
 }
@@ -766,6 +766,9 @@ proc ::distil::measure::bias_op {path} {
     return $op
 }
 
+# A bias node's value at the real solution for a supply vdd
+proc ::distil::measure::bias_node_v {v vdd} { return [expr {$v < 0 ? $vdd + $v : $v}] }
+
 # Stop unless OP is the real solution: each bias node within bias_node_tol_v of its
 # value there, and IB1 inside bias_ib_range of its prediction IB1_PRED.
 proc ::distil::measure::check_bias_op {op ib1_pred {what "the operating point"}} {
@@ -773,12 +776,14 @@ proc ::distil::measure::check_bias_op {op ib1_pred {what "the operating point"}}
     variable bias_node_tol_v
     variable bias_ib_range
     if {![is_number $ib1_pred] || !($ib1_pred > 0)} { error "measure: the predicted IB1 '$ib1_pred' is not a positive current" }
+    if {![dict exists $op vdd] || ![is_number [dict get $op vdd]]} { error "measure: $what has no v(vdd)" }
     dict for {node v} $bias_nodes {
+        set v [bias_node_v $v [dict get $op vdd]]
         if {![dict exists $op $node]} { error "measure: $what has no v($node)" }
         set x [dict get $op $node]
         if {![is_number $x]} { error "measure: $what holds '$x' for v($node)" }
         if {abs($x - $v) > $bias_node_tol_v} {
-            error "measure: $what is a false solution: v($node) = [format %.4g $x] V, more than $bias_node_tol_v V off $v V"
+            error "measure: $what is a false solution: v($node) = [format %.4g $x] V, more than $bias_node_tol_v V off [format %.4g $v] V"
         }
     }
     if {![dict exists $op ib1] || ![is_number [dict get $op ib1]]} { error "measure: $what has no IB1" }
