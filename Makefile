@@ -12,7 +12,7 @@ CORNERS := tt ss ff sf fs tt_cold tt_hot
 .PHONY: all tables size views layout bench update-views test signoff clean help core core-views core-mc core-report bias-views bias-layout predict biquad-views
 
 # Build everything
-all: tables size views layout core-views bias-views bias-layout biquad-views
+all: tables size views layout core-views bias-views bias-layout biquad-views biquad-layout
 
 tables: build/tables/done
 size: build/size/cdta.dict
@@ -59,6 +59,16 @@ biquad-views: build/cells/biquad.spice
 
 build/cells/biquad.spice: build/cells/cdta.spice build/cells/bias.spice $(CHIP) $(LIB)
 	$(TCLSH) bin/distil-gm biquad $(CHIP)
+
+# Draw the biquad's layout
+.PHONY: biquad-layout
+biquad-layout: build/layout/biquad.mag
+
+build/layout/biquad.mag: build/cells/biquad.spice build/layout/cdta.mag build/layout/bias.mag layout/biquad.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/biquad.tcl < /dev/null > biquad.magic.log 2>&1 || { tail -30 biquad.magic.log; exit 1; }
+	test -s build/layout/biquad.mag && test -s build/layout/biquad.lef
 
 # Print the bias prediction at every code and corner
 predict: bias-views
@@ -107,6 +117,7 @@ help:
 	@echo "make core-report   print the core's results table"
 	@echo "make bias-views    size the bias generator and write its views"
 	@echo "make bias-layout   draw the bias generator in Magic and write GDS and LEF"
+	@echo "make biquad-layout draw the biquad with its cells and capacitors and write GDS and LEF"
 	@echo "make predict       print IB1 and IB2 at every code and corner"
 	@echo "make help          list the targets"
 
