@@ -20,7 +20,7 @@ namespace eval ::distil::bias {
         diode_w 0.42 diode_l 20.0 vcn_stack 14 vref_stack 6
         vcp_sink_w 2.5 vcp_sink_l 16.0 vcp_w 0.42 vcp_l 16.0 vcp_stack 4
         pullup_w 0.42 pullup_l 20.0 pullup_stack 2 chain_diodes 3
-        sense_w 0.42 sense_l 8.0 kick_w 1.0 kick_l 1.0
+        sense_w 1.0 sense_l 8.0 kick_w 1.0 kick_l 1.0
     }
     variable out_units  8          ;# distribution units of the larger output
     variable w_grid     0.01       ;# width grid, um
