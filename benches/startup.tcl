@@ -47,7 +47,9 @@ proc main {argv} {
     set n ::distil::util::num
     set stop [dict get $r to]
     set nodeset [expr {$ramp eq "dip"}]
-    set circuit [::distil::bench::bias_circuit $run [dict get $r rise] $nominal $nodeset {method=gear}]
+    # The op's tolerances stall the 10 ms ramp of the extracted netlist (timestep too
+    # small at 1.5 ms); the average over the window needs no more than these.
+    set circuit [::distil::bench::bias_circuit $run [dict get $r rise] $nominal $nodeset {method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7}]
     set control [list "tran [$n [dict get $r step]] [$n $stop] 0 [$n [dict get $r step]]"]
     lappend control "meas tran ib1_average avg i(vib1) from=[$n [dict get $r from]] to=[$n [dict get $r to]]"
     set names ib1_average

@@ -281,7 +281,8 @@ proc ::distil::bench::bias_dut_line {ports} {
 # The circuit lines of a bias bench. SUPPLY is the source of vdd ("dc {vdd}" or a
 # pwl); every trim bit set in CODE takes the same source, so that it follows the
 # supply, and every clear bit sits at vss. NODESET 1 starts the op at the bias nodes
-# of the real solution. OPTIONS are more .option words.
+# of the real solution. OPTIONS are more .option words; one of the same name as a
+# tolerance takes its place.
 proc ::distil::bench::bias_circuit {run supply code {nodeset 1} {options {}}} {
     variable bias_tolerances
     variable bias_loads
@@ -296,7 +297,13 @@ proc ::distil::bench::bias_circuit {run supply code {nodeset 1} {options {}}} {
     # Go straight to gmin stepping. At tt_cold the first Newton iterations overflow a
     # power in the kit's res_xhigh_po model, and ngspice logs an error before it
     # recovers.
-    lappend lines ".option [join [concat $bias_tolerances noopiter $options]]"
+    set words {}
+    foreach word [concat $bias_tolerances noopiter $options] {
+        set key [lindex [split $word =] 0]
+        set words [lsearch -all -inline -not -glob $words $key=*]
+        lappend words $word
+    }
+    lappend lines ".option [join $words]"
 
     # Drive the supply and the trim bits
     lappend lines "" "* supply; isupply = -i(vdd), the loads included" "vdd vdd 0 $supply" "vvss vss 0 0"
