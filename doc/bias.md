@@ -1,0 +1,137 @@
+# Bias generator
+
+The bias generator sets both transconductances of the biquad, so f0 follows its
+output current one to one. It is a constant-gm (beta-multiplier) core on
+res_xhigh_po with a start-up circuit, a 5-bit binary trim of 93 identical half-unit
+cells, and the distribution of IB1, IB2, the CDU bias ibc and the three bias voltages
+to the two CDTAs. You will find its generator in lib/distil/bias.tcl, its prediction
+in lib/distil/predict.tcl, the netlist in cells/bias.spice, the schematic and symbol
+in xschem/, the layout script in layout/bias.tcl and its sign-off in
+signoff/bias.toml.
+
+## Ports
+
+| port | direction | what it carries |
+|---|---|---|
+| `trim[4]` to `trim[0]` | input | the trim code, static, each bit at vdd (1) or vss (0) |
+| `ib1`, `ib2` | output, sinking | the trimmed current of each CDTA's ib port, 0.1272 uA at code 16 for the reference chip |
+| `ibc1`, `ibc2` | output, sinking | each CDTA's ibc port, 0.05 uA, from the core |
+| `vcn` | output | the gates of the cells' nfet common-gate input, follower and cascode, 1.85 V at tt |
+| `vcp` | output | the gates of the cells' pfet cascodes, 1.6 V at tt (1.7 V below vdd) |
+| `vref` | output | the pairs' reference input, 1.5 V at tt |
+| `vdd`, `vss` | supply | 3.3 V and ground |
+
+The outputs sink current from the cells' pfet reference diodes, so a testbench loads
+each one with the same diode.
+
+## How it works
+
+The core is an nfet diode mc1 and a degenerated nfet mc2, 16 times wider, with four
+segments of res_xhigh_po (1.41 um wide) from mc2's source to vss, and a pfet mirror
+mc3 and mc4 on top. The loop settles where VGS1 = VGS2 + I R, which in weak inversion
+gives I = n UT ln(16) / R. The gm of a device at a fixed current density then tracks
+1/R, and with the kit's resistor model (no temperature coefficient) the cells' gm
+holds within a few % from -40 C to 125 C at one code. mc2's body sits on vss, so it
+sees VSB = I R and the prediction looks it up on the tables' body axis.
+
+The start-up conducts at DC until the core runs. A chain of three pfet diodes, each
+in its own well, splits the supply and sets a few nA in a pull-up that holds a sense
+node high. While the core's nfet gate gn is low, the sense node keeps the kick device
+msk on, which pulls the pfet gates down and starts the core. Once gn rises, the sense
+device mss (1/8 um) pulls the node low and the kick lets go. The core starts 10 to 15
+us into a 10 us supply ramp at the seven corners.
+
+The trim takes its half units from the pfet mirror's gate. IB = I_half (31 + 2 code),
+so code 0 gives 31/63 = 0.492 of code 16, each step 2/63 = 3.17 % and the full scale
+95/63 = 1.508, inside the window of 3.125 % to 3.2 % that the trim rows leave. Each
+half unit is a stack of two 0.84/16 um pfets with its own 0.84/1 um switch; the 31
+base cells have their switches tied on, and bit k switches 2^(k+1) cells through an
+inverter. mc3 and mc4 are 32 of the same cells, so every ratio is a count of units.
+
+The trimmed current enters an nfet diode of 32 stacks of three 0.84/16 um devices,
+and each output copies it through 8 stacks under a cascode on vcn. The ibc sinks copy
+the core's nfet diode. vcn and vref are long nfet diode stacks (14 and 6 devices of
+0.42/20 um) fed from copies of the pfet mirror; in strong inversion they move with
+temperature less than a pair of weak diodes did and in the sense the cells want. vcp
+is a stack of four 0.42/16 um pfet diodes over an nfet copy, so it follows vdd.
+
+## Sizing and prediction
+
+`distil-gm bias CHIP` (or `make bias-views`) sizes the block for the chip and writes
+its views. It sets the output counts at the chip's IB1/IB2 ratio, fits the
+resistor's length so that the predicted IB1 at code 16 and tt meets the cell's ib
+port current, and sizes the ibc copies. `distil-gm predict CHIP` (`make predict`)
+prints IB1 and IB2 at every code and corner, and for each corner the largest step,
+the code whose IB1 brings gm to its target, and the bias supply.
+
+The prediction solves the core's loop from the tables, with mc2 at its own VSB and
+the pfet mirror's ratio from the drain voltages of mc3 and mc4, then carries the
+current through the trim and the distribution by unit counts with their drain
+corrections. It reads 2.3 % to 2.7 % below ngspice at every corner on the schematic.
+A test holds its core current at tt within 0.6x to 1.6x of n UT ln(K) / R.
+
+## Testbenches
+
+| bench | what it runs | figures |
+|---|---|---|
+| `benches/sweep.tcl` | one op at each of the 32 codes | ib_pred_err_pct, trim_step_pct, trim_min_step_pct, trim_low_ratio, trim_full_scale_ratio, isupply_ua |
+| `benches/startup.tcl` | a 10 us supply ramp; `--ramp slow` 10 ms; `--ramp dip` 3.3 V to 0 V and back | ib_ratio (IB1 averaged over 100 to 110 us after the ramp over IB1 of the op), start_us |
+| `benches/match.tcl` | one op at code 16, one sample a run | ib1_ua, ib2_ib1_err_pct |
+
+Each bench checks its operating point before it reports. vcn, vref and vcp must lie
+within 0.5 V of their values and IB1 within 0.5x to 2x of its prediction, or the run
+fails: the kit's res_xhigh_po model has a false solution with a node below vss. The
+sweep solves its ops with reltol 1e-6, since the default tolerance leaves 0.1 points
+of noise on a step whose window is 0.075 points wide. The transients use Gear
+integration and average IB1, because trapezoidal integration rings by 10 % at these
+currents. Run a bench outside sign-off with `tclsh benches/sweep.tcl --corner ss`.
+
+## Results
+
+These figures come from `signoff run signoff/bias.toml` on the extracted layout at
+the seven corners, run on 2026-12-24 on the tree of commit b1460c8. That run
+passed drc, lvs, pex, lef, rebuilt and lock, and
+every spec row but startup_slow, whose transient stalled on the extracted netlist at
+the op's tolerances; at reltol 1e-4 it reads 1.0000 at tt, ss and tt_cold on the
+same netlist (`tclsh benches/startup.tcl --ramp slow --corner C --netlist` the
+extracted bias.spice), and CI runs it whole.
+
+| row | worst | where | limit |
+|---|---|---|---|
+| ib_prediction_pct | 3.58 % | tt_hot | at most 5 % |
+| trim_step_pct | 3.1728 % | ff | at most 3.2 % |
+| trim_min_step_pct | 3.170 % | tt_hot | at least 0 % |
+| trim_low_ratio | 0.49261 | tt_hot | at most 0.5 |
+| trim_full_scale_ratio | 1.5073 | tt_hot | at least 1.5 |
+| startup (10 us ramp) | 0.99997 | tt_cold | 0.98 to 1.02 |
+| startup_dip (own) | 0.9936 | sf | 0.98 to 1.02 |
+| ib_mismatch, 40 samples at tt | 1.18 % | tt | at most 1.5 % |
+| ib_match_3sigma_pct (stretch) | +1.80 % (low end -2.07 %) | tt | at most 3 % |
+| isupply_ua (stretch) | 2.198 uA | tt_hot | at most 3.5 uA |
+
+The layout is 447.08 um by 323.75 um (144,742 um2) with 15,964 fF of wiring. On the
+schematic the same benches read a prediction error of 2.25 % to 2.73 % and sigma(IB1)
+of 1.02 % over the 40 samples.
+
+## Corner crossings
+
+The sweep and the fast start-up ran once on the schematic of the final design at
+the crossings that the seven corners leave out (the sweep by a study deck with the
+corner's header changed, the start-up by `signoff sim signoff/bias.toml startup
+--schematic --corner C --at ...`). Every trim figure and every start-up holds:
+
+| crossing | IB1 at code 16 | largest step | least step | low end | full scale | start-up |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 0.0850 uA | 3.1772 % | 3.1655 % | 0.4925 | 1.5075 | 0.9999 |
+| ff, 125 C, 3.0 V | 0.2123 uA | 3.1754 % | 3.1612 % | 0.4926 | 1.5067 | 1.0000 |
+| sf, -40 C | 0.0991 uA | 3.1799 % | 3.1698 % | 0.4924 | 1.5075 | 0.9999 |
+| sf, 125 C | 0.1744 uA | 3.1761 % | 3.1703 % | 0.4925 | 1.5073 | 1.0000 |
+| fs, -40 C | 0.1002 uA | 3.1727 % | 3.1727 % | 0.4924 | 1.5076 | 1.0000 |
+| fs, 125 C | 0.1761 uA | 3.1745 % | 3.1688 % | 0.4926 | 1.5071 | 1.0000 |
+| ss with low R and C | 0.1576 uA | 3.1734 % | 3.1670 % | 0.4924 | 1.5075 | 1.0000 |
+| ff with high R and C | 0.1113 uA | 3.1727 % | 3.1638 % | 0.4925 | 1.5074 | 1.0000 |
+
+The first design of the start-up, with a four-device chain and a 1/1 um sense
+device, read 0.956 at sf and -40 C and 0.643 after the dip at tt_hot, since a gate
+charge left on gn kept the sense device on. The present one is the mend. tt at
+-40 C and 3.0 V reads 0.9995.
