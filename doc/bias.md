@@ -135,3 +135,42 @@ The first design of the start-up, with a four-device chain and a 1/1 um sense
 device, read 0.956 at sf and -40 C and 0.643 after the dip at tt_hot, since a gate
 charge left on gn kept the sense device on. The present one is the mend. tt at
 -40 C and 3.0 V reads 0.9995.
+
+## The resistor's temperature coefficient
+
+The kit's ngspice model gives the body of res_xhigh_po no temperature coefficient,
+so sign-off sees IB follow UT alone and the cells' gm stay nearly flat from -40 C to
+125 C. In silicon the card's tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2 move R by +17 %
+at -40 C and -22 % at 125 C, and IB and gm with it. The study bench
+benches/tempco.tcl runs the biquad schematic at a corner and temperature, with every
+res_xhigh_po either as the kit draws it or as a plain resistor of its 27 C value with
+the card's coefficients, and finds the code whose BP peak is nearest 159.155 kHz over
+all 32 codes. Run it with `tclsh benches/tempco.tcl --corner ss --temp -40 --resistor
+card`. The table holds its runs of 2026-12-24 on the tree of commit b1460c8 (f0 is
+read on a grid of 0.58 %):
+
+| corner, temperature | kit: code | kit: f0 error | kit: supply | card: code | card: f0 error | card: supply |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 18 | +0.11 % | 8.03 uA | 25 | +0.69 % | 7.68 uA |
+| tt, 125 C | 17 | +1.27 % | 13.92 uA | 9 | -0.46 % | 15.45 uA |
+| ss, -40 C | 29 | +0.11 % | 8.35 uA | 31 | -11.8 % | 7.22 uA |
+| ss, 125 C | 27 | -1.04 % | 14.12 uA | 20 | +0.69 % | 15.93 uA |
+| ff, -40 C | 9 | +0.69 % | 7.97 uA | 14 | +0.69 % | 7.47 uA |
+| ff, 125 C | 8 | -0.46 % | 13.88 uA | 2 | -0.46 % | 15.90 uA |
+
+With the card's coefficients the trim still centres f0 everywhere but at ss and
+-40 C, where code 31 reaches only 140.4 kHz: high R and C and the cold resistor ask
+for about 1.7 times IB(16), past the 1.48 times of code 31. That corner is outside
+the seven corners of the specification and is listed on signoff/pending. The
+biquad's supply at the chosen code stays at most 15.9 uA, against 20 uA; at code 16
+it would reach 21.8 uA at ff and 125 C, which only a trimmed part avoids.
+
+## Where the trim centres f0
+
+For the datasheet, the code that centres f0 moves with the corner and temperature as
+the table above shows. With the kit's models the codes span 8 (ff, 125 C) to 29 (ss,
+-40 C), and the code for tt at 27 C is 16 or 17; with the card's coefficients they
+span 2 (ff, 125 C) to beyond 31 (ss, -40 C). A part trimmed at 27 C and held at that
+code drifts by the card's resistor coefficient in silicon, about -15 % in f0 at
+-40 C and +27 % at 125 C, which the kit's models do not show (the f0_drift_pct
+stretch row reads the devices' drift only).
