@@ -170,7 +170,7 @@ it would reach 21.8 uA at ff and 125 C, which only a trimmed part avoids.
 For the datasheet, the code that centres f0 moves with the corner and temperature as
 the table above shows. With the kit's models the codes span 8 (ff, 125 C) to 29 (ss,
 -40 C), and the code for tt at 27 C is 16 or 17; with the card's coefficients they
-span 2 (ff, 125 C) to beyond 31 (ss, -40 C). A part trimmed at 27 C and held at that
-code drifts by the card's resistor coefficient in silicon, about -15 % in f0 at
--40 C and +27 % at 125 C, which the kit's models do not show (the f0_drift_pct
-stretch row reads the devices' drift only).
+span 2 (ff, 125 C) to beyond 31 (ss, -40 C). A part held at code 16 at tt reads a
+BP peak of 150.4 kHz at -40 C and 156.6 kHz at 125 C with the kit's models, and 126.6
+kHz and 193.8 kHz with the card's coefficients: in silicon the resistor's drift
+dominates, which the f0_drift_pct stretch row, run on the kit's models, cannot show.
