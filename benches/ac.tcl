@@ -18,7 +18,7 @@ proc main {argv} {
     foreach v {v(iin) v(io1) v(xcore.z1) v(xcore.z2) v(xcore.p2) v(xcore.n1)} {
         lappend notes [format "%s = %.6g V" $v [::distil::measure::real_part [::distil::measure::value_at $op $v]]]
     }
-    ::distil::core::report $run $figures $notes
+    ::distil::bench::report $run $figures $notes
 }
 
-::distil::core::main ac main
+::distil::bench::main ac main

@@ -24,7 +24,7 @@ proc sample {argv} {
         bp_peak_gain_db [dict get $m bp_peak_gain_db]]
     set notes [list "seed $::seed, the kit's mismatch"]
     if {[dict get $r restarted]} { lappend notes "the op fell into the false DC solution and was started again from a supply ramp" }
-    ::distil::core::report $run $figures $notes
+    ::distil::bench::report $run $figures $notes
 }
 
 proc driver {argv} {
@@ -79,4 +79,4 @@ proc main {argv} {
     if {"--samples" in $argv} { driver $argv } else { sample $argv }
 }
 
-::distil::core::main mc main
+::distil::bench::main mc main

@@ -20,7 +20,7 @@ proc main {argv} {
     # Find the settled circuit
     puts stderr "powerup [dict get $run corner]: operating point and AC at full supply"
     set ref [::distil::core::ac $run {title settled control {"wrdata op_all.txt all"} outputs {op_all.txt}}]
-    set ref_nodes [::distil::core::end_state [file join $dir op_all.txt]]
+    set ref_nodes [::distil::bench::end_state [file join $dir op_all.txt]]
     set hold [::distil::measure::real_part [::distil::measure::value_at [dict get $ref op] v(iin)]]
     set ref_figures [lindex [dict get $ref figures] 0]
 
@@ -53,7 +53,7 @@ proc main {argv} {
         dict for {node v} $end { lappend nodeset ".nodeset v($node)=[::distil::util::num $v]" }
         set again [::distil::core::ac $run [dict create title restart_$name hold $hold circuit $nodeset \
             control {"wrdata op_all.txt all"} outputs {op_all.txt}]]
-        set again_nodes [::distil::core::end_state [file join $dir op_all.txt]]
+        set again_nodes [::distil::bench::end_state [file join $dir op_all.txt]]
         set restart_z [expr {max($restart_z, [::distil::measure::settle_err_mv $ref_nodes $again_nodes $z])}]
         set again_figures [lindex [dict get $again figures] 0]
         set c [::distil::measure::figures_change $ref_figures $again_figures]
@@ -75,7 +75,7 @@ proc main {argv} {
     dict set figures q [dict get $ref_figures q]
     dict set figures bp_peak_gain_db [dict get $ref_figures bp_peak_gain_db]
     dict set figures lp_dc_gain_db [dict get $ref_figures lp_gain_db]
-    ::distil::core::report $run $figures $notes
+    ::distil::bench::report $run $figures $notes
 }
 
-::distil::core::main powerup main
+::distil::bench::main powerup main

@@ -14,7 +14,7 @@ proc main {argv} {
     set f2 [dict get $two bp_f0_hz]
     set figures [dict create f0_khz [expr {$f1 / 1e3}] f0_2ib_khz [expr {$f2 / 1e3}] \
         f0_ratio [::distil::measure::f0_ratio $f1 $f2]]
-    ::distil::core::report $run $figures [list "ib port [::distil::util::num $ib] A, then [::distil::util::num [expr {2.0 * $ib}]] A at ib1 and ib2"]
+    ::distil::bench::report $run $figures [list "ib port [::distil::util::num $ib] A, then [::distil::util::num [expr {2.0 * $ib}]] A at ib1 and ib2"]
 }
 
-::distil::core::main tune main
+::distil::bench::main tune main

@@ -231,13 +231,13 @@ test core-ac-figures-missing {biquad figures without the LP gain stop the ac fig
 test core-end-state {the end state keeps node voltages of the last row and leaves out branches} -body {
     set p [file join $::dir end.txt]
     distil::util::write $p " time vdd#branch xcore.z1 vdd\n 1e-6 -1e-6 1.2 3.0\n 2e-6 -2e-6 1.5 3.3\n"
-    distil::core::end_state $p
+    distil::bench::end_state $p
 } -result {xcore.z1 1.5 vdd 3.3}
 
 test core-end-state-garbled {a garbled end state stops} -body {
     set p [file join $::dir end_bad.txt]
     distil::util::write $p " time xcore.z1\n 1e-6 1.2x\n"
-    distil::core::end_state $p
+    distil::bench::end_state $p
 } -returnCodes error -match glob -result {*line 2 is garbled*}
 
 test core-meets-limits {a figure just past either bound misses, one on it meets} -body {

@@ -179,3 +179,130 @@ proc ::distil::bench::gm_pred {size corner} {
     }
     return [dict get $g $corner]
 }
+
+# ---------------------------------------------------------------- bench runs
+
+# The run of a testbench of CELL: a dict of bench, cell, corner, header, netlists,
+# ports, dir and options. ARGV takes --corner NAME with the netlist options of
+# NETLISTS (option -> default path under the root), --dir DIR and the bench's own
+# EXTRA options (option -> default); without --corner, signoff's SIGNOFF_CORNER,
+# SIGNOFF_HEADER, SIGNOFF_NETLIST (one file defining every cell) and SIGNOFF_DIR.
+# HEADER_OF is called with the corner to write the header of a --corner run.
+proc ::distil::bench::setup {bench cell netlists argv {extra {}} {header_of ::distil::corners::header}} {
+    set root $::distil::root
+    set local [concat --corner [dict keys $netlists] --dir]
+    set known [concat $local [dict keys $extra]]
+    set usage "usage: tclsh benches/$bench.tcl \[--corner NAME"
+    foreach k [dict keys $netlists] { append usage " \[$k PATH\]" }
+    append usage " \[--dir DIR\]\][join [lmap k [dict keys $extra] { string cat " \[$k VALUE\]" }] {}] (or under signoff with SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)"
+
+    # Read the options
+    if {[llength $argv] % 2} { error "$bench: $usage" }
+    set o $extra
+    foreach {k v} $argv {
+        if {$k ni $known} { error "$bench: unknown option $k; $usage" }
+        dict set o $k $v
+    }
+
+    # Find the corner, header, netlists and folder
+    if {[dict exists $o --corner]} {
+        set corner [dict get $o --corner]
+        ::distil::corners::get $corner
+        set dir [expr {[dict exists $o --dir] ? [dict get $o --dir] : [file join $root build bench $bench $corner]}]
+        set dir [file normalize $dir]
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        ::distil::util::write $header "* corner $corner: written by benches/$bench.tcl\n[{*}$header_of $corner]"
+        set paths {}
+        dict for {k path} $netlists {
+            if {[dict exists $o $k]} { set path [dict get $o $k] } else { set path [file join $root $path] }
+            lappend paths $path
+        }
+    } else {
+        foreach k [lrange $local 1 end] {
+            if {[dict exists $o $k]} { error "$bench: $k needs --corner; $usage" }
+        }
+        foreach k {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+            if {![info exists ::env($k)] || $::env($k) eq ""} { error "$bench: $k is not set and no --corner is given; $usage" }
+        }
+        set corner $::env(SIGNOFF_CORNER)
+        set header $::env(SIGNOFF_HEADER)
+        set paths [list $::env(SIGNOFF_NETLIST)]
+        set dir [file normalize $::env(SIGNOFF_DIR)]
+        if {![file isdirectory $dir]} { error "$bench: SIGNOFF_DIR $dir is not a folder" }
+    }
+    if {![file readable $header]} { error "$bench: header $header is missing or unreadable" }
+    foreach path $paths {
+        if {![file readable $path]} { error "$bench: netlist $path is missing or unreadable" }
+    }
+    set paths [lmap path $paths { file normalize $path }]
+
+    # Find the cell's ports
+    set ports {}
+    foreach path $paths {
+        if {![catch {subckt_ports $path $cell} p]} { set ports $p }
+    }
+    if {![llength $ports]} { error "$bench: no netlist of [join $paths {, }] defines .subckt $cell" }
+    set opts {}
+    dict for {k v} $o {
+        if {$k ni $local} { dict set opts [string range $k 2 end] $v }
+    }
+    return [dict create bench $bench cell $cell corner $corner header [file normalize $header] \
+        netlists $paths ports $ports dir $dir options $opts]
+}
+
+# Run DECK (text) as NAME.sp in the run's folder and return the log's text; the
+# results files named in OUTPUTS are deleted first, so that old ones can't stand in
+# for a run that wrote none.
+proc ::distil::bench::run_deck {run name deck outputs} {
+    set dir [dict get $run dir]
+    foreach f $outputs { file delete [file join $dir $f] }
+    ::distil::util::write [file join $dir $name.sp] $deck
+    set here [pwd]
+    cd $dir
+    set rc [catch {::distil::util::ngspice $name.sp $name.log} msg]
+    cd $here
+    if {$rc} { error "[dict get $run bench]: [lindex [split $msg \n] 0]" }
+    foreach f $outputs {
+        if {![file exists [file join $dir $f]]} { error "[dict get $run bench]: ngspice wrote no $f in $dir" }
+    }
+    return $msg
+}
+
+# Print FIGURES (name -> value) to stdout and write them with NOTES into BENCH.figures
+# in the run's folder.
+proc ::distil::bench::report {run figures {notes {}}} {
+    set text [::distil::measure::format_figures $figures]
+    set head "# [dict get $run bench] bench of the [dict get $run cell], corner [dict get $run corner]: written by benches/[dict get $run bench].tcl\n"
+    append head "# netlists [join [dict get $run netlists] {, }]\n"
+    foreach line $notes { append head "# $line\n" }
+    ::distil::util::write [file join [dict get $run dir] [dict get $run bench].figures] "$head$text\n"
+    puts $text
+}
+
+# Run MAIN with the script's arguments: any failure exits 1 with one line on stderr.
+proc ::distil::bench::main {bench script_main} {
+    if {[catch {uplevel #0 [list {*}$script_main $::argv]} msg]} {
+        set line [lindex [split $msg \n] 0]
+        if {![string match $bench:* $line]} { set line "$bench: $line" }
+        puts stderr $line
+        exit 1
+    }
+    exit 0
+}
+
+# The node voltages of a wrdata file written with 'all', at its last row, as a dict
+# node -> V. Branch currents and the models' internal nodes (names with '#') are
+# left out.
+proc ::distil::bench::end_state {path} {
+    set d [::distil::measure::read_columns $path]
+    set names [dict get $d names]
+    set last [lindex [dict get $d rows] end]
+    set out {}
+    foreach name [lrange $names 1 end] value [lrange $last 1 end] {
+        if {[string first # $name] >= 0} continue
+        dict set out $name $value
+    }
+    if {![dict size $out]} { error "bench: $path holds no node voltage" }
+    return $out
+}

@@ -65,3 +65,478 @@ proc ::distil::biquad::write {chip root} {
     ::distil::views::write_all $root [list cells/biquad.spice $text]
     return [file join $cells biquad.spice]
 }
+
+# ---------------------------------------------------------------- benches
+
+namespace eval ::distil::biquad {
+    variable nominal_code 16                  ;# the trim's mid code
+    variable reach        3                   ;# codes either side of the prediction
+    variable z_tol_v      0.1                 ;# z1 and z2 this close to vref
+    variable vref_tol_v   0.25                ;# vref this close to its design value
+    variable bias_tol_v   0.01                ;# vref, vcn and vcp from code to code
+    variable hold_tol_v   1e-3                ;# holds and trim bits this close to their set value
+    variable rail_tol_v   0.5                 ;# no node farther outside the supply
+    # The 10 pF on vref charges through the diode stack of vref in about 0.1 ms, so a
+    # ramp is followed by 1 ms of settling. Steps of 5 us let the kit's res_xhigh_po
+    # jump to its false solution near 1.2 MV at sf.
+    variable settle_s     1e-3                ;# settling after a supply ramp
+    variable ramp_step_s  1e-6                ;# largest time step of a ramp
+    variable bias_nodes   {vref vcn vcp}      ;# the bias outputs that no trim bit moves
+    variable sweep        {dec 200 100 10e6}  ;# AC sweep; code 0 puts f0/100 near 600 Hz
+}
+
+# The run of a biquad testbench (see ::distil::bench::setup): --netlist names a
+# netlist that defines biquad, cdta and bias.
+proc ::distil::biquad::setup {bench argv {extra {}} {header_of ::distil::corners::header}} {
+    return [::distil::bench::setup $bench biquad {--netlist build/cells/biquad.spice} $argv $extra $header_of]
+}
+
+# The trim bits of CODE, the highest first
+proc ::distil::biquad::bits {code} {
+    set n $::distil::bias::bits
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $n)} {
+        error "biquad: trim code '$code' is not an integer from 0 to [expr {(1 << $n) - 1}]"
+    }
+    set out {}
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} { lappend out [expr {($code >> $k) & 1}] }
+    return $out
+}
+
+# The trim code that the tool predicts for CORNER, from the bias sizing
+proc ::distil::biquad::predicted_code {corner} {
+    set b [::distil::bias::result]
+    set pr [::distil::predict::bias [dict get $b sizing] $corner]
+    return [lindex [::distil::bias::code_for $b $pr $corner] 0]
+}
+
+# The f0 target of the chip that the bias was sized for
+proc ::distil::biquad::target_f0 {} {
+    set chip [::distil::chip::load [file join $::distil::root chips [dict get [::distil::bias::result] chip].tcl]]
+    return [dict get $chip targets f0]
+}
+
+# The vectors of every operating point file: the signal pins, the bit nodes, the
+# loop's z nodes, the bias outputs and the supply current.
+proc ::distil::biquad::op_vectors {} {
+    variable bias_nodes
+    set out [list v(iin) v(io1) v(io2)]
+    for {set k [expr {$::distil::bias::bits - 1}]} {$k >= 0} {incr k -1} { lappend out v(bit$k) }
+    lappend out v(xdut.z1) v(xdut.z2)
+    foreach node $bias_nodes { lappend out v(xdut.$node) }
+    lappend out i(vdd)
+    return $out
+}
+
+# The bench nodes, one a port of the biquad
+proc ::distil::biquad::bench_nodes {} {
+    return [concat $::distil::biquad::signal_pins [lrange [::distil::bias::ports] 0 [expr {$::distil::bias::bits - 1}]] $::distil::biquad::supplies]
+}
+
+# The circuit lines of a biquad bench. MODE dc: the supply at {vdd}, trim bit k
+# driven from node bitk, at vdd or vss as the parameter trim_bitk says (CODE's
+# bits at first), a 1 A AC current into iin, io1 and io2 held at the parameter
+# hold_v, and a .nodeset of each node of NODESET (node -> V). MODE ramp: the supply
+# rising from 0 V in RAMP_S, the bits of CODE and the holds following it.
+proc ::distil::biquad::circuit {run mode code hold_v nodeset {ramp_s 0}} {
+    set n ::distil::util::num
+    if {![::distil::measure::is_number $hold_v] || !($hold_v > 0)} { error "biquad: hold voltage '$hold_v' is not a positive number" }
+    set bits [bits $code]
+    set lines {}
+    foreach path [concat [list [dict get $run header]] [dict get $run netlists]] { lappend lines ".include $path" }
+    switch -- $mode {
+        dc {
+            set params {}
+            set k [llength $bits]
+            foreach b $bits { incr k -1; lappend params trim_bit$k=$b }
+            lappend lines "" "* trim code $code, io1 and io2 held at [$n $hold_v] V; alterparam and reset move both"
+            lappend lines ".param [join $params] hold_v=[$n $hold_v]"
+            lappend lines "vdd vdd 0 {vdd}" "vvss vss 0 0"
+            for {set k [expr {[llength $bits] - 1}]} {$k >= 0} {incr k -1} {
+                lappend lines "vbit$k bit$k vss dc {trim_bit$k * vdd}" "vtrim$k trim\[$k\] bit$k dc 0"
+            }
+            lappend lines "iiin vss iin dc 0 ac 1"
+            lappend lines "vio1 io1 vss dc {hold_v}" "vio2 io2 vss dc {hold_v}"
+            # gmin stepping can land in a false DC solution of the kit's res_xhigh_po,
+            # in the core's loop or in the bias; source stepping ramps every source
+            # together, as a power-up does.
+            lappend lines ".option gminsteps=0"
+        }
+        ramp {
+            if {!($ramp_s > 0)} { error "biquad: a supply ramp needs a time, not '$ramp_s'" }
+            set vdd [$n [dict get [::distil::corners::get [dict get $run corner]] vdd]]
+            lappend lines "" "* supply ramp from 0 V to $vdd V; the trim bits of code $code and the holds follow v(vdd)"
+            lappend lines "vdd vdd 0 pwl(0 0 [$n $ramp_s] $vdd)" "vvss vss 0 0"
+            set k [llength $bits]
+            foreach b $bits {
+                incr k -1
+                lappend lines "bbit$k bit$k vss v = $b * v(vdd)" "vtrim$k trim\[$k\] bit$k dc 0"
+            }
+            lappend lines "iiin vss iin dc 0"
+            lappend lines "bio1 io1 vss v = [$n $hold_v] * v(vdd) / $vdd" "bio2 io2 vss v = [$n $hold_v] * v(vdd) / $vdd"
+        }
+        default { error "biquad: bench mode '$mode' is not dc or ramp" }
+    }
+    lappend lines [::distil::bench::dut_line [dict get $run ports] xdut biquad [bench_nodes]]
+    if {[dict size $nodeset]} {
+        lappend lines "* starting point of the operating point"
+        dict for {node v} $nodeset { lappend lines ".nodeset v($node)=[$n $v]" }
+    }
+    return $lines
+}
+
+# ---------------------------------------------------------------- operating point
+
+# The operating point in an op file of the benches as a dict: iin, io1, io2, bit4 to
+# bit0, z1, z2, the bias nodes (V) and isupply_a, the current drawn from vdd.
+proc ::distil::biquad::read_op {path} {
+    set data [::distil::measure::read_results $path]
+    set out {}
+    foreach vec [op_vectors] {
+        set v [::distil::measure::real_part [::distil::measure::value_at $data $vec]]
+        if {$vec eq "i(vdd)"} {
+            dict set out isupply_a [expr {-$v}]
+        } else {
+            regexp {^v\((?:xdut\.)?(.*)\)$} $vec -> name
+            dict set out $name $v
+        }
+    }
+    return $out
+}
+
+# Why the operating point OP (as read_op gives it) is a false DC solution, as the
+# node voltage that shows it, or empty when it is none: z1 or z2 more than z_tol_v off vref, or vref more than vref_tol_v
+# off VREF_DESIGN. A hold that is not at HOLD_V or a trim bit that is not where CODE
+# sets it at supply VDD is a fault of the bench, and stops.
+proc ::distil::biquad::op_fault {op code hold_v vdd vref_design} {
+    variable z_tol_v; variable vref_tol_v; variable hold_tol_v
+    set n $::distil::bias::bits
+    set need {io1 io2 z1 z2 vref}
+    for {set k 0} {$k < $n} {incr k} { lappend need bit$k }
+    foreach k $need {
+        if {![dict exists $op $k]} { error "biquad: the operating point has no $k" }
+        if {![::distil::measure::is_number [dict get $op $k]]} { error "biquad: the operating point has $k = '[dict get $op $k]', not a voltage" }
+    }
+
+    # Check the holds and the trim bits
+    foreach pin {io1 io2} {
+        set v [dict get $op $pin]
+        if {abs($v - $hold_v) > $hold_tol_v} {
+            error "biquad: $pin sits at [format %.6g $v] V where it is held at [format %.6g $hold_v] V: the hold did not take"
+        }
+    }
+    set k $n
+    foreach b [bits $code] {
+        incr k -1
+        set v [dict get $op bit$k]
+        if {abs($v - $b * $vdd) > $hold_tol_v} {
+            error "biquad: trim\[$k\] sits at [format %.6g $v] V where code $code sets [format %.6g [expr {$b * $vdd}]] V: the code did not take"
+        }
+    }
+
+    # Check the bias and the loop
+    set vref [dict get $op vref]
+    if {abs($vref - $vref_design) > $vref_tol_v} {
+        return "v(vref) = [format %.4g $vref] V, more than $vref_tol_v V off its design value [format %.4g $vref_design] V"
+    }
+    foreach node {z1 z2} {
+        set v [dict get $op $node]
+        if {abs($v - $vref) > $z_tol_v} {
+            return "v($node) = [format %.4g $v] V, more than $z_tol_v V off vref ([format %.4g $vref] V)"
+        }
+    }
+    return ""
+}
+
+# Why the operating points OPS (a dict code -> op) disagree, or empty: no trim bit
+# moves vref, vcn or vcp, so each must sit within bias_tol_v at every code.
+proc ::distil::biquad::bias_moved {ops} {
+    variable bias_nodes; variable bias_tol_v
+    foreach node $bias_nodes {
+        set values {}
+        dict for {code op} $ops {
+            if {![dict exists $op $node]} { error "biquad: the operating point of code $code has no $node" }
+            lappend values [dict get $op $node]
+        }
+        set spread [expr {[::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values]}]
+        if {$spread > $bias_tol_v} {
+            return "v($node) moves by [format %.4g [expr {1e3 * $spread}]] mV over codes [join [dict keys $ops] {, }], which no trim bit can do"
+        }
+    }
+    return ""
+}
+
+# Why the node voltages STATE (node -> V) of an operating point at supply VDD are a
+# false DC solution, as the node voltage that shows it, or empty: a node more than rail_tol_v outside the supply. The
+# kit's res_xhigh_po has a second solution with its inner nodes near 1.2 MV, which
+# leaves z1, z2 and the bias at their values and the AC response garbage.
+proc ::distil::biquad::rail_fault {state vdd} {
+    variable rail_tol_v
+    if {![dict size $state]} { error "biquad: the operating point holds no node voltage" }
+    set worst ""
+    dict for {node v} $state {
+        if {![::distil::measure::is_number $v]} { error "biquad: node $node of the operating point holds '$v', not a voltage" }
+        set out [expr {max(-$v, $v - $vdd)}]
+        if {$out > $rail_tol_v && ($worst eq "" || $out > [lindex $worst 2])} { set worst [list $node $v $out] }
+    }
+    if {$worst eq ""} { return "" }
+    return "v([lindex $worst 0]) = [format %.4g [lindex $worst 1]] V, outside the supply"
+}
+
+# The lines of an ngspice log that tell of an analysis that did not converge
+proc ::distil::biquad::convergence_lines {log} {
+    return [lmap line [split $log \n] {
+        if {![regexp -nocase {singular matrix|timestep too small|(source|gmin) stepping failed} $line]} continue
+        string trim $line
+    }]
+}
+
+# An ngspice log cut at each reset: the part before the first, then one part an
+# analysis that follows a reset.
+proc ::distil::biquad::log_parts {log} {
+    set parts [list {}]
+    foreach line [split $log \n] {
+        if {[string match "Reset re-loads circuit*" $line]} { lappend parts {} }
+        lset parts end [concat [lindex $parts end] [list $line]]
+    }
+    return [lmap part $parts { join $part \n }]
+}
+
+# The nodes of STATE (node -> V) that a .nodeset takes: iin and those inside the
+# biquad. The driven nodes are left out.
+proc ::distil::biquad::inner_state {state} {
+    return [dict filter $state script {node v} { expr {$node eq "iin" || [string match xdut.* $node]} }]
+}
+
+# The node voltages STATE of a whole op or ramp end as read_op gives an op, without
+# the supply current
+proc ::distil::biquad::state_op {state} {
+    set out {}
+    foreach vec [op_vectors] {
+        if {$vec eq "i(vdd)"} continue
+        regexp {^v\((.*)\)$} $vec -> node
+        if {![dict exists $state $node]} { error "biquad: the state has no node $node" }
+        regsub {^xdut\.} $node {} name
+        dict set out $name [dict get $state $node]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- trim search
+
+# Run DECK as NAME.sp as ::distil::bench::run_deck does, but return the log also when
+# ngspice tells of an analysis that did not converge: the checks of each op judge
+# that. Any other error stops.
+proc ::distil::biquad::run_tolerant {run name deck outputs} {
+    if {![catch {::distil::bench::run_deck $run $name $deck $outputs} log]} { return $log }
+    if {![llength [convergence_lines $log]]} { error $log }
+    return [::distil::util::read [file join [dict get $run dir] $name.log]]
+}
+
+# The op in the files OP_FILE and ALL_FILE of the run's folder, solved at CODE with
+# io1 and io2 held at HOLD_V, as a list {fault op state}: fault says why it is false
+# (see op_fault and rail_fault), or is empty. LOG is the part of the log that solved
+# it; an analysis there that did not converge makes it false too.
+proc ::distil::biquad::judge {run op_file all_file code hold_v log} {
+    set dir [dict get $run dir]
+    set failed [convergence_lines $log]
+    if {[llength $failed]} { return [list "the op did not converge ([lindex $failed 0])" {} {}] }
+    foreach f [list $op_file $all_file] {
+        if {![file exists [file join $dir $f]]} { return [list "ngspice wrote no $f" {} {}] }
+    }
+    set op [read_op [file join $dir $op_file]]
+    set state [::distil::bench::end_state [file join $dir $all_file]]
+    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    set fault [op_fault $op $code $hold_v $vdd [dict get [::distil::bench::size_result] vref_v]]
+    if {$fault eq ""} { set fault [rail_fault $state $vdd] }
+    if {$fault ne ""} { set fault "the op has $fault" }
+    return [list $fault $op $state]
+}
+
+# A starting point for the operating points of RUN: the op at CODE with io1 and io2
+# at 1 V and the bias outputs set near their design values, or the end of a 10 us
+# supply ramp when that op is false. Returns a dict of nodeset (node -> V: the design
+# values, or the whole end of the ramp), hold_v (v(iin), where the searches hold io1
+# and io2), from (op or ramp) and note.
+proc ::distil::biquad::start {run code} {
+    set size [::distil::bench::size_result]
+    set guess {}
+    foreach node $::distil::biquad::bias_nodes { dict set guess xdut.$node [dict get $size ${node}_v] }
+
+    # Solve the op from the design values
+    set lines [list "* start of the operating points of the biquad, corner [dict get $run corner]. Generated by benches/[dict get $run bench].tcl (lib/distil/biquad.tcl, distil-gm)."]
+    lappend lines {*}[circuit $run dc $code 1.0 $guess]
+    lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale" "op"
+    lappend lines "wrdata start_op.txt [join [op_vectors]]" "wrdata start_all.txt all" ".endc" ".end"
+    set log [run_tolerant $run start "[join $lines \n]\n" {start_op.txt start_all.txt}]
+    lassign [judge $run start_op.txt start_all.txt $code 1.0 $log] fault op
+    if {$fault eq ""} {
+        return [dict create nodeset $guess hold_v [dict get $op iin] from op note "solved from the bias's design values"]
+    }
+    set hold [expr {[dict exists $op iin] ? [dict get $op iin] : 1.0}]
+    return [ramp_start $run $code $hold $fault]
+}
+
+# The end of a 10 us supply ramp at CODE as a starting point (see start), with io1
+# and io2 held at HOLD_V; FAULT says why the op was not taken. A ramp that ends with
+# z1, z2 or vref off is run once more with the holds at the v(iin) it ended with,
+# since a hold far from it can steer the ramp there.
+proc ::distil::biquad::ramp_start {run code hold_v fault} {
+    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    if {!($hold_v > 0.1 && $hold_v < $vdd - 0.1)} { set hold_v 1.0 }
+    set vref_design [dict get [::distil::bench::size_result] vref_v]
+    set why $fault
+    for {set try 1} {$try <= 2} {incr try} {
+        puts stderr "[dict get $run bench] [dict get $run corner]: $why; starting again from a 10 us supply ramp at code $code, io1 and io2 at [format %.4g $hold_v] V"
+        set r [ramp $run start_ramp_$code $code 10e-6 $hold_v]
+        set end [dict get $r state]
+        set end_fault [op_fault [state_op $end] $code $hold_v $vdd $vref_design]
+        if {$end_fault eq ""} {
+            return [dict create nodeset [inner_state $end] hold_v [dict get $end iin] from ramp \
+                note "code $code: $fault; started again from the end of a 10 us supply ramp"]
+        }
+        set why "the 10 us supply ramp ends with $end_fault"
+        if {abs([dict get $end iin] - $hold_v) < 0.01} break
+        set hold_v [dict get $end iin]
+    }
+    error "[dict get $run bench]: $fault; $why"
+}
+
+# Operating point and AC sweeps of RUN at each of CODES, in one ngspice run, so that
+# a mismatch sample keeps its mismatch over the codes. A code whose op is false is
+# solved again alone, started from a supply ramp at that code. OPTIONS: title (the
+# deck's name), start (a starting point as start gives it, which is then the only
+# one tried). Returns a dict of codes (code -> dict of op, state and figures, in the
+# order of CODES), start, restarted (the codes started from a supply ramp) and
+# notes.
+proc ::distil::biquad::search {run codes {options {}}} {
+    set o [dict merge [dict create title search start ""] $options]
+    if {![llength $codes]} { error "biquad: the search has no code" }
+    foreach code $codes {
+        bits $code
+        if {[llength [lsearch -all -exact $codes $code]] > 1} { error "biquad: code $code stands twice in the search" }
+    }
+
+    # Search every code
+    set given [expr {[dict get $o start] ne ""}]
+    set st [expr {$given ? [dict get $o start] : [start $run [lindex $codes 0]]}]
+    set r [search_run $run $codes $st [dict get $o title]]
+    set results [dict get $r codes]
+    set notes [list [dict get $st note]]
+    set restarted [expr {[dict get $st from] eq "ramp" ? [list [lindex $codes 0]] : {}}]
+
+    # Solve each false op again from a supply ramp
+    dict for {code fault} [dict get $r faults] {
+        if {$given} { error "[dict get $run bench]: $fault at code $code, started from [dict get $st note]" }
+        set again [ramp_start $run $code [dict get $st hold_v] $fault]
+        set rc [search_run $run [list $code] $again [dict get $o title]_$code]
+        if {[dict exists $rc faults $code]} {
+            error "[dict get $run bench]: code $code: $fault; [dict get $rc faults $code], also when started from a supply ramp"
+        }
+        dict set results $code [dict get $rc codes $code]
+        lappend notes [dict get $again note]
+        lappend restarted $code
+    }
+
+    # Check the bias over the codes
+    set ordered {}
+    set ops {}
+    foreach code $codes {
+        dict set ordered $code [dict get $results $code]
+        dict set ops $code [dict get $results $code op]
+    }
+    set fault [bias_moved $ops]
+    if {$fault ne ""} { error "[dict get $run bench]: $fault" }
+    return [dict create codes $ordered start $st restarted [lsort -integer -unique $restarted] notes $notes]
+}
+
+# One search deck from the starting point ST, named TITLE: a dict of codes (code ->
+# dict of op, state and figures) for each code whose op is sound, and faults (code
+# -> reason) for the others.
+proc ::distil::biquad::search_run {run codes st title} {
+    set corner [dict get $run corner]
+    set hold [dict get $st hold_v]
+
+    # Write the deck
+    # Each op and each AC sweep follows a reset, so that both solve the same circuit
+    # from the same state. An analysis that follows another without one starts its
+    # source stepping from the state the last one left, and fell into a false
+    # solution of the bias.
+    set lines [list "* [dict get $run bench] bench of the biquad, corner $corner, codes [join $codes {, }]. Generated by benches/[dict get $run bench].tcl (lib/distil/biquad.tcl, distil-gm)."]
+    lappend lines {*}[circuit $run dc [lindex $codes 0] $hold [dict get $st nodeset]]
+    lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale"
+    set outputs {}
+    foreach code $codes {
+        set k [llength [bits $code]]
+        lappend lines "* trim code $code"
+        foreach b [bits $code] {
+            incr k -1
+            lappend lines "alterparam trim_bit$k = $b"
+        }
+        lappend lines "reset" "op" "wrdata op_$code.txt [join [op_vectors]]" "wrdata op_all_$code.txt all"
+        lappend lines "reset" "unset wr_vecnames" "ac [join $::distil::biquad::sweep]"
+        lappend lines "wrdata bp_$code.txt i(vio1)" "wrdata lp_$code.txt i(vio2)" "set wr_vecnames"
+        lappend outputs op_$code.txt op_all_$code.txt bp_$code.txt lp_$code.txt
+    }
+    lappend lines ".endc" ".end"
+    set log [run_tolerant $run $title "[join $lines \n]\n" $outputs]
+
+    # Judge every operating point
+    # The log has a part for each analysis: the op of the first code after the first
+    # reset, its AC sweep, which solves its own op, after the second, and so on.
+    set dir [dict get $run dir]
+    set parts [log_parts $log]
+    if {[llength $parts] != 2 * [llength $codes] + 1} {
+        error "[dict get $run bench]: $title.log holds [expr {[llength $parts] - 1}] resets where the deck has [expr {2 * [llength $codes]}]"
+    }
+    set out {}
+    set faults {}
+    set i 1
+    foreach code $codes {
+        lassign [judge $run op_$code.txt op_all_$code.txt $code $hold [join [lrange $parts $i [expr {$i + 1}]] \n]] fault op state
+        incr i 2
+        if {$fault ne ""} {
+            dict set faults $code $fault
+            continue
+        }
+
+        # Measure the sweeps
+        set bp [::distil::measure::to_db [::distil::measure::read_wrdata [file join $dir bp_$code.txt]] "Io1/Iin at code $code"]
+        set lp [::distil::measure::to_db [::distil::measure::read_wrdata [file join $dir lp_$code.txt]] "Io2/Iin at code $code"]
+        dict set out $code [dict create op $op state $state figures [::distil::measure::biquad $bp $lp]]
+    }
+    return [dict create codes $out faults $faults]
+}
+
+# ---------------------------------------------------------------- power-up
+
+# Write and run a supply ramp of RAMP_S seconds from 0 V at CODE with io1 and io2
+# held at HOLD_V in full, then SETTLE_S more. Only the last microsecond is stored.
+# A ramp that ends with a node far outside the supply fell into the false solution
+# of the kit's res_xhigh_po, which no circuit reaches; it is run again with half the
+# largest time step, twice at most. Returns a dict of state (the end state), step_s
+# (the largest time step of the last run) and note.
+proc ::distil::biquad::ramp {run name code ramp_s hold_v {settle_s ""}} {
+    if {$settle_s eq ""} { set settle_s $::distil::biquad::settle_s }
+    set n ::distil::util::num
+    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    set stop [expr {$ramp_s + $settle_s}]
+    set step $::distil::biquad::ramp_step_s
+    set notes {}
+    for {set try 1} {$try <= 3} {incr try} {
+        set lines [list "* supply ramp of [$n $ramp_s] s, biquad, corner [dict get $run corner]. Generated by benches/[dict get $run bench].tcl (lib/distil/biquad.tcl, distil-gm)."]
+        lappend lines {*}[circuit $run ramp $code $hold_v {} $ramp_s]
+        lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale"
+        lappend lines "tran [$n [expr {min($ramp_s / 100.0, $step)}]] [$n $stop] [$n [expr {$stop - 1e-6}]] [$n $step]"
+        lappend lines "wrdata $name.txt all" ".endc" ".end"
+        ::distil::bench::run_deck $run $name "[join $lines \n]\n" [list $name.txt]
+        set end [::distil::bench::end_state [file join [dict get $run dir] $name.txt]]
+        set fault [rail_fault $end $vdd]
+        if {$fault eq ""} {
+            return [dict create state $end step_s $step note [join $notes {; }]]
+        }
+        lappend notes "with steps of [$n $step] s the ramp ended with $fault"
+        puts stderr "[dict get $run bench] [dict get $run corner]: the $name ramp ends with $fault, the false solution of the kit's res_xhigh_po; running it again with steps of [$n [expr {$step / 2.0}]] s"
+        set step [expr {$step / 2.0}]
+    }
+    error "[dict get $run bench]: [join $notes {; }]"
+}

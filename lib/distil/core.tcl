@@ -163,67 +163,11 @@ proc ::distil::core::write {chip root {xm2 vss}} {
 
 # ---------------------------------------------------------------- benches
 
-# The run of a core bench: corner, header, netlists, dir. ARGV takes --corner NAME
-# with --netlist CORE, --cdta CDTA, --dir DIR and the bench's own EXTRA options;
-# without --corner, signoff's SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST (one
-# file defining core and cdta) and SIGNOFF_DIR. HEADER_OF is called with the corner
-# to write the header of a --corner run.
+# The run of a core bench (see ::distil::bench::setup): --netlist names the core's
+# netlist and --cdta the cell's.
 proc ::distil::core::setup {bench argv {extra {}} {header_of ::distil::corners::header}} {
-    set root $::distil::root
-    set known [concat {--corner --netlist --cdta --dir} [dict keys $extra]]
-    set usage "usage: tclsh benches/$bench.tcl \[--corner NAME \[--netlist CORE\] \[--cdta CDTA\] \[--dir DIR\][join [lmap k [dict keys $extra] { string cat " \[$k VALUE\]" }] {}]\] (or under signoff with SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)"
-
-    # Read the options
-    if {[llength $argv] % 2} { error "$bench: $usage" }
-    set o $extra
-    foreach {k v} $argv {
-        if {$k ni $known} { error "$bench: unknown option $k; $usage" }
-        dict set o $k $v
-    }
-
-    # Find the corner, header, netlists and folder
-    if {[dict exists $o --corner]} {
-        set corner [dict get $o --corner]
-        ::distil::corners::get $corner
-        set dir [expr {[dict exists $o --dir] ? [dict get $o --dir] : [file join $root build bench $bench $corner]}]
-        set dir [file normalize $dir]
-        file mkdir $dir
-        set header [file join $dir header.spice]
-        ::distil::util::write $header "* corner $corner: written by benches/$bench.tcl\n[{*}$header_of $corner]"
-        set core [expr {[dict exists $o --netlist] ? [dict get $o --netlist] : [file join $root build cells core.spice]}]
-        set cdta [expr {[dict exists $o --cdta] ? [dict get $o --cdta] : [file join $root build cells cdta.spice]}]
-        set netlists [list $cdta $core]
-    } else {
-        foreach k {--netlist --cdta --dir} {
-            if {[dict exists $o $k]} { error "$bench: $k needs --corner; $usage" }
-        }
-        foreach k {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-            if {![info exists ::env($k)] || $::env($k) eq ""} { error "$bench: $k is not set and no --corner is given; $usage" }
-        }
-        set corner $::env(SIGNOFF_CORNER)
-        set header $::env(SIGNOFF_HEADER)
-        set netlists [list $::env(SIGNOFF_NETLIST)]
-        set dir [file normalize $::env(SIGNOFF_DIR)]
-        if {![file isdirectory $dir]} { error "$bench: SIGNOFF_DIR $dir is not a folder" }
-    }
-    if {![file readable $header]} { error "$bench: header $header is missing or unreadable" }
-    foreach path $netlists {
-        if {![file readable $path]} { error "$bench: netlist $path is missing or unreadable" }
-    }
-    set netlists [lmap path $netlists { file normalize $path }]
-
-    # Find the core's ports
-    set ports {}
-    foreach path $netlists {
-        if {![catch {::distil::bench::subckt_ports $path core} p]} { set ports $p }
-    }
-    if {![llength $ports]} { error "$bench: no netlist of [join $netlists {, }] defines .subckt core" }
-    set opts {}
-    dict for {k v} $o {
-        if {$k ni {--corner --netlist --cdta --dir}} { dict set opts [string range $k 2 end] $v }
-    }
-    return [dict create bench $bench corner $corner header [file normalize $header] \
-        netlists $netlists ports $ports dir $dir options $opts]
+    return [::distil::bench::setup $bench core {--cdta build/cells/cdta.spice --netlist build/cells/core.spice} \
+        $argv $extra $header_of]
 }
 
 # The DC bias of both CDTAs from the sizing result.
@@ -310,23 +254,6 @@ proc ::distil::core::ac_control {ibs {fixed_hold ""} {after_op {}}} {
     return $lines
 }
 
-# Run DECK (text) as NAME.sp in the run's folder; the results files named in
-# OUTPUTS are deleted first, so that old ones can't stand in for a run that wrote
-# none.
-proc ::distil::core::run_deck {run name deck outputs} {
-    set dir [dict get $run dir]
-    foreach f $outputs { file delete [file join $dir $f] }
-    ::distil::util::write [file join $dir $name.sp] $deck
-    set here [pwd]
-    cd $dir
-    set rc [catch {::distil::util::ngspice $name.sp $name.log} msg]
-    cd $here
-    if {$rc} { error "[dict get $run bench]: [lindex [split $msg \n] 0]" }
-    foreach f $outputs {
-        if {![file exists [file join $dir $f]]} { error "[dict get $run bench]: ngspice wrote no $f in $dir" }
-    }
-}
-
 # Write and run the AC deck of RUN; returns the op results and a list of biquad
 # figure dicts, one a sweep. OPTIONS: ibs (the ib port currents of the sweeps, the
 # nominal one first), title (the deck's name), hold (a fixed DC of io1 and io2),
@@ -368,7 +295,7 @@ proc ::distil::core::ac_run {run bias o} {
     lappend lines {*}[ac_control $ibs $hold [dict get $o control]]
     set outputs [concat op.txt [dict get $o outputs]]
     for {set k 1} {$k <= [llength $ibs]} {incr k} { lappend outputs bp_$k.txt lp_$k.txt }
-    run_deck $run $title "[join $lines \n]\n" $outputs
+    ::distil::bench::run_deck $run $title "[join $lines \n]\n" $outputs
 
     # Check the operating point
     set dir [dict get $run dir]
@@ -392,45 +319,7 @@ proc ::distil::core::ac_run {run bias o} {
     return [dict create op $op figures $figures latched "" restarted 0]
 }
 
-# Print FIGURES (name -> value) to stdout and write them with NOTES into NAME.figures
-# in the run's folder.
-proc ::distil::core::report {run figures {notes {}}} {
-    set text [::distil::measure::format_figures $figures]
-    set head "# [dict get $run bench] bench of the core, corner [dict get $run corner]: written by benches/[dict get $run bench].tcl\n"
-    append head "# netlists [join [dict get $run netlists] {, }]\n"
-    foreach line $notes { append head "# $line\n" }
-    ::distil::util::write [file join [dict get $run dir] [dict get $run bench].figures] "$head$text\n"
-    puts $text
-}
-
-# Run MAIN with the script's arguments: any failure exits 1 with one line on stderr.
-proc ::distil::core::main {bench script_main} {
-    if {[catch {uplevel #0 [list {*}$script_main $::argv]} msg]} {
-        set line [lindex [split $msg \n] 0]
-        if {![string match $bench:* $line]} { set line "$bench: $line" }
-        puts stderr $line
-        exit 1
-    }
-    exit 0
-}
-
 # ---------------------------------------------------------------- power-up
-
-# The node voltages of a wrdata file written with 'all', at its last row, as a dict
-# node -> V. Branch currents and the models' internal nodes (names with '#') are
-# left out.
-proc ::distil::core::end_state {path} {
-    set d [::distil::measure::read_columns $path]
-    set names [dict get $d names]
-    set last [lindex [dict get $d rows] end]
-    set out {}
-    foreach name [lrange $names 1 end] value [lrange $last 1 end] {
-        if {[string first # $name] >= 0} continue
-        dict set out $name $value
-    }
-    if {![dict size $out]} { error "core: $path holds no node voltage" }
-    return $out
-}
 
 # Write and run the supply ramp of RAMP_S seconds from 0 V with io1 and io2 held at
 # HOLD_V in full, then SETTLE_S more; returns the end state. Only the last microsecond
@@ -443,6 +332,6 @@ proc ::distil::core::ramp {run name ramp_s hold_v {settle_s 200e-6}} {
     lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale"
     lappend lines "tran [$n [expr {$ramp_s / 1000.0}]] [$n $stop] [$n [expr {$stop - 1e-6}]] [$n [expr {$ramp_s / 500.0}]]"
     lappend lines "wrdata $name.txt all" ".endc" ".end"
-    run_deck $run $name "[join $lines \n]\n" [list $name.txt]
-    return [end_state [file join [dict get $run dir] $name.txt]]
+    ::distil::bench::run_deck $run $name "[join $lines \n]\n" [list $name.txt]
+    return [::distil::bench::end_state [file join [dict get $run dir] $name.txt]]
 }

@@ -635,18 +635,27 @@ proc ::distil::measure::vds_margin {path fets skip} {
 
 # ---------------------------------------------------------------- filter core figures
 
+# The ac figures from one sweep's biquad figures and the supply current (A).
+proc ::distil::measure::ac_figures {biquad isupply_a} {
+    foreach k {bp_f0_hz q bp_peak_gain_db lp_gain_db} {
+        if {![dict exists $biquad $k]} { error "measure: the biquad figures have no $k" }
+    }
+    if {![is_number $isupply_a]} { error "measure: the supply current '$isupply_a' is not a number" }
+    return [dict create \
+        bp_f0_khz [expr {[dict get $biquad bp_f0_hz] / 1e3}] \
+        q [dict get $biquad q] \
+        bp_peak_gain_db [dict get $biquad bp_peak_gain_db] \
+        lp_dc_gain_db [dict get $biquad lp_gain_db] \
+        isupply_ua [expr {1e6 * $isupply_a}]]
+}
+
 # The ac figures of the core from one sweep's biquad figures and its op: the supply
 # current is -i(vdd), the bias sinks included.
 proc ::distil::measure::core_ac_figures {biquad op} {
     foreach k {bp_f0_hz q bp_peak_gain_db lp_gain_db} {
         if {![dict exists $biquad $k]} { error "measure: the biquad figures have no $k" }
     }
-    return [dict create \
-        bp_f0_khz [expr {[dict get $biquad bp_f0_hz] / 1e3}] \
-        q [dict get $biquad q] \
-        bp_peak_gain_db [dict get $biquad bp_peak_gain_db] \
-        lp_dc_gain_db [dict get $biquad lp_gain_db] \
-        isupply_ua [expr {-1e6 * [real_part [value_at $op i(vdd)]]}]]
+    return [ac_figures $biquad [expr {-[real_part [value_at $op i(vdd)]]}]]
 }
 
 proc ::distil::measure::f0_ratio {f0 f0_doubled} {
@@ -743,4 +752,36 @@ proc ::distil::measure::meets {value lo hi} {
     if {$lo ne "" && $value < $lo} { return 0 }
     if {$hi ne "" && $value > $hi} { return 0 }
     return 1
+}
+
+# ---------------------------------------------------------------- trim search
+
+# The codes within REACH of PREDICTED, clipped to the trim's codes 0 to COUNT - 1.
+proc ::distil::measure::code_window {predicted reach count} {
+    foreach {what x} [list "predicted code" $predicted reach $reach "code count" $count] {
+        if {![string is integer -strict $x] || $x < 0} { error "measure: code window: $what '$x' is not a whole number" }
+    }
+    if {$predicted >= $count} { error "measure: code window: predicted code $predicted lies outside 0 to [expr {$count - 1}]" }
+    set out {}
+    for {set k [expr {max(0, $predicted - $reach)}]} {$k <= min($count - 1, $predicted + $reach)} {incr k} { lappend out $k }
+    return $out
+}
+
+# The code whose f0 lies nearest TARGET, from a dict code -> f0 (Hz); of two codes
+# equally near, the lower.
+proc ::distil::measure::best_code {f0s target} {
+    if {[catch {dict size $f0s} n] || $n == 0} { error "measure: best code: no code with its f0 given" }
+    if {![is_number $target] || !($target > 0)} { error "measure: best code: target '$target' is not a frequency" }
+    set best ""
+    set err ""
+    dict for {code f0} $f0s {
+        if {![string is integer -strict $code]} { error "measure: best code: '$code' is not a code" }
+        if {![is_number $f0] || !($f0 > 0)} { error "measure: best code: f0 of code $code is '$f0', not a frequency" }
+        set e [expr {abs($f0 - $target)}]
+        if {$best eq "" || $e < $err || ($e == $err && $code < $best)} {
+            set best $code
+            set err $e
+        }
+    }
+    return $best
 }
