@@ -70,6 +70,18 @@ build/layout/biquad.mag: build/cells/biquad.spice build/layout/cdta.mag build/la
 	    ../../layout/biquad.tcl < /dev/null > biquad.magic.log 2>&1 || { tail -30 biquad.magic.log; exit 1; }
 	test -s build/layout/biquad.mag && test -s build/layout/biquad.lef
 
+# Run the biquad's testbenches on its schematic
+# ac sweeps every one of the 32 codes here, outside the sign-off, and the table holds
+# the best code at each corner against the prediction.
+.PHONY: biquad-codes biquad-codes-report
+biquad-codes: biquad-views
+	printf '%s\n' $(CORNERS) | xargs -P $(JOBS) -I {} sh -c \
+	    '$(TCLSH) benches/biquad_ac.tcl --corner {} --codes all --dir build/bench/biquad_ac_all/{} > /dev/null && echo "ac, every code, {}: done"'
+	$(TCLSH) benches/biquad_codes.tcl
+
+biquad-codes-report:
+	$(TCLSH) benches/biquad_codes.tcl
+
 # Print the bias prediction at every code and corner
 predict: bias-views
 	$(TCLSH) bin/distil-gm predict $(CHIP)
@@ -119,6 +131,7 @@ help:
 	@echo "make bias-layout   draw the bias generator in Magic and write GDS and LEF"
 	@echo "make biquad-layout draw the biquad with its cells and capacitors and write GDS and LEF"
 	@echo "make predict       print IB1 and IB2 at every code and corner"
+	@echo "make biquad-codes  run the biquad's ac bench over all 32 codes at every corner, with the prediction table"
 	@echo "make help          list the targets"
 
 # Run the filter core on its schematic

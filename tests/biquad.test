@@ -171,6 +171,10 @@ test biquad-convergence {the log lines of an op that did not converge} -body {
     distil::biquad::convergence_lines "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nWarning: singular matrix:  check node xdut.xbias.sr2\nNote: Source stepping completed"
 } -result {{Warning: source stepping failed} {Warning: singular matrix:  check node xdut.xbias.sr2}}
 
+test biquad-convergence-range {a Newton step past the resistor model's power function counts} -body {
+    distil::biquad::convergence_lines "Error: 3.52034e+199, 2 out of range for ^\n    in line b.xdut.xbias.xrc_4.x0.brbody\nNote: Source stepping completed"
+} -result {{Error: 3.52034e+199, 2 out of range for ^}}
+
 test biquad-log-parts {a log cut at each reset} -body {
     set parts [distil::biquad::log_parts "Circuit: x\nReset re-loads circuit x\nop 1\nReset re-loads circuit x\nWarning: source stepping failed"]
     list [llength $parts] [llength [distil::biquad::convergence_lines [lindex $parts 1]]] \

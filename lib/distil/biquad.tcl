@@ -282,10 +282,12 @@ proc ::distil::biquad::rail_fault {state vdd} {
     return "v([lindex $worst 0]) = [format %.4g [lindex $worst 1]] V, outside the supply"
 }
 
-# The lines of an ngspice log that tell of an analysis that did not converge
+# The lines of an ngspice log that tell of an analysis that did not converge. A
+# Newton step can send the kit's res_xhigh_po past the range of its power function
+# ("out of range for ^"); ngspice then goes on stepping, but the op is not taken.
 proc ::distil::biquad::convergence_lines {log} {
     return [lmap line [split $log \n] {
-        if {![regexp -nocase {singular matrix|timestep too small|(source|gmin) stepping failed} $line]} continue
+        if {![regexp -nocase {singular matrix|timestep too small|(source|gmin) stepping failed|out of range for \^} $line]} continue
         string trim $line
     }]
 }
@@ -327,9 +329,13 @@ proc ::distil::biquad::state_op {state} {
 # ngspice tells of an analysis that did not converge: the checks of each op judge
 # that. Any other error stops.
 proc ::distil::biquad::run_tolerant {run name deck outputs} {
-    if {![catch {::distil::bench::run_deck $run $name $deck $outputs} log]} { return $log }
-    if {![llength [convergence_lines $log]]} { error $log }
-    return [::distil::util::read [file join [dict get $run dir] $name.log]]
+    if {![catch {::distil::bench::run_deck $run $name $deck $outputs} message]} { return $message }
+    if {![llength [convergence_lines $message]]} { error $message }
+    set log [::distil::util::read [file join [dict get $run dir] $name.log]]
+    foreach line [::distil::util::spice_errors $log] {
+        if {![llength [convergence_lines $line]]} { error "[dict get $run bench]: ngspice: $name.sp: $line" }
+    }
+    return $log
 }
 
 # The op in the files OP_FILE and ALL_FILE of the run's folder, solved at CODE with
