@@ -374,7 +374,6 @@ proc ::distil::bench::bias_report {run file figures {notes {}}} {
     puts $text
 }
 
-
 # ---------------------------------------------------------------- bench runs
 
 # The run of a testbench of CELL: a dict of bench, cell, corner, header, netlists,

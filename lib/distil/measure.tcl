@@ -754,6 +754,38 @@ proc ::distil::measure::meets {value lo hi} {
     return 1
 }
 
+# ---------------------------------------------------------------- trim search
+
+# The codes within REACH of PREDICTED, clipped to the trim's codes 0 to COUNT - 1.
+proc ::distil::measure::code_window {predicted reach count} {
+    foreach {what x} [list "predicted code" $predicted reach $reach "code count" $count] {
+        if {![string is integer -strict $x] || $x < 0} { error "measure: code window: $what '$x' is not a whole number" }
+    }
+    if {$predicted >= $count} { error "measure: code window: predicted code $predicted lies outside 0 to [expr {$count - 1}]" }
+    set out {}
+    for {set k [expr {max(0, $predicted - $reach)}]} {$k <= min($count - 1, $predicted + $reach)} {incr k} { lappend out $k }
+    return $out
+}
+
+# The code whose f0 lies nearest TARGET, from a dict code -> f0 (Hz); of two codes
+# equally near, the lower.
+proc ::distil::measure::best_code {f0s target} {
+    if {[catch {dict size $f0s} n] || $n == 0} { error "measure: best code: no code with its f0 given" }
+    if {![is_number $target] || !($target > 0)} { error "measure: best code: target '$target' is not a frequency" }
+    set best ""
+    set err ""
+    dict for {code f0} $f0s {
+        if {![string is integer -strict $code]} { error "measure: best code: '$code' is not a code" }
+        if {![is_number $f0] || !($f0 > 0)} { error "measure: best code: f0 of code $code is '$f0', not a frequency" }
+        set e [expr {abs($f0 - $target)}]
+        if {$best eq "" || $e < $err || ($e == $err && $code < $best)} {
+            set best $code
+            set err $e
+        }
+    }
+    return $best
+}
+
 # ---------------------------------------------------------------- bias generator figures
 
 namespace eval ::distil::measure {
@@ -903,35 +935,4 @@ proc ::distil::measure::match_figures {op} {
     set ib1 [dict get $op ib1]
     if {!($ib1 > 0)} { error "measure: IB1 is [format %.4g $ib1] A, not a positive current" }
     return [dict create ib1_ua [expr {1e6 * $ib1}] ib2_ib1_err_pct [expr {100.0 * ([dict get $op ib2] / $ib1 - 1.0)}]]
-
-# ---------------------------------------------------------------- trim search
-
-# The codes within REACH of PREDICTED, clipped to the trim's codes 0 to COUNT - 1.
-proc ::distil::measure::code_window {predicted reach count} {
-    foreach {what x} [list "predicted code" $predicted reach $reach "code count" $count] {
-        if {![string is integer -strict $x] || $x < 0} { error "measure: code window: $what '$x' is not a whole number" }
-    }
-    if {$predicted >= $count} { error "measure: code window: predicted code $predicted lies outside 0 to [expr {$count - 1}]" }
-    set out {}
-    for {set k [expr {max(0, $predicted - $reach)}]} {$k <= min($count - 1, $predicted + $reach)} {incr k} { lappend out $k }
-    return $out
-}
-
-# The code whose f0 lies nearest TARGET, from a dict code -> f0 (Hz); of two codes
-# equally near, the lower.
-proc ::distil::measure::best_code {f0s target} {
-    if {[catch {dict size $f0s} n] || $n == 0} { error "measure: best code: no code with its f0 given" }
-    if {![is_number $target] || !($target > 0)} { error "measure: best code: target '$target' is not a frequency" }
-    set best ""
-    set err ""
-    dict for {code f0} $f0s {
-        if {![string is integer -strict $code]} { error "measure: best code: '$code' is not a code" }
-        if {![is_number $f0] || !($f0 > 0)} { error "measure: best code: f0 of code $code is '$f0', not a frequency" }
-        set e [expr {abs($f0 - $target)}]
-        if {$best eq "" || $e < $err || ($e == $err && $code < $best)} {
-            set best $code
-            set err $e
-        }
-    }
-    return $best
 }
