@@ -35,4 +35,4 @@ proc main {argv} {
     ::distil::bench::bias_report $run match.figures $figures $notes
 }
 
-::distil::core::main match main
+::distil::bench::main match main

@@ -101,4 +101,4 @@ proc main {argv} {
     ::distil::bench::bias_report $run $name.figures $figures $notes
 }
 
-::distil::core::main startup main
+::distil::bench::main startup main

@@ -69,4 +69,4 @@ proc main {argv} {
     ::distil::bench::bias_report $run sweep.figures [dict get $r figures] $notes
 }
 
-::distil::core::main sweep main
+::distil::bench::main sweep main
