@@ -97,4 +97,20 @@ test predict-core-hand {the core current at tt within 0.6x to 1.6x of n UT ln(K)
     list [expr {$ratio > 0.6 && $ratio < 1.6}] [expr {[dict get $c i] / $k4 > 1.6}]
 } -result {1 1}
 
+# The code for a corner: the nearest IB1 to the one the target asks for, with the z
+# nodes' load raising it. At tt the capacitors' corner ratio is 1.
+proc code_case {load ib1} {
+    set b [dict create gm_pred_s {tt 10e-6} ib1_target_a 1.0e-7 gm_target_s 10e-6 z_load $load]
+    return [distil::bias::code_for $b [dict create ib1 $ib1] tt]
+}
+
+test predict-code-nearest {the nearest current is picked, above or below the need} -body {
+    list [lindex [code_case 1.0 {0.5e-7 0.98e-7 1.03e-7 1.5e-7}] 0] [lindex [code_case 1.0 {0.5e-7 0.97e-7 1.01e-7 1.5e-7}] 0]
+} -result {1 2}
+
+test predict-code-load {a z load of 1.04 moves the code up one step of 3.17 %} -body {
+    set ib1 [trim [expr {1e-7 / 63}]]
+    list [lindex [code_case 1.0 $ib1] 0] [lindex [code_case 1.04 $ib1] 0]
+} -result {16 17}
+
 cleanupTests

@@ -27,6 +27,12 @@ namespace eval ::distil::bias {
     variable l_grid     0.01       ;# resistor length grid, um
     variable fit_steps  12         ;# secant steps on the resistor length
     variable fit_tol    1e-4       ;# relative error the resistor fit stops at
+    # z1 and z2 carry more than C1 and C2 on the extracted biquad: Magic finds 55 fF
+    # between the plates of each MIM unit beyond the device, and the cells' z nodes
+    # and the wiring add about 0.14 pF (z1 582 fF, z2 553 fF in all, layout of
+    # 2026-12-24). f0 falls by the root of their ratios, and the code for a corner
+    # rises with it.
+    variable z_parasitic_f 0.57e-12 ;# capacitance on each z node beyond its C, F
 }
 
 # The bias cell's ports: the trim bits from the top bit down, then the rest.
@@ -194,9 +200,11 @@ proc ::distil::bias::size {chip r} {
     set w [expr {[dict get $p core_w] * [dict get $r ibc_port_a] / $unit}]
     dict set p ibc_w [format %.2f [expr {ceil($w / $w_grid - 1e-9) * $w_grid}]]
 
+    variable z_parasitic_f
+    set z_load [expr {sqrt((1.0 + $z_parasitic_f / [dict get $c C1]) * (1.0 + $z_parasitic_f / [dict get $c C2]))}]
     return [dict create chip [dict get $c name] sizing $p ib1_target_a $ib1 ib2_target_a $ib2 \
         ibc_target_a [dict get $r ibc_port_a] gm_target_s [dict get $r gm_target_s] \
-        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s]]
+        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s] z_load $z_load]
 }
 
 # Relative error of IB1 at code 16 and tt against its target, at resistor length l
@@ -233,12 +241,13 @@ proc ::distil::bias::result {} {
 
 # The code whose IB1 brings gm to its target at a corner. The cell's gm at the bench's
 # ib port current is gm_pred at that corner; gm follows IB there, and f0 follows gm
-# over C, so the capacitors' corner enters too.
+# over C, so the capacitors' corner and the z nodes' load (z_load) enter too.
 proc ::distil::bias::code_for {b pr corner} {
     set gm [dict get $b gm_pred_s $corner]
     set need [expr {[dict get $b ib1_target_a] * [dict get $b gm_target_s] / $gm}]
     set cap [expr {[dict get [::distil::tables::passives $corner] cap_ca_ff_per_um2] / [dict get [::distil::tables::passives tt] cap_ca_ff_per_um2]}]
-    set need [expr {$need * $cap}]
+    set load [expr {[dict exists $b z_load] ? [dict get $b z_load] : 1.0}]
+    set need [expr {$need * $cap * $load}]
     set best 0; set err ""
     set k 0
     foreach i [dict get $pr ib1] {
