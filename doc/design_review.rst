@@ -17,7 +17,13 @@ breaks a binding row and medium where it does not, with the reason. N1 to N4 are
 findings of the second CDTA's own work. *Sign-off of 2026-12-24* is ``signoff run
 signoff/cdta.toml`` on the second design's extracted cell, SIGNOFF PASS, by ``.ci/run``
 on a clean clone; ``make core`` and ``make core-mc`` ran the filter core on its
-schematic the same day.
+schematic the same day. N5 to N13 are findings of the bias generator's and the
+biquad's work. *Sign-off of the bias generator* is ``signoff run signoff/bias.toml``
+on its extracted layout at the seven corners, 2026-12-24, on the tree of commit
+b1460c8: every check passed but the startup_slow row, whose transient stalled and
+was mended in commit 1ef2923. *The biquad's run* is ``signoff run
+signoff/biquad.toml`` on its extracted layout the same day, on the tree of commit
+f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +47,13 @@ schematic the same day.
      - tests/tables.test: a lookup between grid points against a direct ngspice
        operating point at VSB = 0 and 0.7 V, within 2 % (under 0.5 % seen).
        Sign-off of 2026-12-23: gm_pred_err_pct 0.43 to 0.73 % over the seven corners
-       (worst ff). ``signoff sim signoff/bias.toml sweep --schematic`` at the seven
-       corners, 2026-12-24: ib_pred_err_pct 2.25 to 2.73 % against at most 5 % (worst
-       tt_cold). tests/bias.test ``bias-hand-core``: the predicted core current at tt
-       1.07 times n UT ln(K) / R.
-     - answered for the pair and, on the schematic, for the bias core; open for the
-       code-within-one test
+       (worst ff). *Sign-off of the bias generator*: ib_prediction_pct 1.98 to 3.58 %
+       against at most 5 % on the extracted layout (worst tt_hot). tests/bias.test and
+       tests/predict.test: the predicted core current at tt 1.07 and 0.83 times
+       n UT ln(K) / R (two readings of n).
+     - answered for the pair and the bias core; the code prediction is within
+       one code at six corners and two at ss (signoff/pending
+       distil:predict:code_within_one)
    * - R2
      - supply budget worked at the wrong corner, reference branches left out
      - tt_hot, not ss, is worst (core currents x1.33 at 125 C): 13.9 uA becomes 20 to
@@ -73,9 +80,9 @@ schematic the same day.
        8.5 % estimated against 7.7 % in 40 mismatch samples.
        ``distil-gm size chips/ref.tcl``, 2026-12-23: sigma(alpha_p) 11.3 %,
        sigma(alpha_n) 8.5 %, sigma(x copy) 5.0 %, sigma(f0)/f0 from the cells 9.7 %
-       against 2 %.
-     - open: the estimate misses by a factor of about 5 (signoff/pending
-       distil:study:mismatch_budget; the cell's redesign is R10)
+       against 2 %. *The biquad's run*: sigma(f0)/mean 1.32 % over 40
+       samples at code 16 against at most 3 %.
+     - answered
    * - R4
      - excess phase of the loop's mirrors raises Q and the BP peak
      - Six mirror poles at 0.3 uA, L = 8 um: 5.6 deg at 159 kHz gave Q = 1.113 and
@@ -89,11 +96,9 @@ schematic the same day.
        at 159 kHz, within 10 % (2.8 to 7.2 % seen). Sign-off of 2026-12-23
        (extracted): gm_phase_deg 1.94 to 2.86 deg, alpha_phase_deg 2.20 to 3.07 deg
        (worst tt_hot). ``make bench`` (schematic): 0.86 to 1.23 and 0.71 to 0.96 deg.
-       ``distil-gm size chips/ref.tcl``, 2026-12-23: 0.93 and 0.88 deg at tt_hot.
-     - answered (measured and budgeted); listed miss: both phase rows, as
-       distil:stretch:cdta rows of signoff/pending (reasons marked ``tool:``, the only new
-       rows the lock admits), since the layout's 787 fF of wiring doubles the lag and the
-       estimate leaves wiring out (R15)
+       ``distil-gm size chips/ref.tcl``, 2026-12-23: 0.93 and 0.88 deg at tt_hot. *The biquad's run*: Q 1.041 to 1.054, BP peak +0.45 to
+       +0.62 dB at the seven corners.
+     - answered
    * - R5
      - ngspice puts no temperature coefficient on res_xhigh_po
      - 37.83 kOhm at -40 C, 37.83 at 27 C, 37.80 at 125 C, where the card's
@@ -103,9 +108,14 @@ schematic the same day.
        f0_drift_pct, is a stretch row)
      - Written into the plan and the f0_drift row's text; an own study with the
        card's tempco at -40 and 125 C for trim reach and supply.
-     - ``make tables``, 2026-12-23: 2177 ohm/sq (W = 0.69 um) at -40, 27 and 125 C.
-       The study is not run.
-     - open (signoff/pending distil:study:resistor_tempco)
+     - benches/tempco.tcl, 2026-12-24 (the bias generator's guide, "The resistor's
+       temperature coefficient"): with the card's tc1 and tc2 the trim centres f0
+       within 0.7 % at tt, ss and ff at -40 C and 125 C but ss at -40 C, where code 31
+       reaches 140.4 kHz (-11.8 %); the biquad's supply at the chosen code is at most
+       15.9 uA. At code 16 at tt the BP peak reads 126.6 and 193.8 kHz at -40 C and
+       125 C against 150.4 and 156.6 kHz with the kit's model.
+     - answered; the cold ss reach is open (signoff/pending
+       distil:study:resistor_tempco), outside the seven corners
    * - R6
      - faults could be planted where the rows can't see them
      - In CDTA2 alpha_p2 sits only in the loop term: H0 rows stay at 0 dB, Q goes to
@@ -118,8 +128,9 @@ schematic the same day.
      - tests/solve.test ``solve-table1-q-c1x2`` and ``solve-table1-q-c2x2``: under
        tests/faults/q_formula_swapped.patch Q reads 2 and 0.5, while
        ``solve-table1-q-ref`` still passes. Sign-off of 2026-12-23: q_formula_swapped
-       caught ("FAILED: solve-table1-q-c1x2").
-     - answered for the swap; open for the p-to-z and C2 faults (biquad not built)
+       caught ("FAILED: solve-table1-q-c1x2"). *The biquad's run*: c2_half_lvs and c2_half_f0 caught;
+       the p-to-z fault in CDTA1 is not (N11).
+     - answered for the swap and C2; open for the p-to-z fault (N11)
    * - R7
      - benches had fixed port positions while the dict reorders pins
      - A chip ordered ``vdd vss iin io1 io2 trim`` puts the AC source on vdd and the
@@ -139,12 +150,13 @@ schematic the same day.
      - high (judged: breaks trim_step_pct)
      - Corrected in the plan; base and bits from one half-unit cell with its own
        switch, common-centroid; predict reports the largest step per corner.
-     - tests/bias.test ``bias-trim-step-past-limit``, ``bias-trim-low-end`` and
-       ``bias-trim-full-scale``: steps just past 3.2 % and 3.125 %. ``signoff sim
-       signoff/bias.toml sweep --schematic`` at the seven corners, 2026-12-24:
-       trim_step_pct 3.1723 to 3.1728 %, trim_low_ratio at most 0.4925,
-       trim_full_scale_ratio at least 1.5073.
-     - answered on the schematic; open for the extracted layout (not drawn)
+     - tests/bias.test and tests/predict.test: steps just past 3.2 % and on and just
+       past 3.125 %. *Sign-off of the bias generator*: trim_step_pct 3.1717 to 3.1728 %,
+       trim_low_ratio at most 0.49261, trim_full_scale_ratio at least 1.5073,
+       trim_min_step_pct at least 3.170 % on the extracted layout; the eight corner
+       crossings of the bias generator's guide hold them too (largest step 3.1799 % at
+       sf, -40 C).
+     - answered
    * - R9
      - trim centring outside the seven corners
      - At ss with high R and C and -40 C (not a corner of the specification) the
@@ -152,8 +164,10 @@ schematic the same day.
      - medium (advisory, as the finding says)
      - None needed for the specification; gm may be centred at code 16 a little
        above target, which moves no row.
-     - Asked for: the R5 study reports the codes at the extremes. Not run.
-     - open (needs the R5 study)
+     - benches/tempco.tcl, 2026-12-24: the codes that centre f0 span 8 (ff, 125 C) to
+       29 (ss, -40 C) with the kit's model and 2 to beyond 31 with the card's
+       coefficients (the bias generator's guide, "Where the trim centres f0").
+     - answered; the datasheet is not written (signoff/pending distil:reuse:views)
    * - R10
      - the first cell's mirrors cannot meet the f0 mismatch row
      - Mirrors of 2.4 um2 (nfet) and 6.1 um2 (pfet) at 0.25 uA: sigma(alpha_p) 5.2 %,
@@ -181,7 +195,8 @@ schematic the same day.
      - Sign-off of 2026-12-24: vds_margin rows at least 100 mV, read 203 mV at the
        seven corners, 181 mV at ss, -40 C, 135 mV at ff, 125 C, 3.0 V (144 mV at
        3.6 V), 119 mV at sf, 125 C.
-     - answered; the bias block must give vcn and vcp
+     - answered; the bias generator gives vcn, vcp and vref, and the biquad's rows
+       hold on them
    * - R12
      - tables swept at W = 5 um miss the narrow-device model bins
      - A 0.6 um device: VSG 62 to 94 mV off the tables, gds 2.5x (nfet cascode 10.2
@@ -220,8 +235,10 @@ schematic the same day.
        reaches.
      - ``make core``, 2026-12-24: z1 and z2 within 0.02 mV of the op after both ramps
        at tt, ss, ff, tt_cold and tt_hot, no node off by 10 mV, the AC figures
-       unchanged to 0.01 %; sf and fs not run.
-     - answered on the schematic; the biquad's own bench is open
+       unchanged to 0.01 %; sf and fs not run. *The biquad's run*: after a 10 us and a 10 ms ramp and
+       1 ms, z1 and z2 within 0.0073 mV of the op, no node off by 10 mV, and the AC
+       from the op found again moves f0 by at most 0.0006 %.
+     - answered
    * - R15
      - the loop's excess phase breaks the BP peak row
      - About 12 deg in the first cell's extracted loop: Q 1.26, +2 dB; two extracted
@@ -234,8 +251,9 @@ schematic the same day.
      - Sign-off of 2026-12-24: gm_phase_deg at most 0.89 deg, alpha_phase_deg at most
        1.93 deg (extracted). ``tclsh benches/ac.tcl --cdta`` the extracted cell,
        2026-12-24: Q 1.04 to 1.06 and BP peak +0.42 to +0.57 dB at the seven
-       corners. The biquad's own extraction is open.
-     - answered for the cells; the biquad is open
+       corners. The biquad's own extraction is open. *The biquad's run*: Q 1.041 to 1.054 and BP peak +0.45
+       to +0.62 dB, no phase compensation.
+     - answered
    * - R16
      - CDTA1 at 0.5 uA a branch exceeds the cell supply row
      - 4 x 0.5 + 1.0 + 0.75 + 3 x 0.5 + 0.2 = 5.45 uA against at most 5.0 uA.
@@ -252,12 +270,15 @@ schematic the same day.
        1.0 %, mirrors 0.6 % the bias term is 1.24 %, not 0.89 %, and the total passes
        2.1 %. Current cell: no figure (the trim DAC is not built).
      - medium
-     - None yet (next issue). Plan: DAC and core at weight 1, distribution mirrors at
-       half; one budget of 2.1 %: cells 1.7 %, bias 1.2 %.
-     - ``signoff sim signoff/bias.toml match --schematic --samples 40`` at tt,
-       2026-12-24: sigma(IB1)/mean 1.02 % against at most 1.5 %, 3 sigma of IB2/IB1 - 1
-       2.06 % against at most 3 %. The biquad's ``mc`` is not run (biquad not built).
-     - open
+     - DAC and core at weight 1, distribution mirrors at half. The bias generator's
+       core (mc2 32 units of 5/32 um, K = 16), its 32-unit pfet mirror, 93 half units of
+       0.84/32 um and 8 output stacks of three from a 32-stack diode.
+     - *Sign-off of the bias generator*: sigma(IB1)/mean 1.18 % against at most 1.5 %,
+       3 sigma of IB2/IB1 - 1 +1.80 % (low end -2.07 %) against at most 3 % over 40
+       samples on the extracted layout (1.02 % and 2.06 % on the schematic). The
+       biquad's ``mc`` on its extracted layout, 2026-12-24: sigma(f0)/mean 1.32 %
+       against at most 3 %.
+     - answered
    * - S1
      - a fast start-up ramp can start a dead start-up circuit
      - The specification's ramp of 0 to 3.3 V in 10 us pushes 1 pF x 0.33 V/us =
@@ -265,17 +286,18 @@ schematic the same day.
        purely capacitive starter passes; a 10 ms ramp gives 0.33 nA, and a supply dip
        does not re-arm a capacitive starter (hand arithmetic).
      - high (judged: the startup row's bench would pass a dead start-up)
-     - Rule for the bias generator: its start-up path conducts at DC until the core
-       carries current.
-     - Rows startup_slow and startup_dip of signoff/bias.toml (``benches/startup.tcl
-       --ramp slow`` and ``--ramp dip``). ``signoff sim --schematic`` at the seven
-       corners, 2026-12-24: after the 10 ms ramp IB1 reads 1.000 of the op at every
-       corner, the core starting 6.4 to 9.3 ms into the ramp. After the dip it reads
-       0.9999 to 1.000 at six corners and 0.643 at tt_hot, where IB1 reaches half its
-       op value 110 us after the supply starts to rise again: the core's gate gn keeps
-       about 0.45 V through the 100 us at 0 V, so the sense device holds its node low
-       and the kick device stays off.
-     - open: the dip misses at tt_hot (signoff/pending bias:spec:startup*)
+     - The start-up conducts at DC: a chain of three pfet diodes, each in its own
+       well, sets a few nA in a pull-up that holds a sense node high and a kick device
+       on until the core's gate rises. The first design (a four-device chain, a 1/1 um
+       sense device) missed the dip at tt_hot (0.643) and read 0.956 at sf, -40 C; the
+       chain of two devices a diode and a 1/8 um sense device mend both.
+     - Rows startup_slow and startup_dip of signoff/bias.toml. *Sign-off of the bias
+       generator*: startup 0.99997 to 1.0000, startup_dip 0.9936 to 1.0001; its
+       startup_slow transient stalled on the extracted netlist at the op's tolerances
+       and reads 1.0000 at all seven corners on the same netlist at reltol 1e-4.
+       Crossings on the schematic, 2026-12-24: 0.9999 at ss and sf at -40 C, 0.9997 at
+       tt, -40 C and 3.0 V, 1.0000 at ff, 125 C and 3.0 V.
+     - answered
    * - S2
      - excess phase budgeted in fixed degrees lets high-Q chips miss Q or oscillate
      - A lag phi gives 1/Q_eff = 1/Q - phi: harmless at Q = 1, but 4 deg at Q = 5
@@ -333,3 +355,85 @@ schematic the same day.
      - None yet.
      - tests/layout.test layout-magic-fixture, a listed miss
      - open
+   * - N5
+     - vref follows the signal
+     - The pairs' sources follow z, and their Cgs pull vref, a diode stack of about
+       2 MOhm, with them: on the schematic at tt the BP peak read +5.3 dB at 129 kHz
+       with the bias generator's own vref.
+     - high (breaks bp_peak_gain_db and bp_f0_khz)
+     - A 10 pF MIM capacitor from vref to vss in the biquad (8 units in its array).
+     - The biquad schematic at tt, code 16, 2026-12-24: BP peak +0.12 dB at 158.5 kHz
+       with it. *The biquad's run*: bp_peak_gain_db +0.45 to +0.62 dB.
+     - answered
+   * - N6
+     - the bias op has a false solution
+     - The kit's res_xhigh_po model lets ngspice's op settle with a node 0.7 V below
+       vss and 176 uA of supply.
+     - high (judged: a bench would report it)
+     - Nodesets on vcn, vref and vcp; every bias bench checks its op (the nodes within
+       0.5 V, vcp counted down from vdd, IB1 within 0.5x to 2x of its prediction) and
+       fails otherwise. The biquad's benches check z1, z2, vref and the log and solve a
+       false code again from a supply ramp.
+     - tests/bias.test and tests/biquad.test, the op checks just past their limits.
+     - answered
+   * - N7
+     - the trim steps drown in the op's tolerance
+     - ngspice's default reltol leaves 0.1 points of noise on the steps, and the window
+       is 3.125 % to 3.2 %.
+     - high (judged: trim_step_pct would read at random)
+     - The sweep solves its ops at reltol 1e-6, abstol 1e-16, vntol 1e-9.
+     - *Sign-off of the bias generator*: largest steps 3.1717 to 3.1728 %.
+     - answered
+   * - N8
+     - transients ring at nA currents
+     - With trapezoidal integration a single sample of IB1 read 116 to 147 nA where the
+       op gives 127.2 nA; the average over 10 us is 127.18 nA.
+     - medium (the startup rows read a sample)
+     - Gear integration and IB1 averaged over 10 us in the start-up bench.
+     - *Sign-off of the bias generator*: startup 0.99997 to 1.0000.
+     - answered
+   * - N9
+     - the biquad's AC can follow a failed op
+     - With gmin stepping off, source stepping failed on the AC's own op at low codes,
+       and the sweep that followed read an LP gain of 4e-3.
+     - high (judged: a bench would report it)
+     - The biquad's benches reset before every analysis and check the log for failed
+       stepping; the tempco study keeps gmin stepping and nodesets on the signal nets.
+     - tests/biquad.test, the log checks.
+     - answered
+   * - N10
+     - a simple start-up pull-up costs supply
+     - A pfet pull-up with its gate on vss drew 0.1 to 0.4 uA through the sense device
+       (16 to 4 series devices of 0.42/20 um).
+     - medium (the bias supply row is a stretch row)
+     - The chain of pfet diodes splits the supply and the pull-up mirrors it: a few nA.
+     - *Sign-off of the bias generator*: isupply_ua at most 2.198 uA (tt_hot).
+     - answered
+   * - N11
+     - the p-to-z fault cannot fail a gain row
+     - The second CDTA's p input is the common-gate mpg: it passes the whole p current
+       into z whatever its width, and BP H0 and LP H0 share only ap1.
+     - medium (judged: the design is robust to the fault, not blind to a real one)
+     - None; the design is not weakened. The fault stays planted as a patch.
+     - *The biquad's run* with it as [[fault]] entries: neither gain row went from pass
+       to fail (BP +0.5022 against +0.5002 dB, LP +0.0050 against +0.0042 dB at tt).
+     - open (signoff/pending distil:fault:p_to_z_mirror_30pct)
+   * - N12
+     - the extracted z nodes carry 5.7 % more than C
+     - Magic finds 55 fF between the plates of each MIM unit beyond the device; with the
+       cells' z nodes and the wiring, z1 carries 582 fF and z2 553 fF. f0 at code 16
+       read 145.9 kHz at tt, and the predicted codes lay 2 to 3 below the best.
+     - medium (the ac window held the best code)
+     - The code prediction multiplies the needed IB by the z nodes' load.
+     - ``tclsh benches/biquad_ac.tcl`` on the extracted netlist, 2026-12-24: the best
+       code one above the predicted at tt and tt_hot, two above at ss.
+     - partly answered (signoff/pending distil:predict:code_within_one)
+   * - N13
+     - the bias generator is large
+     - 447 x 324 um (144,742 um2) with 15,964 fF of wiring, half the biquad's 299,942
+       um2; the area stretch row allows 40,000 um2.
+     - medium (a stretch row)
+     - None yet: the core (K = 16 on 5/32 um units), the 93 half units and the
+       distribution are sized for 1.2 % of IB mismatch.
+     - *The biquad's run*: area_um2 299,942 um2.
+     - open (signoff/pending distil:stretch:biquad:area_um2)
