@@ -19,9 +19,8 @@ signoff/cdta.toml`` on the second design's extracted cell, SIGNOFF PASS, by ``.c
 on a clean clone; ``make core`` and ``make core-mc`` ran the filter core on its
 schematic the same day. N5 to N13 are findings of the bias generator's and the
 biquad's work. *Sign-off of the bias generator* is ``signoff run signoff/bias.toml``
-on its extracted layout at the seven corners, 2026-12-24, on the tree of commit
-b1460c8: every check passed but the startup_slow row, whose transient stalled and
-was mended in commit 1ef2923. *The biquad's run* is ``signoff run
+on its extracted layout at the seven corners, run by ``.ci/run`` on a clean clone of
+commit 9936cce, 2026-12-24: SIGNOFF PASS. *The biquad's run* is ``signoff run
 signoff/biquad.toml`` on its extracted layout the same day, on the tree of commit
 f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
 
@@ -292,9 +291,9 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        sense device) missed the dip at tt_hot (0.643) and read 0.956 at sf, -40 C; the
        chain of two devices a diode and a 1/8 um sense device mend both.
      - Rows startup_slow and startup_dip of signoff/bias.toml. *Sign-off of the bias
-       generator*: startup 0.99997 to 1.0000, startup_dip 0.9936 to 1.0001; its
-       startup_slow transient stalled on the extracted netlist at the op's tolerances
-       and reads 1.0000 at all seven corners on the same netlist at reltol 1e-4.
+       generator*: startup 0.99997 to 1.0000, startup_slow 1.0000, startup_dip 0.9936
+       to 1.0001 (an earlier run at the op's tolerances stalled the 10 ms transient;
+       the transients now run at reltol 1e-4).
        Crossings on the schematic, 2026-12-24: 0.9999 at ss and sf at -40 C, 0.9997 at
        tt, -40 C and 3.0 V, 1.0000 at ff, 125 C and 3.0 V.
      - answered

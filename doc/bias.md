@@ -89,12 +89,9 @@ currents. Run a bench outside sign-off with `tclsh benches/sweep.tcl --corner ss
 ## Results
 
 These figures come from `signoff run signoff/bias.toml` on the extracted layout at
-the seven corners, run on 2026-12-24 on the tree of commit b1460c8. That run
-passed drc, lvs, pex, lef, rebuilt and lock, and
-every spec row but startup_slow, whose transient stalled on the extracted netlist at
-the op's tolerances; at reltol 1e-4 it reads 1.0000 at tt, ss and tt_cold on the
-same netlist (`tclsh benches/startup.tcl --ramp slow --corner C --netlist` the
-extracted bias.spice), and CI runs it whole.
+the seven corners, run by `.ci/run` on a clean clone of commit 9936cce on
+2026-12-24. It ends SIGNOFF PASS: drc, lvs, pex, lef, rebuilt, lock and all 10 spec
+rows pass, in 319 s of spec.
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -104,6 +101,7 @@ extracted bias.spice), and CI runs it whole.
 | trim_low_ratio | 0.49261 | tt_hot | at most 0.5 |
 | trim_full_scale_ratio | 1.5073 | tt_hot | at least 1.5 |
 | startup (10 us ramp) | 0.99997 | tt_cold | 0.98 to 1.02 |
+| startup_slow (own, 10 ms ramp) | 1.0000 | every corner | 0.98 to 1.02 |
 | startup_dip (own) | 0.9936 | sf | 0.98 to 1.02 |
 | ib_mismatch, 40 samples at tt | 1.18 % | tt | at most 1.5 % |
 | ib_match_3sigma_pct (stretch) | +1.80 % (low end -2.07 %) | tt | at most 3 % |
