@@ -90,6 +90,33 @@ Each testbench also runs outside sign-off with `--corner NAME`, from
 and prints the best code against the prediction; the prediction must lie within
 one code of it.
 
+## Results
+
+The extracted figures come from `signoff sim signoff/biquad.toml BENCH` on the
+layout's extraction, the schematic figures from the same runs with `--schematic`.
+
+| corner | best code (predicted) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA | f0 ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 19 (16) | 159.03 | 1.049 | 0.500 | 0.004 | 10.73 | 1.983 |
+| ss | 29 (26) | 155.08 | 1.054 | 0.556 | 0.005 | 10.91 | 1.988 |
+| ff | 10 (8) | 160.56 | 1.041 | 0.446 | 0.004 | 10.72 | 1.988 |
+| sf | 19 (16) | 158.18 | 1.049 | 0.502 | 0.005 | 10.80 | 1.986 |
+| fs | 19 (16) | 159.86 | 1.049 | 0.500 | 0.004 | 10.67 | 1.979 |
+| tt_cold | 20 (18) | 158.16 | 1.049 | 0.492 | 0.001 | 8.35 | 1.983 |
+| tt_hot | 18 (15) | 157.20 | 1.047 | 0.620 | 0.227 | 14.38 | 1.962 |
+
+On the schematic the best code lies one above the prediction at tt, ss, sf and fs,
+on it at ff and tt_cold, and two above at tt_hot. Q reads 0.999 to 1.006 and the BP
+peak +0.09 to +0.20 dB there; the layout adds about 0.04 to Q and 0.4 dB to the BP
+peak, and lowers f0 at code 16 by 6.3 % at tt. Over 40 mismatch samples at tt and
+code 16, sigma(f0)/mean is 1.39 % extracted and 1.19 % on the schematic. After both
+supply ramps every node lies within 0.2 mV of the operating point at every corner,
+extracted and on the schematic.
+
+With the layout's wiring the prediction lies two to four codes below the best of
+all 32 codes. At ss the best code, 30, lies outside the window, and the window's
+best, 29, on its edge, holds f0 only 0.55 % inside its row.
+
 ## Faults
 
 | fault | patch | fails |
