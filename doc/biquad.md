@@ -92,30 +92,44 @@ one code of it.
 
 ## Results
 
-The extracted figures come from `signoff sim signoff/biquad.toml BENCH` on the
-layout's extraction, the schematic figures from the same runs with `--schematic`.
+These figures come from `signoff run signoff/biquad.toml` on the extracted layout at
+the seven corners, run by `.ci/run` on a clean clone of commit 9936cce on
+2026-12-24. It ends SIGNOFF PASS: drc, lvs, pex, lef, rebuilt, lock, all 15 spec
+rows that are measured, and both C2 faults, in 1343 s.
 
-| corner | best code (predicted) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA | f0 ratio |
-|---|---|---|---|---|---|---|---|
-| tt | 19 (16) | 159.03 | 1.049 | 0.500 | 0.004 | 10.73 | 1.983 |
-| ss | 29 (26) | 155.08 | 1.054 | 0.556 | 0.005 | 10.91 | 1.988 |
-| ff | 10 (8) | 160.56 | 1.041 | 0.446 | 0.004 | 10.72 | 1.988 |
-| sf | 19 (16) | 158.18 | 1.049 | 0.502 | 0.005 | 10.80 | 1.986 |
-| fs | 19 (16) | 159.86 | 1.049 | 0.500 | 0.004 | 10.67 | 1.979 |
-| tt_cold | 20 (18) | 158.16 | 1.049 | 0.492 | 0.001 | 8.35 | 1.983 |
-| tt_hot | 18 (15) | 157.20 | 1.047 | 0.620 | 0.227 | 14.38 | 1.962 |
+| row | worst | where | limit |
+|---|---|---|---|
+| bp_f0_khz | 157.20 kHz | tt_hot | 154.23 to 163.77 kHz |
+| q | 1.0548 | ss | 0.85 to 1.15 |
+| lp_dc_gain_db | +0.227 dB | tt_hot | -1 to +1 dB |
+| bp_peak_gain_db | +0.620 dB | tt_hot | -1 to +1 dB |
+| f0_doubling | 1.9623 | tt_hot | 1.8 to 2.2 |
+| isupply_ua | 14.40 uA | tt_hot | at most 20 uA |
+| f0_mismatch, 40 samples at tt | 1.32 % | tt | at most 3 % |
+| code_offset (own) | 2 | ss | -2 to +2 |
+| powerup z1, z2 against the op (own) | 0.0073 mV | ss | at most 10 mV |
+| area_um2 (stretch) | 299,942 um2 | | at most 40,000 um2, missed |
 
-On the schematic the best code lies one above the prediction at tt, ss, sf and fs,
-on it at ff and tt_cold, and two above at tt_hot. Q reads 0.999 to 1.006 and the BP
-peak +0.09 to +0.20 dB there; the layout adds about 0.04 to Q and 0.4 dB to the BP
-peak, and lowers f0 at code 16 by 6.3 % at tt. Over 40 mismatch samples at tt and
-code 16, sigma(f0)/mean is 1.39 % extracted and 1.19 % on the schematic. After both
-supply ramps every node lies within 0.2 mV of the operating point at every corner,
-extracted and on the schematic.
+At each corner the ac testbench reads:
 
-With the layout's wiring the prediction lies two to four codes below the best of
-all 32 codes. At ss the best code, 30, lies outside the window, and the window's
-best, 29, on its edge, holds f0 only 0.55 % inside its row.
+| corner | best code (predicted) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA |
+|---|---|---|---|---|---|---|
+| tt | 19 (18) | 159.03 | 1.049 | +0.500 | +0.004 | 10.74 |
+| ss | 30 (28) | 158.33 | 1.055 | +0.566 | +0.005 | 11.10 |
+| ff | 10 (9) | 160.56 | 1.041 | +0.446 | +0.004 | 10.73 |
+| sf | 19 (18) | 158.18 | 1.049 | +0.502 | +0.005 | 10.80 |
+| fs | 19 (18) | 159.86 | 1.049 | +0.500 | +0.004 | 10.68 |
+| tt_cold | 20 (20) | 158.15 | 1.049 | +0.492 | +0.001 | 8.35 |
+| tt_hot | 18 (17) | 157.20 | 1.047 | +0.620 | +0.227 | 14.40 |
+
+On the schematic Q reads 0.999 to 1.006 and the BP peak +0.09 to +0.20 dB; the layout
+adds about 0.04 to Q and 0.4 dB to the BP peak, and lowers f0 at code 16 by 6.3 % at
+tt (145.9 against 155.7 kHz), mostly through the 0.57 pF that Magic extracts on each
+z node beyond C. The code prediction takes that load into account; it falls within
+one code of the window's best at six corners and two below it at ss. Over 40
+mismatch samples sigma(f0)/mean reads 1.32 % extracted and 1.19 % on the schematic.
+After both supply ramps every node lies within 0.2 mV of the operating point at
+every corner, extracted and on the schematic.
 
 ## Faults
 
