@@ -122,7 +122,8 @@ At each corner the ac testbench reads:
 | tt_cold | 20 (20) | 158.15 | 1.049 | +0.492 | +0.001 | 8.35 |
 | tt_hot | 18 (17) | 157.20 | 1.047 | +0.620 | +0.227 | 14.40 |
 
-On the schematic Q reads 0.999 to 1.006 and the BP peak +0.09 to +0.20 dB; the layout
+On the schematic (`signoff sim signoff/biquad.toml BENCH --schematic` at every
+corner, 2026-12-24, with the first code prediction) Q reads 0.999 to 1.006 and the BP peak +0.09 to +0.20 dB; the layout
 adds about 0.04 to Q and 0.4 dB to the BP peak, and lowers f0 at code 16 by 6.3 % at
 tt (145.9 against 155.7 kHz), mostly through the 0.57 pF that Magic extracts on each
 z node beyond C. The code prediction takes that load into account; it falls within
