@@ -126,8 +126,10 @@ On the schematic (`signoff sim signoff/biquad.toml BENCH --schematic` at every
 corner, 2026-12-24, with the first code prediction) Q reads 0.999 to 1.006 and the BP peak +0.09 to +0.20 dB; the layout
 adds about 0.04 to Q and 0.4 dB to the BP peak, and lowers f0 at code 16 by 6.3 % at
 tt (145.9 against 155.7 kHz), mostly through the 0.57 pF that Magic extracts on each
-z node beyond C. The code prediction takes that load into account; it falls within
-one code of the window's best at six corners and two below it at ss. Over 40
+z node beyond C. The code prediction takes that load into account. A run of all 32
+codes on the extracted layout (`tclsh benches/biquad_ac.tcl --codes all --netlist`
+the CI run's extraction, 2026-12-24) finds the same best codes as the window at tt,
+ss, ff, sf, fs and tt_hot: the prediction lies one below them and two below at ss. Over 40
 mismatch samples sigma(f0)/mean reads 1.32 % extracted and 1.19 % on the schematic.
 After both supply ramps every node lies within 0.2 mV of the operating point at
 every corner, extracted and on the schematic.
