@@ -97,20 +97,80 @@ test predict-core-hand {the core current at tt within 0.6x to 1.6x of n UT ln(K)
     list [expr {$ratio > 0.6 && $ratio < 1.6}] [expr {[dict get $c i] / $k4 > 1.6}]
 } -result {1 1}
 
-# The code for a corner: the nearest IB1 to the one the target asks for, with the z
-# nodes' load raising it. At tt the capacitors' corner ratio is 1.
-proc code_case {load ib1} {
-    set b [dict create gm_pred_s {tt 10e-6} ib1_target_a 1.0e-7 gm_target_s 10e-6 z_load $load]
-    return [distil::bias::code_for $b [dict create ib1 $ib1] tt]
+# The code for a corner: the code whose f0 lies nearest the target. The stub cell's
+# gm is 100 S/A times its ib port current raised to the power slope, 10 uS at 0.1 uA,
+# on a dense curve, and each z node holds cap.
+proc stub_bias {{slope 1.0} {cap 10e-12}} {
+    set curve {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set i [expr {1e-8 * pow(100.0, $k / 400.0)}]
+        lappend curve $i [expr {10e-6 * pow($i / 1e-7, $slope)}]
+    }
+    set b [dict create gm_curve_s [dict create tt $curve] z_cap_f [dict create tt [list $cap $cap]] f0_target_hz 1.0]
+    dict set b f0_target_hz [distil::bias::f0_for $b tt 1e-7 1e-7]
+    return $b
 }
 
-test predict-code-nearest {the nearest current is picked, above or below the need} -body {
-    list [lindex [code_case 1.0 {0.5e-7 0.98e-7 1.03e-7 1.5e-7}] 0] [lindex [code_case 1.0 {0.5e-7 0.97e-7 1.01e-7 1.5e-7}] 0]
+proc code_case {b ib1} {
+    return [distil::bias::code_for $b [dict create ib1 $ib1 ib2 $ib1] tt]
+}
+
+test predict-code-nearest {the f0 nearest the target is picked, above or below it} -body {
+    set b [stub_bias]
+    list [lindex [code_case $b {0.5e-7 0.98e-7 1.03e-7 1.5e-7}] 0] [lindex [code_case $b {0.5e-7 0.97e-7 1.01e-7 1.5e-7}] 0]
 } -result {1 2}
 
-test predict-code-load {a z load of 1.04 moves the code up one step of 3.17 %} -body {
+test predict-code-need {the IB1 that meets the target is interpolated between the codes around it} -body {
+    set b [stub_bias]
+    format %.4f [expr {[lindex [code_case $b {0.5e-7 0.98e-7 1.03e-7 1.5e-7}] 1] / 1e-7}]
+} -result {1.0000}
+
+test predict-code-load {3.9 % more capacitance on both z nodes moves the code up one step of 3.17 %} -body {
+    set b [stub_bias]
+    set target [dict get $b f0_target_hz]
+    set loaded [stub_bias 1.0 10.39e-12]
+    dict set loaded f0_target_hz $target
     set ib1 [trim [expr {1e-7 / 63}]]
-    list [lindex [code_case 1.0 $ib1] 0] [lindex [code_case 1.04 $ib1] 0]
+    list [lindex [code_case $b $ib1] 0] [lindex [code_case $loaded $ib1] 0]
 } -result {16 17}
+
+test predict-code-gm-curve {a gm that grows as the 0.9 power of the current asks one code more than a straight one} -body {
+    set ib1 [trim [expr {1e-7 / 63}]]
+    set straight [stub_bias]
+    set bent [stub_bias 0.9]
+    set i22 [lindex $ib1 22]
+    set target [distil::bias::f0_for $straight tt $i22 $i22]
+    dict set straight f0_target_hz $target
+    dict set bent f0_target_hz $target
+    list [lindex [code_case $straight $ib1] 0] [lindex [code_case $bent $ib1] 0]
+} -result {22 23}
+
+test predict-code-off-curve {a current off the gm curve stops} -body {
+    code_case [stub_bias] {0.5e-9 1e-7 1.5e-7}
+} -returnCodes error -match glob -result {bias: ib port current 5e-10 A lies off the gm curve at tt*}
+
+test predict-code-no-corner {a corner the sizing result holds no z load for stops} -body {
+    distil::bias::f0_for [stub_bias] ss 1e-7 1e-7
+} -returnCodes error -result {bias: the sizing result has no z node capacitance at ss}
+
+# The cell's own load on z against a second simulation: 10 pF more on each z node of
+# the schematic biquad at tt and code 16 moved the BP peak from 155.65 to 78.275 kHz,
+# which puts 10.116 pF on each node, 0.116 pF beyond the MIM array.
+test predict-z-device {the cell's load on z at tt lies within 20 % of 0.116 pF, and the MIM array within 0.5 % of 10 pF} -body {
+    set r [distil::size::result]
+    set z [distil::size::z_device_f $r tt [dict get $r ib_port_a]]
+    set c [distil::bias::mim_f 10e-12 tt]
+    puts [format "predict.test: the cell's load on z %.1f fF, the MIM array %.4f pF" [expr {$z * 1e15}] [expr {$c * 1e12}]]
+    list [expr {abs($z / 0.116e-12 - 1.0) < 0.2}] [expr {abs($c / 10e-12 - 1.0) < 0.005}]
+} -result {1 1}
+
+# The trim switch against the schematic: at tt and code 16 the op puts the half
+# unit's drain at 1.319 V, one VSG of the switch above vss.
+test predict-switch-vsg {the switch VSG at tt lies within 60 mV of the schematic's 1.319 V} -body {
+    set p $::distil::bias::defaults
+    set v [distil::predict::switch_vsg $p tt 8.27e-9]
+    puts [format "predict.test: switch VSG %.3f V" $v]
+    expr {abs($v - 1.319) < 0.06}
+} -result 1
 
 cleanupTests

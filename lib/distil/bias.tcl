@@ -16,7 +16,7 @@ namespace eval ::distil::bias {
         out_cascode_w 2.0 out_cascode_l 1.0
         ibc_w 2.1 ibc_l 16.0 ibc_stack 2
         copy_units 8
-        dac_drop 2.0 dist_vds 0.85
+        dist_vds 0.85
         diode_w 0.42 diode_l 20.0 vcn_stack 14 vref_stack 6
         vcp_sink_w 2.5 vcp_sink_l 16.0 vcp_w 0.42 vcp_l 16.0 vcp_stack 4
         pullup_w 0.42 pullup_l 20.0 pullup_stack 2 chain_diodes 3
@@ -27,12 +27,18 @@ namespace eval ::distil::bias {
     variable l_grid     0.01       ;# resistor length grid, um
     variable fit_steps  12         ;# secant steps on the resistor length
     variable fit_tol    1e-4       ;# relative error the resistor fit stops at
-    # z1 and z2 carry more than C1 and C2 on the extracted biquad: Magic finds 55 fF
-    # between the plates of each MIM unit beyond the device, and the cells' z nodes
-    # and the wiring add about 0.14 pF (z1 582 fF, z2 553 fF in all, layout of
-    # 2026-12-24). f0 falls by the root of their ratios, and the code for a corner
-    # rises with it.
-    variable z_parasitic_f 0.57e-12 ;# capacitance on each z node beyond its C, F
+    # z1 and z2 carry more than C1, C2 and the cells' transistors on the extracted
+    # biquad: Magic finds 55 fF between the plates of each MIM unit beyond the
+    # device, and the cells' z nets and the wiring add about 0.14 pF (z1 582 fF, z2
+    # 553 fF in all, layout of 2026-12-24).
+    variable z_parasitic_f 0.57e-12 ;# capacitance on each z node beyond its C and the cells, F
+    variable gm_points 24           ;# ib port currents of the gm curve at each corner
+    # The BP peak lies 3 % below sqrt(gm1 gm2 / (C1 C2)) / 2 pi with the tables' gm
+    # at the bias's own currents. The cell's transconductors give 1.4 % less gm than
+    # the tables, and the loop's lag and the outputs' finite resistance take the
+    # rest. Fitted on the schematic at tt, codes 15 to 21; the other corners read
+    # 0.969 to 0.977, tt_hot 0.952 (ac and sweep testbenches, 2026-12-24).
+    variable f0_factor 0.970        ;# the BP peak over sqrt(gm1 gm2 / (C1 C2)) / 2 pi
 }
 
 # The bias cell's ports: the trim bits from the top bit down, then the rest.
@@ -200,11 +206,43 @@ proc ::distil::bias::size {chip r} {
     set w [expr {[dict get $p core_w] * [dict get $r ibc_port_a] / $unit}]
     dict set p ibc_w [format %.2f [expr {ceil($w / $w_grid - 1e-9) * $w_grid}]]
 
-    variable z_parasitic_f
-    set z_load [expr {sqrt((1.0 + $z_parasitic_f / [dict get $c C1]) * (1.0 + $z_parasitic_f / [dict get $c C2]))}]
+    # Tabulate each cell's gm against its ib port current and the z nodes' load
+    set lo [expr {0.3 * min($ib1, $ib2)}]
+    set hi [expr {2.0 * max($ib1, $ib2)}]
+    set gm_curve {}; set z_cap {}
+    foreach corner [::distil::corners::names] {
+        dict set gm_curve $corner [gm_curve $r $corner $lo $hi]
+        set caps {}
+        foreach C [list [dict get $c C1] [dict get $c C2]] i [list $ib1 $ib2] {
+            lappend caps [expr {[mim_f $C $corner] + [::distil::size::z_device_f $r $corner $i]}]
+        }
+        dict set z_cap $corner $caps
+    }
     return [dict create chip [dict get $c name] sizing $p ib1_target_a $ib1 ib2_target_a $ib2 \
         ibc_target_a [dict get $r ibc_port_a] gm_target_s [dict get $r gm_target_s] \
-        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s] z_load $z_load]
+        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s] \
+        f0_target_hz [dict get $c targets f0] gm_curve_s $gm_curve z_cap_f $z_cap]
+}
+
+# The cell's gm at gm_points ib port currents from lo to hi, spaced evenly in log,
+# as a flat list of current and gm.
+proc ::distil::bias::gm_curve {r corner lo hi} {
+    variable gm_points
+    set out {}
+    for {set k 0} {$k < $gm_points} {incr k} {
+        set i [expr {$lo * pow($hi / $lo, double($k) / ($gm_points - 1))}]
+        lappend out $i [::distil::size::gm_at $r $corner $i]
+    }
+    return $out
+}
+
+# The capacitance of an array of cap_mim_m3_1 units drawn for C at tt, at a corner
+proc ::distil::bias::mim_f {C corner} {
+    set u [::distil::core::unit_cap $C tt]
+    set p [::distil::tables::passives $corner]
+    set side [dict get $u side_um]
+    return [expr {[dict get $u count] * 1e-15 * ([dict get $p cap_ca_ff_per_um2] * $side * $side \
+        + 4.0 * [dict get $p cap_cp_ff_per_um] * $side)}]
 }
 
 # Relative error of IB1 at code 16 and tt against its target, at resistor length l
@@ -239,22 +277,59 @@ proc ::distil::bias::result {} {
     return $d
 }
 
-# The code whose IB1 brings gm to its target at a corner. The cell's gm at the bench's
-# ib port current is gm_pred at that corner; gm follows IB there, and f0 follows gm
-# over C, so the capacitors' corner and the z nodes' load (z_load) enter too.
+# gm at ib port current i on a corner's curve, interpolated in log i. A current off
+# the curve stops.
+proc ::distil::bias::curve_gm {b corner i} {
+    if {![dict exists $b gm_curve_s $corner]} { error "bias: the sizing result has no gm curve at $corner" }
+    set curve [dict get $b gm_curve_s $corner]
+    if {![::distil::measure::is_number $i] || !($i > 0)} { error "bias: ib port current '$i' is not a positive number" }
+    foreach {i0 g0} [lrange $curve 0 end-2] {i1 g1} [lrange $curve 2 end] {
+        if {$i1 eq ""} break
+        if {$i >= $i0 && $i <= $i1} {
+            set t [expr {log($i / $i0) / log($i1 / $i0)}]
+            return [expr {$g0 + $t * ($g1 - $g0)}]
+        }
+    }
+    error "bias: ib port current [format %.4g $i] A lies off the gm curve at $corner ([format %.4g [lindex $curve 0]] to [format %.4g [lindex $curve end-1]] A)"
+}
+
+# The BP peak frequency that IB1 = i1 and IB2 = i2 give at a corner:
+#   f0 = f0_factor sqrt(gm1 gm2 / (C1 C2)) / 2 pi,
+# each C the array at the corner, the cell's own load on its z node and the wiring
+# that the extraction adds (z_parasitic_f).
+proc ::distil::bias::f0_for {b corner i1 i2} {
+    variable z_parasitic_f; variable f0_factor
+    if {![dict exists $b z_cap_f $corner]} { error "bias: the sizing result has no z node capacitance at $corner" }
+    lassign [dict get $b z_cap_f $corner] c1 c2
+    set c1 [expr {$c1 + $z_parasitic_f}]
+    set c2 [expr {$c2 + $z_parasitic_f}]
+    set g [expr {[curve_gm $b $corner $i1] * [curve_gm $b $corner $i2]}]
+    return [expr {$f0_factor * sqrt($g / ($c1 * $c2)) / (2.0 * acos(-1.0))}]
+}
+
+# The code whose f0 lies nearest the chip's target at a corner, from the prediction
+# PR of IB1 and IB2 at every code, with the IB1 that meets the target exactly
+# (interpolated in log f0 and log IB1 between the two codes around it, or from the
+# last two codes beyond the trim's ends).
 proc ::distil::bias::code_for {b pr corner} {
-    set gm [dict get $b gm_pred_s $corner]
-    set need [expr {[dict get $b ib1_target_a] * [dict get $b gm_target_s] / $gm}]
-    set cap [expr {[dict get [::distil::tables::passives $corner] cap_ca_ff_per_um2] / [dict get [::distil::tables::passives tt] cap_ca_ff_per_um2]}]
-    set load [expr {[dict exists $b z_load] ? [dict get $b z_load] : 1.0}]
-    set need [expr {$need * $cap * $load}]
+    set target [dict get $b f0_target_hz]
+    set f0s {}
     set best 0; set err ""
     set k 0
-    foreach i [dict get $pr ib1] {
-        set e [expr {abs($i - $need)}]
+    foreach i1 [dict get $pr ib1] i2 [dict get $pr ib2] {
+        set f [f0_for $b $corner $i1 $i2]
+        lappend f0s $f
+        set e [expr {abs(log($f / $target))}]
         if {$err eq "" || $e < $err} { set err $e; set best $k }
         incr k
     }
+
+    # Interpolate the IB1 that meets the target
+    set n [llength $f0s]
+    set at [expr {$best == $n - 1 || ($best > 0 && [lindex $f0s $best] > $target) ? $best - 1 : $best}]
+    set fa [lindex $f0s $at]; set fb [lindex $f0s [expr {$at + 1}]]
+    set ia [lindex [dict get $pr ib1] $at]; set ib [lindex [dict get $pr ib1] [expr {$at + 1}]]
+    set need [expr {$ia * exp(log($ib / $ia) * log($target / $fa) / log($fb / $fa))}]
     return [list $best $need]
 }
 

@@ -67,6 +67,25 @@ proc ::distil::predict::core {p corner {dir ""}} {
     return $result
 }
 
+# VSG of a trim switch carrying current i. Its gate sits on vss and it runs
+# saturated, so its source, the unit's drain, rests one VSG above vss. The body on
+# vdd lifts VT; |VSB| is held at the tables' largest, 1.8 V, about 0.15 V short.
+proc ::distil::predict::switch_vsg {p corner i {dir ""}} {
+    dict with p {}
+    set vdd [dict get [::distil::corners::get $corner] vdd]
+    set idw [expr {$i / $switch_w}]
+    set vdac [dict get [point nfet $corner 1.0 0.0 [expr {$i / $dist_w}] $dir] vgs]
+    set vsg 1.3
+    for {set n 0} {$n < 4} {incr n} {
+        set vsd [expr {max(0.1, $vsg - $vdac)}]
+        set vsb [expr {min(1.8, max(0.0, $vdd - $vsg))}]
+        set args [list -L $switch_l -vds [expr {round(1e3 * $vsd) / 1e3}] -vsb [expr {round(2e3 * $vsb) / 2e3}] -idw $idw]
+        if {$dir ne ""} { lappend args -dir $dir }
+        set vsg [dict get [::distil::tables::lookup pfet $corner {*}$args] vgs]
+    }
+    return $vsg
+}
+
 # Each output's current at every code of the trim at a corner, with the figures of
 # the sweep bench. P is the bias cell's sizing dict.
 proc ::distil::predict::bias {p corner {dir ""}} {
@@ -80,7 +99,8 @@ proc ::distil::predict::bias {p corner {dir ""}} {
 
     # Find the half unit: mc3's copy with its drain at the switch, not at its gate
     set unit_idw [expr {$i3 / ($mirror_units * $unit_w)}]
-    set half [expr {$i3 / $mirror_units * [drain_ratio pfet $corner $unit_idw [expr {$vdd - $dac_drop}] [dict get $c vsg3] $dir]}]
+    set vsd_unit [expr {$vdd - [switch_vsg $p $corner [expr {$i3 / $mirror_units}] $dir]}]
+    set half [expr {$i3 / $mirror_units * [drain_ratio pfet $corner $unit_idw $vsd_unit [dict get $c vsg3] $dir]}]
 
     # Carry the trimmed current through the nfet diode to the cascoded outputs
     set codes [expr {1 << $bits}]

@@ -346,34 +346,60 @@ proc ::distil::size::mismatch_budget {r} {
         gm_sigma $gm f0_sigma_cells $f0]
 }
 
-# gm of z to xp1 at every corner at the nominal port currents: gm/ID(pair) x I(tail)/2.
-# The tail's units copy the ib reference unit at VSD = vdd - V(cs) against its VSG;
-# the tables' gds/ID of the stack corrects the ratio.
+# gm of z to xp1 at every corner at the nominal port currents
 proc ::distil::size::predict_gm {r} {
-    variable vref; variable pair_l; variable tail_w; variable kb
     set out {}
-    set wpair [dict get $r devices m1a w]
-    set iport [dict get $r ib_port_a]
     foreach c [::distil::corners::names] {
-        set vdd [dict get [::distil::corners::get $c] vdd]
-        set ref [::distil::tables::lookup pfet $c -L 32 -vds 1.5 -vsb 0 -idw [expr {$iport / $tail_w}]]
-        set vsg_ref [dict get $ref vgs]
-        set ref [::distil::tables::lookup pfet $c -L 32 -vds $vsg_ref -vsb 0 -idw [expr {$iport / $tail_w}]]
-        set ihalf [dict get $r ihalf_a]
-
-        # Iterate the tail current
-        # The pair's VSG sets the tail's VSD, which sets the tail current, which sets
-        # the pair's VSG.
-        for {set i 0} {$i < 3} {incr i} {
-            set pp [::distil::tables::lookup pfet $c -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
-            set vsd_tail [expr {$vdd - $vref - [dict get $pp vgs]}]
-            set ratio [expr {1.0 + [dict get $ref gdsid] * ($vsd_tail - $vsg_ref)}]
-            set ihalf [expr {$kb * $iport * $ratio / 2.0}]
-        }
-        set pp [::distil::tables::lookup pfet $c -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
-        dict set out $c [expr {[dict get $pp gmid] * $ihalf}]
+        dict set out $c [gm_at $r $c [dict get $r ib_port_a]]
     }
     return $out
+}
+
+# gm of z to xp1 at a corner with iport into the ib port: gm/ID(pair) x I(tail)/2.
+# The tail's units copy the ib reference unit at VSD = vdd - V(cs) against its VSG;
+# the tables' gds/ID of the stack corrects the ratio.
+proc ::distil::size::gm_at {r corner iport} {
+    variable vref; variable pair_l; variable tail_w; variable kb
+    set wpair [dict get $r devices m1a w]
+    set vdd [dict get [::distil::corners::get $corner] vdd]
+    set ref [::distil::tables::lookup pfet $corner -L 32 -vds 1.5 -vsb 0 -idw [expr {$iport / $tail_w}]]
+    set vsg_ref [dict get $ref vgs]
+    set ref [::distil::tables::lookup pfet $corner -L 32 -vds $vsg_ref -vsb 0 -idw [expr {$iport / $tail_w}]]
+    set ihalf [expr {$kb * $iport / 2.0}]
+
+    # Iterate the tail current
+    # The pair's VSG sets the tail's VSD, which sets the tail current, which sets
+    # the pair's VSG.
+    for {set i 0} {$i < 3} {incr i} {
+        set pp [::distil::tables::lookup pfet $corner -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
+        set vsd_tail [expr {$vdd - $vref - [dict get $pp vgs]}]
+        set ratio [expr {1.0 + [dict get $ref gdsid] * ($vsd_tail - $vsg_ref)}]
+        set ihalf [expr {$kb * $iport * $ratio / 2.0}]
+    }
+    set pp [::distil::tables::lookup pfet $corner -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $wpair}]]
+    return [expr {[dict get $pp gmid] * $ihalf}]
+}
+
+# The cell's own capacitance on z at a corner with iport into the ib port. Each pair
+# gate on z adds Cgg less the half of Cgs that its source follows, and each drain or
+# source on z its junction.
+proc ::distil::size::z_device_f {r corner iport} {
+    variable pair_l; variable junction; variable kb
+    set ihalf [expr {$kb * $iport / 2.0}]
+    set total 0.0
+    dict for {name dev} [dict get $r devices] {
+        if {[dict get $dev kind] eq "res"} continue
+        if {[dict get $dev g] eq "z"} {
+            if {[dict get $dev l] != $pair_l} { error "size: $name has its gate on z but is no pair device" }
+            set w [dict get $dev w]
+            set pp [::distil::tables::lookup pfet $corner -L $pair_l -vds 1.45 -vsb 0 -idw [expr {$ihalf / $w}]]
+            set total [expr {$total + ([dict get $pp cggw] - 0.5 * [dict get $pp cgsw]) * $w}]
+        }
+        foreach t {d s} {
+            if {[dict get $dev $t] eq "z"} { set total [expr {$total + $junction * [dict get $dev w]}] }
+        }
+    }
+    return $total
 }
 
 # Size one CDTA for gm: try every branch current and pair of drops, keep the designs
