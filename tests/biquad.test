@@ -220,6 +220,15 @@ test biquad-inner {a nodeset takes iin and the nodes inside the biquad, not the 
     distil::biquad::inner_state {vdd 3.3 iin 0.8354 io1 0.8354 bit4 3.3 xdut.z1 1.5004 xdut.xbias.gn 0.91}
 } -result {iin 0.8354 xdut.z1 1.5004 xdut.xbias.gn 0.91}
 
+test biquad-nearest-code {the nearest sound code, the lower one on a tie, in either order} -body {
+    list [distil::biquad::nearest_code {17 18 20 21} 19] [distil::biquad::nearest_code {21 20 18 17} 19] \
+        [distil::biquad::nearest_code {17 18} 23] [distil::biquad::nearest_code {22 23} 19]
+} -result {18 18 18 22}
+
+test biquad-nearest-code-none {no sound code leaves nothing to settle from} -body {
+    distil::biquad::nearest_code {} 19
+} -result {}
+
 test biquad-ac-figures {the ac figures of one sweep and its supply current} -body {
     set f [distil::measure::ac_figures {bp_f0_hz 160387 q 1.0048 bp_peak_gain_db 0.1063 lp_gain_db 0.0039} 10.318e-6]
     list [dict get $f bp_f0_khz] [dict get $f lp_dc_gain_db] [format %.3f [dict get $f isupply_ua]]

@@ -32,7 +32,7 @@ namespace eval ::distil::bias {
     # device, and the cells' z nets and the wiring add about 0.14 pF (z1 582 fF, z2
     # 553 fF in all, layout of 2026-12-24).
     variable z_parasitic_f 0.57e-12 ;# capacitance on each z node beyond its C and the cells, F
-    variable gm_points 24           ;# ib port currents of the gm curve at each corner
+    variable gm_points 32           ;# ib port currents of the gm curve at each corner
     # The BP peak lies 3 % below sqrt(gm1 gm2 / (C1 C2)) / 2 pi with the tables' gm
     # at the bias's own currents. The cell's transconductors give 1.4 % less gm than
     # the tables, and the loop's lag and the outputs' finite resistance take the
@@ -164,9 +164,9 @@ proc ::distil::bias::devices {p} {
 # ---------------------------------------------------------------- sizing
 
 # Size the bias generator for a chip on the CDTA's sizing result R: IB1 and IB2 at
-# the chip's ratio, each at code 16 and tt equal to the cell's ib port current for
-# its transconductance, and ibc at the cell's ibc port current. The resistor is
-# fitted on the prediction, so the tables set it.
+# the chip's ratio, at code 16 and tt the currents whose predicted f0 meets the
+# chip's target on the extracted layout, and ibc at the cell's ibc port current. The
+# resistor is fitted on the prediction, so the tables set it.
 proc ::distil::bias::size {chip r} {
     variable defaults; variable out_units; variable w_grid; variable l_grid
     variable fit_steps; variable fit_tol
@@ -184,12 +184,37 @@ proc ::distil::bias::size {chip r} {
     dict set p dist_out1 [expr {max(1, round($out_units * $ib1 / $big))}]
     dict set p dist_out2 [expr {max(1, round($out_units * $ib2 / $big))}]
 
-    # Fit the resistor so that IB1 at code 16 and tt meets its target
+    # Tabulate each cell's gm against its ib port current and the z nodes' load
+    set lo [expr {0.25 * min($ib1, $ib2)}]
+    set hi [expr {3.0 * max($ib1, $ib2)}]
+    set gm_curve {}; set z_cap {}
+    foreach corner [::distil::corners::names] {
+        dict set gm_curve $corner [gm_curve $r $corner $lo $hi]
+        set caps {}
+        foreach C [list [dict get $c C1] [dict get $c C2]] i [list $ib1 $ib2] {
+            lappend caps [expr {[mim_f $C $corner] + [::distil::size::z_device_f $r $corner $i]}]
+        }
+        dict set z_cap $corner $caps
+    }
+    set b [dict create f0_target_hz [dict get $c targets f0] gm_curve_s $gm_curve z_cap_f $z_cap]
+
+    # Centre the trim on the predicted f0 at tt
+    # The extracted z nodes and the loop lower f0 by about 10 % against the cells'
+    # gm over C, so code 16 carries that much more than the cells' port current, and
+    # the codes of the seven corners spread evenly about it. The distribution diode
+    # takes the ratio in whole units and the resistor the rest, so that the core's
+    # current, and with it vcn, vref and vcp, stays where the diode stacks were set.
+    set centre [centre_ratio $b $ib1 $ib2]
+    set ib1_16 [expr {$centre * $ib1}]
+    set units [dict get $p dist_diode]
+    dict set p dist_diode [expr {max([dict get $p dist_out1], [dict get $p dist_out2], round($units / $centre))}]
+
+    # Fit the resistor so that IB1 at code 16 and tt meets its centre
     set l0 [dict get $p res_l]
-    set e0 [fit_error $p $l0 $ib1]
+    set e0 [fit_error $p $l0 $ib1_16]
     set l1 [expr {$l0 * (1.0 + $e0)}]
     for {set n 0} {$n < $fit_steps} {incr n} {
-        set e1 [fit_error $p $l1 $ib1]
+        set e1 [fit_error $p $l1 $ib1_16]
         if {abs($e1) < $fit_tol} break
         if {$e1 == $e0} { error "bias: the resistor fit stalled at l = $l1 um" }
         set l2 [expr {$l1 - $e1 * ($l1 - $l0) / ($e1 - $e0)}]
@@ -206,22 +231,27 @@ proc ::distil::bias::size {chip r} {
     set w [expr {[dict get $p core_w] * [dict get $r ibc_port_a] / $unit}]
     dict set p ibc_w [format %.2f [expr {ceil($w / $w_grid - 1e-9) * $w_grid}]]
 
-    # Tabulate each cell's gm against its ib port current and the z nodes' load
-    set lo [expr {0.3 * min($ib1, $ib2)}]
-    set hi [expr {2.0 * max($ib1, $ib2)}]
-    set gm_curve {}; set z_cap {}
-    foreach corner [::distil::corners::names] {
-        dict set gm_curve $corner [gm_curve $r $corner $lo $hi]
-        set caps {}
-        foreach C [list [dict get $c C1] [dict get $c C2]] i [list $ib1 $ib2] {
-            lappend caps [expr {[mim_f $C $corner] + [::distil::size::z_device_f $r $corner $i]}]
+    return [dict merge $b [dict create chip [dict get $c name] sizing $p ib1_target_a $ib1 ib2_target_a $ib2 \
+        centre_ratio $centre ibc_target_a [dict get $r ibc_port_a] gm_target_s [dict get $r gm_target_s] \
+        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s]]]
+}
+
+# The factor on IB1 and IB2 whose predicted f0 at tt meets the target, found by
+# bisection in log from 0.5 to 2. A target outside that span stops.
+proc ::distil::bias::centre_ratio {b ib1 ib2} {
+    set target [dict get $b f0_target_hz]
+    set lo 0.5; set hi 2.0
+    foreach k [list $lo $hi] sense {-1 1} {
+        set f [f0_for $b tt [expr {$k * $ib1}] [expr {$k * $ib2}]]
+        if {$sense * ($f - $target) < 0} {
+            error "bias: the predicted f0 at tt is [format %.4g [expr {$f / 1e3}]] kHz at [format %.2f $k] times the cells' port currents, so no factor from 0.5 to 2 centres the trim"
         }
-        dict set z_cap $corner $caps
     }
-    return [dict create chip [dict get $c name] sizing $p ib1_target_a $ib1 ib2_target_a $ib2 \
-        ibc_target_a [dict get $r ibc_port_a] gm_target_s [dict get $r gm_target_s] \
-        ib_port_a [dict get $r ib_port_a] gm_pred_s [dict get $r gm_pred_s] \
-        f0_target_hz [dict get $c targets f0] gm_curve_s $gm_curve z_cap_f $z_cap]
+    for {set n 0} {$n < 40} {incr n} {
+        set k [expr {sqrt($lo * $hi)}]
+        if {[f0_for $b tt [expr {$k * $ib1}] [expr {$k * $ib2}]] < $target} { set lo $k } else { set hi $k }
+    }
+    return [expr {sqrt($lo * $hi)}]
 }
 
 # The cell's gm at gm_points ib port currents from lo to hi, spaced evenly in log,
@@ -339,6 +369,8 @@ proc ::distil::bias::report {b} {
     set out {}
     lappend out [format "ib1_target_ua = %.5g" [expr {[dict get $b ib1_target_a] * 1e6}]]
     lappend out [format "ib2_target_ua = %.5g" [expr {[dict get $b ib2_target_a] * 1e6}]]
+    lappend out [format "centre_ratio = %.4f (IB1 %.5g uA at code 16 and tt)" [dict get $b centre_ratio] \
+        [expr {[dict get $b centre_ratio] * [dict get $b ib1_target_a] * 1e6}]]
     lappend out [format "res_l_um = %s (%s segments of res_xhigh_po w = %s um)" [dict get $p res_l] [dict get $p res_segments] [dict get $p res_w]]
     lappend out "dist_out = [dict get $p dist_out1] [dict get $p dist_out2] of [dict get $p dist_diode] units"
     lappend out "ibc_w_um = [dict get $p ibc_w]"
@@ -360,8 +392,9 @@ proc ::distil::bias::report {b} {
 proc ::distil::bias::write_views {root b} {
     set d [devices [dict get $b sizing]]
     ::distil::views::check_devices $d "the bias sizing"
+    set k [dict get $b centre_ratio]
     set head [format "bias generator for IB1 %.4g uA and IB2 %.4g uA at code 16, ibc %.4g uA, vcn, vcp and vref" \
-        [expr {[dict get $b ib1_target_a] * 1e6}] [expr {[dict get $b ib2_target_a] * 1e6}] [expr {[dict get $b ibc_target_a] * 1e6}]]
+        [expr {$k * [dict get $b ib1_target_a] * 1e6}] [expr {$k * [dict get $b ib2_target_a] * 1e6}] [expr {[dict get $b ibc_target_a] * 1e6}]]
     ::distil::views::write_all $root [list \
         cells/bias.spice [::distil::views::spice bias $d $head] \
         views/bias.devices.tcl [::distil::views::devices_text bias $d] \
