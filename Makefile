@@ -70,13 +70,19 @@ build/layout/biquad.mag: build/cells/biquad.spice build/layout/cdta.mag build/la
 	    ../../layout/biquad.tcl < /dev/null > biquad.magic.log 2>&1 || { tail -30 biquad.magic.log; exit 1; }
 	test -s build/layout/biquad.mag && test -s build/layout/biquad.lef
 
-# Run the biquad's testbenches on its schematic
+# Run the biquad's ac testbench over every code of the trim
 # ac sweeps every one of the 32 codes here, outside the sign-off, and the table holds
-# the best code at each corner against the prediction.
+# the best code at each corner against the prediction. The prediction is made for
+# the extracted layout, so the run takes the extraction that the last signoff run
+# left; CODES_NETLIST=build/cells/biquad.spice runs the schematic, where the best
+# codes lie about two below.
+CODES_NETLIST ?= build/signoff/biquad/netlists/biquad.spice
+
 .PHONY: biquad-codes biquad-codes-report
 biquad-codes: biquad-views
+	@test -s $(CODES_NETLIST) || { echo "biquad-codes: $(CODES_NETLIST) is missing; run signoff run signoff/biquad.toml first"; exit 1; }
 	printf '%s\n' $(CORNERS) | xargs -P $(JOBS) -I {} sh -c \
-	    '$(TCLSH) benches/biquad_ac.tcl --corner {} --codes all --dir build/bench/biquad_ac_all/{} > /dev/null && echo "ac, every code, {}: done"'
+	    '$(TCLSH) benches/biquad_ac.tcl --corner {} --codes all --netlist $(CODES_NETLIST) --dir build/bench/biquad_ac_all/{} > /dev/null && echo "ac, every code, {}: done"'
 	$(TCLSH) benches/biquad_codes.tcl
 
 biquad-codes-report:

@@ -68,7 +68,7 @@ proc ::crossings::header {name} {
 proc ::crossings::run {bench name netlist extra} {
     variable table
     global root
-    set corner [lindex [dict get $table $name] 0]
+    lassign [dict get $table $name] corner temp vdd
     set dir [file join $root build bench crossings $bench $name]
     file delete -force $dir
     file mkdir $dir
@@ -76,6 +76,14 @@ proc ::crossings::run {bench name netlist extra} {
     ::distil::util::write $header "* crossing $name: written by benches/crossings.tcl\n[header $name]"
     puts stderr "crossings: $bench at $name (corner $corner)"
     set env [list SIGNOFF_CORNER=$corner SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$dir]
+
+    # Tell the biquad's testbench the supply, which its op checks and ramps need
+    # The bias testbenches refuse a supply other than their corner's, for which the
+    # tool predicts IB, and take it from the header's parameter instead.
+    if {$bench eq "biquad_ac"} {
+        if {$vdd eq ""} { set vdd [dict get [::distil::corners::get $corner] vdd] }
+        lappend env SIGNOFF_VDD=$vdd
+    }
     if {[catch {exec env {*}$env tclsh [file join $root benches $bench.tcl] {*}$extra 2>@ stderr} out]} {
         error "crossings: $bench at $name failed: [lindex [split $out \n] 0]"
     }

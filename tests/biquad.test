@@ -11,7 +11,7 @@ proc sound_op {} {
 # A run dict as ::distil::biquad::setup gives it, without a netlist on disk
 proc fake_run {{ports {iin io1 io2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}}} {
     return [dict create bench biquad_ac cell biquad corner tt header /h.spice netlists {/n.spice} \
-        ports $ports dir $::dir options {}]
+        ports $ports dir $::dir options {} vdd 3.3]
 }
 
 # ---- the code window and the best code ----------------------------------------------

@@ -88,7 +88,16 @@ namespace eval ::distil::biquad {
 # The run of a biquad testbench (see ::distil::bench::setup): --netlist names a
 # netlist that defines biquad, cdta and bias.
 proc ::distil::biquad::setup {bench argv {extra {}} {header_of ::distil::corners::header}} {
-    return [::distil::bench::setup $bench biquad {--netlist build/cells/biquad.spice} $argv $extra $header_of]
+    set run [::distil::bench::setup $bench biquad {--netlist build/cells/biquad.spice} $argv $extra $header_of]
+
+    # Take the supply from signoff, whose header may set another than the corner's
+    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    if {[lsearch -exact $argv --corner] < 0 && [info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        set vdd $::env(SIGNOFF_VDD)
+        if {![::distil::measure::is_number $vdd] || !($vdd > 0)} { error "$bench: SIGNOFF_VDD '$vdd' is not a supply voltage" }
+    }
+    dict set run vdd $vdd
+    return $run
 }
 
 # The trim bits of CODE, the highest first
@@ -163,7 +172,7 @@ proc ::distil::biquad::circuit {run mode code hold_v nodeset {ramp_s 0}} {
         }
         ramp {
             if {!($ramp_s > 0)} { error "biquad: a supply ramp needs a time, not '$ramp_s'" }
-            set vdd [$n [dict get [::distil::corners::get [dict get $run corner]] vdd]]
+            set vdd [$n [dict get $run vdd]]
             lappend lines "" "* supply ramp from 0 V to $vdd V; the trim bits of code $code and the holds follow v(vdd)"
             lappend lines "vdd vdd 0 pwl(0 0 [$n $ramp_s] $vdd)" "vvss vss 0 0"
             set k [llength $bits]
@@ -351,7 +360,7 @@ proc ::distil::biquad::judge {run op_file all_file code hold_v log} {
     }
     set op [read_op [file join $dir $op_file]]
     set state [::distil::bench::end_state [file join $dir $all_file]]
-    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    set vdd [dict get $run vdd]
     set fault [op_fault $op $code $hold_v $vdd [dict get [::distil::bench::size_result] vref_v]]
     if {$fault eq ""} { set fault [rail_fault $state $vdd] }
     if {$fault ne ""} { set fault "the op has $fault" }
@@ -387,7 +396,7 @@ proc ::distil::biquad::start {run code} {
 # z1, z2 or vref off is run once more with the holds at the v(iin) it ended with,
 # since a hold far from it can steer the ramp there.
 proc ::distil::biquad::ramp_start {run code hold_v fault} {
-    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    set vdd [dict get $run vdd]
     if {!($hold_v > 0.1 && $hold_v < $vdd - 0.1)} { set hold_v 1.0 }
     set vref_design [dict get [::distil::bench::size_result] vref_v]
     set why $fault
@@ -492,7 +501,7 @@ proc ::distil::biquad::settle_start {run code near state hold_v} {
     lappend lines "wrdata $name.txt all" ".endc" ".end"
     ::distil::bench::run_deck $run $name "[join $lines \n]\n" [list $name.txt]
     set end [::distil::bench::end_state [file join [dict get $run dir] $name.txt]]
-    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    set vdd [dict get $run vdd]
     set fault [rail_fault $end $vdd]
     if {$fault ne ""} { error "[dict get $run bench]: settling code $code from code $near ends with $fault" }
     return [dict create nodeset [inner_state $end] hold_v $hold_v from settle \
@@ -577,7 +586,7 @@ proc ::distil::biquad::search_run {run codes st title} {
 proc ::distil::biquad::ramp {run name code ramp_s hold_v {settle_s ""}} {
     if {$settle_s eq ""} { set settle_s $::distil::biquad::settle_s }
     set n ::distil::util::num
-    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
+    set vdd [dict get $run vdd]
     set stop [expr {$ramp_s + $settle_s}]
     set step $::distil::biquad::ramp_step_s
     set notes {}
