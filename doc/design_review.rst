@@ -17,12 +17,11 @@ breaks a binding row and medium where it does not, with the reason. N1 to N4 are
 findings of the second CDTA's own work. *Sign-off of 2026-12-24* is ``signoff run
 signoff/cdta.toml`` on the second design's extracted cell, SIGNOFF PASS, by ``.ci/run``
 on a clean clone; ``make core`` and ``make core-mc`` ran the filter core on its
-schematic the same day. N5 to N13 are findings of the bias generator's and the
+schematic the same day. N5 to N18 are findings of the bias generator's and the
 biquad's work. *Sign-off of the bias generator* is ``signoff run signoff/bias.toml``
-on its extracted layout at the seven corners, run by ``.ci/run`` on a clean clone of
-commit 9936cce, 2026-12-24: SIGNOFF PASS. *The biquad's run* is ``signoff run
-signoff/biquad.toml`` on its extracted layout the same day, on the tree of commit
-f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
+on its extracted layout at the seven corners, and *the biquad's run* is ``signoff run
+signoff/biquad.toml`` on its extracted layout, both by ``.ci/run`` on a clean clone
+of commit a56c68f, 2026-12-24: SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -46,13 +45,12 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
      - tests/tables.test: a lookup between grid points against a direct ngspice
        operating point at VSB = 0 and 0.7 V, within 2 % (under 0.5 % seen).
        Sign-off of 2026-12-23: gm_pred_err_pct 0.43 to 0.73 % over the seven corners
-       (worst ff). *Sign-off of the bias generator*: ib_prediction_pct 1.98 to 3.58 %
+       (worst ff). *Sign-off of the bias generator*: ib_prediction_pct 0.81 to 2.25 %
        against at most 5 % on the extracted layout (worst tt_hot). tests/bias.test and
        tests/predict.test: the predicted core current at tt 1.07 and 0.83 times
        n UT ln(K) / R (two readings of n).
-     - answered for the pair and the bias core; the code prediction is within
-       one code at six corners and two at ss (signoff/pending
-       distil:predict:code_within_one)
+     - answered; the predicted code is the best of all 32 on the extracted layout at
+       every corner (N15)
    * - R2
      - supply budget worked at the wrong corner, reference branches left out
      - tt_hot, not ss, is worst (core currents x1.33 at 125 C): 13.9 uA becomes 20 to
@@ -79,7 +77,7 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        8.5 % estimated against 7.7 % in 40 mismatch samples.
        ``distil-gm size chips/ref.tcl``, 2026-12-23: sigma(alpha_p) 11.3 %,
        sigma(alpha_n) 8.5 %, sigma(x copy) 5.0 %, sigma(f0)/f0 from the cells 9.7 %
-       against 2 %. *The biquad's run*: sigma(f0)/mean 1.32 % over 40
+       against 2 %. *The biquad's run*: sigma(f0)/mean 1.35 % over 40
        samples at code 16 against at most 3 %.
      - answered
    * - R4
@@ -95,8 +93,8 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        at 159 kHz, within 10 % (2.8 to 7.2 % seen). Sign-off of 2026-12-23
        (extracted): gm_phase_deg 1.94 to 2.86 deg, alpha_phase_deg 2.20 to 3.07 deg
        (worst tt_hot). ``make bench`` (schematic): 0.86 to 1.23 and 0.71 to 0.96 deg.
-       ``distil-gm size chips/ref.tcl``, 2026-12-23: 0.93 and 0.88 deg at tt_hot. *The biquad's run*: Q 1.041 to 1.054, BP peak +0.45 to
-       +0.62 dB at the seven corners.
+       ``distil-gm size chips/ref.tcl``, 2026-12-23: 0.93 and 0.88 deg at tt_hot. *The biquad's run*: Q 1.042 to 1.055, BP peak +0.45 to
+       +0.61 dB at the seven corners.
      - answered
    * - R5
      - ngspice puts no temperature coefficient on res_xhigh_po
@@ -108,11 +106,12 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
      - Written into the plan and the f0_drift row's text; an own study with the
        card's tempco at -40 and 125 C for trim reach and supply.
      - benches/tempco.tcl, 2026-12-24 (the bias generator's guide, "The resistor's
-       temperature coefficient"): with the card's tc1 and tc2 the trim centres f0
-       within 0.7 % at tt, ss and ff at -40 C and 125 C but ss at -40 C, where code 31
-       reaches 140.4 kHz (-11.8 %); the biquad's supply at the chosen code is at most
-       15.9 uA. At code 16 at tt the BP peak reads 126.6 and 193.8 kHz at -40 C and
-       125 C against 150.4 and 156.6 kHz with the kit's model.
+       temperature coefficient", on commit a56c68f): with the card's tc1 and tc2 the
+       trim centres f0 within 2.2 % at tt, ss and ff at -40 C and 125 C but ss at
+       -40 C, where code 31 reaches 152.2 kHz (-4.4 %), and ff at 125 C needs code 0;
+       the biquad's supply at the chosen code is at most 15.6 uA. At code 16 at tt the
+       schematic's BP peak reads 138.0 and 207.7 kHz at -40 C and 125 C against 164.0
+       and 170.7 kHz with the kit's model.
      - answered; the cold ss reach is open (signoff/pending
        distil:study:resistor_tempco), outside the seven corners
    * - R6
@@ -151,21 +150,22 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        switch, common-centroid; predict reports the largest step per corner.
      - tests/bias.test and tests/predict.test: steps just past 3.2 % and on and just
        past 3.125 %. *Sign-off of the bias generator*: trim_step_pct 3.1717 to 3.1728 %,
-       trim_low_ratio at most 0.49261, trim_full_scale_ratio at least 1.5073,
+       trim_low_ratio at most 0.4926, trim_full_scale_ratio at least 1.5073,
        trim_min_step_pct at least 3.170 % on the extracted layout; the eight corner
-       crossings of the bias generator's guide hold them too (largest step 3.1799 % at
-       sf, -40 C).
+       crossings of the bias generator's guide hold them too (largest step 3.1729 %,
+       ss with low R and C).
      - answered
    * - R9
      - trim centring outside the seven corners
      - At ss with high R and C and -40 C (not a corner of the specification) the
        needed IB is 1.55x, past code 31 (1.476x).
      - medium (advisory, as the finding says)
-     - None needed for the specification; gm may be centred at code 16 a little
-       above target, which moves no row.
-     - benches/tempco.tcl, 2026-12-24: the codes that centre f0 span 8 (ff, 125 C) to
-       29 (ss, -40 C) with the kit's model and 2 to beyond 31 with the card's
-       coefficients (the bias generator's guide, "Where the trim centres f0").
+     - The trim is centred on the predicted f0 at tt on the extracted layout (N17),
+       which leaves 5 codes above ss and 8 below ff.
+     - benches/tempco.tcl on commit a56c68f, 2026-12-24: on the schematic the codes
+       that centre f0 span 6 (ff, 125 C) to 25 (ss, -40 C) with the kit's model and
+       0 to beyond 31 with the card's coefficients (the bias generator's guide,
+       "Where the trim centres f0").
      - answered; the datasheet is not written (signoff/pending distil:reuse:views)
    * - R10
      - the first cell's mirrors cannot meet the f0 mismatch row
@@ -235,8 +235,8 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
      - ``make core``, 2026-12-24: z1 and z2 within 0.02 mV of the op after both ramps
        at tt, ss, ff, tt_cold and tt_hot, no node off by 10 mV, the AC figures
        unchanged to 0.01 %; sf and fs not run. *The biquad's run*: after a 10 us and a 10 ms ramp and
-       1 ms, z1 and z2 within 0.0073 mV of the op, no node off by 10 mV, and the AC
-       from the op found again moves f0 by at most 0.0006 %.
+       1 ms, z1 and z2 within 0.0061 mV of the op, no node off by 10 mV, and the AC
+       from the op found again moves f0 by at most 0.0004 %.
      - answered
    * - R15
      - the loop's excess phase breaks the BP peak row
@@ -250,8 +250,8 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
      - Sign-off of 2026-12-24: gm_phase_deg at most 0.89 deg, alpha_phase_deg at most
        1.93 deg (extracted). ``tclsh benches/ac.tcl --cdta`` the extracted cell,
        2026-12-24: Q 1.04 to 1.06 and BP peak +0.42 to +0.57 dB at the seven
-       corners. The biquad's own extraction is open. *The biquad's run*: Q 1.041 to 1.054 and BP peak +0.45
-       to +0.62 dB, no phase compensation.
+       corners. The biquad's own extraction is open. *The biquad's run*: Q 1.042 to 1.055 and BP peak +0.45
+       to +0.61 dB, no phase compensation.
      - answered
    * - R16
      - CDTA1 at 0.5 uA a branch exceeds the cell supply row
@@ -272,10 +272,9 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
      - DAC and core at weight 1, distribution mirrors at half. The bias generator's
        core (mc2 32 units of 5/32 um, K = 16), its 32-unit pfet mirror, 93 half units of
        0.84/32 um and 8 output stacks of three from a 32-stack diode.
-     - *Sign-off of the bias generator*: sigma(IB1)/mean 1.18 % against at most 1.5 %,
-       3 sigma of IB2/IB1 - 1 +1.80 % (low end -2.07 %) against at most 3 % over 40
-       samples on the extracted layout (1.02 % and 2.06 % on the schematic). The
-       biquad's ``mc`` on its extracted layout, 2026-12-24: sigma(f0)/mean 1.32 %
+     - *Sign-off of the bias generator*: sigma(IB1)/mean 1.185 % against at most 1.5 %,
+       3 sigma of IB2/IB1 - 1 +2.48 % (low end -2.13 %) against at most 3 % over 40
+       samples on the extracted layout. *The biquad's run*: sigma(f0)/mean 1.35 %
        against at most 3 %.
      - answered
    * - S1
@@ -362,7 +361,7 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
      - high (breaks bp_peak_gain_db and bp_f0_khz)
      - A 10 pF MIM capacitor from vref to vss in the biquad (8 units in its array).
      - The biquad schematic at tt, code 16, 2026-12-24: BP peak +0.12 dB at 158.5 kHz
-       with it. *The biquad's run*: bp_peak_gain_db +0.45 to +0.62 dB.
+       with it. *The biquad's run*: bp_peak_gain_db +0.45 to +0.61 dB.
      - answered
    * - N6
      - the bias op has a false solution
@@ -406,7 +405,7 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        (16 to 4 series devices of 0.42/20 um).
      - medium (the bias supply row is a stretch row)
      - The chain of pfet diodes splits the supply and the pull-up mirrors it: a few nA.
-     - *Sign-off of the bias generator*: isupply_ua at most 2.198 uA (tt_hot).
+     - *Sign-off of the bias generator*: isupply_ua at most 2.217 uA (tt_hot).
      - answered
    * - N11
      - the p-to-z fault cannot fail a gain row
@@ -414,8 +413,8 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        into z whatever its width, and BP H0 and LP H0 share only ap1.
      - medium (judged: the design is robust to the fault, not blind to a real one)
      - None; the design is not weakened. The fault stays planted as a patch.
-     - *The biquad's run* with it as [[fault]] entries: neither gain row went from pass
-       to fail (BP +0.5022 against +0.5002 dB, LP +0.0050 against +0.0042 dB at tt).
+     - ``signoff run signoff/biquad.toml`` with it as [[fault]] entries, 2026-12-24, on
+       the tree of commit f667886: neither gain row went from pass to fail (BP +0.5022 against +0.5002 dB, LP +0.0050 against +0.0042 dB at tt).
      - open (signoff/pending distil:fault:p_to_z_mirror_30pct)
    * - N12
      - the extracted z nodes carry 5.7 % more than C
@@ -423,16 +422,101 @@ f667886: drc, lvs, pex, lef, rebuilt and lock passed and every binding row held.
        cells' z nodes and the wiring, z1 carries 582 fF and z2 553 fF. f0 at code 16
        read 145.9 kHz at tt, and the predicted codes lay 2 to 3 below the best.
      - medium (the ac window held the best code)
-     - The code prediction multiplies the needed IB by the z nodes' load.
-     - ``tclsh benches/biquad_ac.tcl`` on the extracted netlist, 2026-12-24: the best
-       code one above the predicted at tt and tt_hot, two above at ss.
-     - partly answered (signoff/pending distil:predict:code_within_one)
+     - The code prediction adds the extracted load to each z node's capacitance
+       (N15).
+     - *The biquad's run*: code_offset 0 at all seven corners, and the best of all 32
+       codes on its extraction (N15).
+     - answered
    * - N13
      - the bias generator is large
-     - 447 x 324 um (144,742 um2) with 15,964 fF of wiring, half the biquad's 299,942
-       um2; the area stretch row allows 40,000 um2.
+     - 447 x 326 um (145,592 um2) with 15,498 fF in its extraction, half the biquad's
+       300,791 um2; the area stretch row allows 40,000 um2.
      - medium (a stretch row)
      - None yet: the core (K = 16 on 5/32 um units), the 93 half units and the
        distribution are sized for 1.2 % of IB mismatch.
-     - *The biquad's run*: area_um2 299,942 um2.
+     - *The biquad's run*: area_um2 300,791 um2.
      - open (signoff/pending distil:stretch:biquad:area_um2)
+   * - N14
+     - the prediction put the trim units' drains at 1.3 V
+     - The half units' drain correction took VSD = vdd - 2.0 V, where the switch's VSG
+       puts the unit's drain 1.319 V above vss (VSD 1.98 V, schematic op at tt, code
+       16). IB lay 2.3 to 2.7 % above the prediction at every corner on the schematic
+       and 3.58 % at tt_hot extracted, and R was fitted 1.1 % short.
+     - medium (ib_prediction_pct held against 5 %)
+     - The prediction looks up the switch's VSG in the tables with its body on vdd;
+       the resistor fit then meets its target with the true drain voltage (4 x 84.17
+       um for the cells' port current, was 4 x 83.24 um; N17 moves the target).
+     - tests/predict.test ``predict-switch-vsg``: 1.361 V against the schematic's
+       1.319 V. ``benches/sweep.tcl`` on the schematic, 2026-12-24: 1.01 to 1.18 % at
+       every corner. *Sign-off of the bias generator*: ib_prediction_pct 0.81 to
+       2.25 %.
+     - answered
+   * - N15
+     - the code prediction missed the BP peak by 3 %
+     - It scaled IB by the gm target over the tables' gm, as if gm followed IB, and
+       took C alone on each z node. On the schematic at tt the BP peak lies 3.0 %
+       below sqrt(gm1 gm2 / (C1 C2)) / 2 pi with the tables' gm at the bias's own
+       currents and the cells' own 0.116 pF on each z node. With N14's error the two
+       partly cancelled; on the extracted layout the best code lay one above the
+       predicted at five corners and two above at ss.
+     - medium (the ac window held the best code)
+     - Each cell's gm comes from a curve of gm against its ib port current, which the
+       size stage tabulates at every corner; each z node carries its MIM array at the
+       corner, the cells' pair gates and junctions (0.118 pF at tt) and the
+       extraction's 0.57 pF; a factor of 0.970 fitted on the schematic at tt carries
+       the rest. The other corners read 0.969 to 0.977 and tt_hot 0.952; the cells'
+       gm lies 1.2 to 1.7 % under the tables at every corner, and the rest is not
+       split further.
+     - tests/predict.test: the nearest code either side, the gm curve's bend, the z
+       load, and the cells' load against a second simulation (10 pF added on each z
+       node: 0.116 pF). *The biquad's run*: code_offset 0 at all seven corners.
+       ``tclsh benches/biquad_ac.tcl --codes all`` on the extraction of *the biquad's
+       run*, 2026-12-24: the predicted code is the best of all 32 at every corner.
+     - answered
+   * - N16
+     - one code's op fails where its neighbours solve
+     - With the refitted resistor the schematic at tt_cold failed Newton's method at
+       codes 19, 21 and 22, also from a neighbour's op as nodeset, and every 10 us
+       supply ramp at code 19 ended in the false solution of the kit's res_xhigh_po
+       (an inner node at 1.2 MV), so the ac testbench stopped.
+     - high (judged: a testbench that stops fails sign-off)
+     - A false code first settles for 1 ms in a transient that starts from the op of
+       the nearest sound code with the trim moved, and its op is solved from there;
+       the supply ramp stays as the last resort. At tt_cold the op solved from the
+       settled state agrees with the end of the transient to 0.1 mV and needs no
+       stepping.
+     - tests/biquad.test ``biquad-nearest-code``. ``tclsh benches/biquad_ac.tcl
+       --corner tt_cold`` on the schematic, 2026-12-24: codes 19, 21 and 22 settled.
+       *The biquad's run*: ac settled code 17 at tt and codes 15, 17 and 18 at
+       tt_cold, tune code 16 at ff and code 0 at tt_cold.
+     - answered
+   * - N17
+     - the trim was centred on the cells' gm, not on f0
+     - With IB1 at code 16 and tt equal to the cells' port current, the extracted
+       layout's lower f0 put the best code at 19 at tt and at 31, the top of the
+       trim, at ss (CI run of 692c4a4); ss at -40 C, 29 on the schematic, would need
+       about 33.
+     - high (judged: a corner crossing of the specification's ranges fails f0)
+     - The size stage centres the trim on the predicted f0 at tt: IB1 at code 16 is
+       1.109 times the port current. The distribution diode takes the ratio in whole
+       units (29 stacks for 32) and the resistor the rest. Centring by the resistor
+       alone (4 x 77.05 um) raised the core's current 9 %, vref to 1.72 V at tt_hot
+       and the LP gain there to +0.54 dB on the schematic (+0.20 dB with the diode).
+     - *The biquad's run*: best codes 8 (ff) to 26 (ss), 16 at tt. ``tclsh
+       benches/crossings.tcl --bench biquad_ac`` on its extraction, 2026-12-24: ss
+       at -40 C best at code 28 (160.20 kHz), ff with high R and C at 26, ss with low
+       R and C at 8 (the biquad's guide, "Corner crossings").
+     - answered
+   * - N18
+     - vref rises 0.25 V at fs and 125 C
+     - The vref diode stack, fed from the core's current, reads 1.751 V at fs and
+       125 C against 1.5 V by design (1.665 V at tt_hot), past the 0.25 V bound by
+       which the ac testbench tells the bias's false state, so the testbench refuses
+       that crossing.
+     - medium (judged: a crossing, not a corner; the filter meets its rows there)
+     - None yet: a vref that tracks the pairs' headroom over temperature. The bound
+       is not widened.
+     - ``tclsh benches/crossings.tcl --bench biquad_ac`` on the extraction of *the
+       biquad's run*, 2026-12-24: fs, 125 C refused; a study run with the bound at
+       0.3 V: best code 15, f0 159.35 kHz, Q 1.051, BP peak +0.56 dB, LP +0.05 dB.
+     - open (listed)

@@ -14,7 +14,7 @@ signoff/bias.toml.
 | port | direction | what it carries |
 |---|---|---|
 | `trim[4]` to `trim[0]` | input | the trim code, static, each bit at vdd (1) or vss (0) |
-| `ib1`, `ib2` | output, sinking | the trimmed current of each CDTA's ib port, 0.1272 uA at code 16 for the reference chip |
+| `ib1`, `ib2` | output, sinking | the trimmed current of each CDTA's ib port, 0.1411 uA at code 16 and tt for the reference chip |
 | `ibc1`, `ibc2` | output, sinking | each CDTA's ibc port, 0.05 uA, from the core |
 | `vcn` | output | the gates of the cells' nfet common-gate input, follower and cascode, 1.85 V at tt |
 | `vcp` | output | the gates of the cells' pfet cascodes, 1.6 V at tt (1.7 V below vdd) |
@@ -48,8 +48,9 @@ half unit is a stack of two 0.84/16 um pfets with its own 0.84/1 um switch; the 
 base cells have their switches tied on, and bit k switches 2^(k+1) cells through an
 inverter. mc3 and mc4 are 32 of the same cells, so every ratio is a count of units.
 
-The trimmed current enters an nfet diode of 32 stacks of three 0.84/16 um devices,
-and each output copies it through 8 stacks under a cascode on vcn. The ibc sinks copy
+The trimmed current enters an nfet diode of stacks of three 0.84/16 um devices (29
+for the reference chip), and each output copies it through 8 stacks under a cascode
+on vcn. The ibc sinks copy
 the core's nfet diode. vcn and vref are long nfet diode stacks (14 and 6 devices of
 0.42/20 um) fed from copies of the pfet mirror; in strong inversion they move with
 temperature less than a pair of weak diodes did and in the sense the cells want. vcp
@@ -58,17 +59,37 @@ is a stack of four 0.42/16 um pfet diodes over an nfet copy, so it follows vdd.
 ## Sizing and prediction
 
 `distil-gm bias CHIP` (or `make bias-views`) sizes the block for the chip and writes
-its views. It sets the output counts at the chip's IB1/IB2 ratio, fits the
-resistor's length so that the predicted IB1 at code 16 and tt meets the cell's ib
-port current, and sizes the ibc copies. `distil-gm predict CHIP` (`make predict`)
+its views. It sets the output counts at the chip's IB1/IB2 ratio and centres the
+trim: IB1 at code 16 and tt is the current whose predicted f0 on the extracted
+layout meets the chip's target, 1.109 times the cell's ib port current for the
+reference chip, since the layout and the loop lower f0 by that much. The
+distribution diode takes that ratio in whole units (32 / 1.109, so 29) and the
+resistor's length the rest, which keeps the core's current, and with it vcn, vref
+and vcp, where the diode stacks were set. It then sizes the ibc copies. `distil-gm predict CHIP` (`make predict`)
 prints IB1 and IB2 at every code and corner, and for each corner the largest step,
-the code whose IB1 brings gm to its target, and the bias supply.
+the code whose f0 lies nearest the chip's target, and the bias supply.
 
 The prediction solves the core's loop from the tables, with mc2 at its own VSB and
 the pfet mirror's ratio from the drain voltages of mc3 and mc4, then carries the
 current through the trim and the distribution by unit counts with their drain
-corrections. It reads 2.3 % to 2.7 % below ngspice at every corner on the schematic.
-A test holds its core current at tt within 0.6x to 1.6x of n UT ln(K) / R.
+corrections. Each half unit's drain sits one switch VSG above vss, and the tables give
+that VSG with the switch's body on vdd. The prediction reads 0.96 % to 1.22 % below
+ngspice at every corner on the schematic (`benches/sweep.tcl`, 2026-12-24). The rest
+is spread over the core and the mirrors; the core's 127 mV across R turns each mV of
+table error into 0.8 % of current, and the tables, drawn at 5 um, put the 0.84 um
+pfet units' VSG 74 mV high. A test holds the core current at tt within 0.6x to 1.6x of
+n UT ln(K) / R.
+
+The code for a corner comes from the predicted IB1 and IB2 at every code. Each
+cell's gm is read off a curve of the cell's gm against its ib port current, which
+the size stage tabulates at every corner, so gm/ID falling at the high codes counts.
+Each z node carries its MIM array at the corner, the cell's own pair gates and
+junctions (0.118 pF at tt) and the 0.57 pF that extraction adds. The BP peak then
+lies 3 % below sqrt(gm1 gm2 / (C1 C2)) / 2 pi, since the cell's transconductors give
+1.4 % less gm than the tables and the loop's lag and finite output resistance take
+the rest. The prediction carries that as a factor of 0.970, fitted on the schematic
+at tt. The other corners read 0.969 to 0.977 and tt_hot 0.952, which moves the
+predicted code by about half a step there.
 
 ## Testbenches
 
@@ -89,50 +110,51 @@ currents. Run a bench outside sign-off with `tclsh benches/sweep.tcl --corner ss
 ## Results
 
 These figures come from `signoff run signoff/bias.toml` on the extracted layout at
-the seven corners, run by `.ci/run` on a clean clone of commit 9936cce on
+the seven corners, run by `.ci/run` on a clean clone of commit a56c68f on
 2026-12-24. It ends SIGNOFF PASS: drc, lvs, pex, lef, rebuilt, lock and all 10 spec
-rows pass, in 319 s of spec.
+rows pass, in 249 s.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| ib_prediction_pct | 3.58 % | tt_hot | at most 5 % |
+| ib_prediction_pct | 2.25 % | tt_hot | at most 5 % |
 | trim_step_pct | 3.1728 % | ff | at most 3.2 % |
 | trim_min_step_pct | 3.170 % | tt_hot | at least 0 % |
-| trim_low_ratio | 0.49261 | tt_hot | at most 0.5 |
+| trim_low_ratio | 0.4926 | tt_hot | at most 0.5 |
 | trim_full_scale_ratio | 1.5073 | tt_hot | at least 1.5 |
 | startup (10 us ramp) | 0.99997 | tt_cold | 0.98 to 1.02 |
 | startup_slow (own, 10 ms ramp) | 1.0000 | every corner | 0.98 to 1.02 |
-| startup_dip (own) | 0.9936 | sf | 0.98 to 1.02 |
-| ib_mismatch, 40 samples at tt | 1.18 % | tt | at most 1.5 % |
-| ib_match_3sigma_pct (stretch) | +1.80 % (low end -2.07 %) | tt | at most 3 % |
-| isupply_ua (stretch) | 2.198 uA | tt_hot | at most 3.5 uA |
+| startup_dip (own) | 0.9932 | sf | 0.98 to 1.02 |
+| ib_mismatch, 40 samples at tt | 1.185 % | tt | at most 1.5 % |
+| ib_match_3sigma_pct (stretch) | +2.48 % (low end -2.13 %) | tt | at most 3 % |
+| isupply_ua (stretch) | 2.217 uA | tt_hot | at most 3.5 uA |
 
-The layout is 447.08 um by 323.75 um (144,742 um2) with 15,964 fF of wiring. On the
-schematic the same benches read a prediction error of 2.25 % to 2.73 % and sigma(IB1)
-of 1.02 % over the 40 samples.
+The layout is 447.08 um by 325.65 um (145,592 um2). Its extraction holds 15,498 fF
+of capacitance in all. On the extracted layout the prediction differs from ngspice
+by 0.81 % to 0.98 % at six corners and by 2.25 % at tt_hot. On the schematic it lies
+0.96 % to 1.22 % below ngspice.
 
 ## Corner crossings
 
-The sweep and the fast start-up ran once on the schematic of the final design at
-the crossings that the seven corners leave out (the sweep by a study deck with the
-corner's header changed, the start-up by `signoff sim signoff/bias.toml startup
---schematic --corner C --at ...`). Every trim figure and every start-up holds:
+The sweep and the fast start-up ran once on the schematic at the crossings that the
+seven corners leave out, with `tclsh benches/crossings.tcl --bench sweep` and
+`--bench startup` on 2026-12-24. The script hands each bench its corner's header
+with the temperature, the supply or the passives' corner changed, as signoff does.
+Every trim figure and every start-up holds:
 
-| crossing | IB1 at code 16 | largest step | least step | low end | full scale | start-up |
+| crossing | largest step | least step | low end | full scale | bias supply | start-up |
 |---|---|---|---|---|---|---|
-| ss, -40 C | 0.0850 uA | 3.1772 % | 3.1655 % | 0.4925 | 1.5075 | 0.9999 |
-| ff, 125 C, 3.0 V | 0.2123 uA | 3.1754 % | 3.1612 % | 0.4926 | 1.5067 | 1.0000 |
-| sf, -40 C | 0.0991 uA | 3.1799 % | 3.1698 % | 0.4924 | 1.5075 | 0.9999 |
-| sf, 125 C | 0.1744 uA | 3.1761 % | 3.1703 % | 0.4925 | 1.5073 | 1.0000 |
-| fs, -40 C | 0.1002 uA | 3.1727 % | 3.1727 % | 0.4924 | 1.5076 | 1.0000 |
-| fs, 125 C | 0.1761 uA | 3.1745 % | 3.1688 % | 0.4926 | 1.5071 | 1.0000 |
-| ss with low R and C | 0.1576 uA | 3.1734 % | 3.1670 % | 0.4924 | 1.5075 | 1.0000 |
-| ff with high R and C | 0.1113 uA | 3.1727 % | 3.1638 % | 0.4925 | 1.5074 | 1.0000 |
+| ss, -40 C | 3.1723 % | 3.1716 % | 0.49245 | 1.5075 | 1.052 uA | 0.99985 |
+| ff, 125 C, 3.0 V | 3.1726 % | 3.1636 % | 0.49257 | 1.5066 | 2.645 uA | 1.0000 |
+| sf, -40 C | 3.1724 % | 3.1714 % | 0.49245 | 1.5075 | 1.238 uA | 0.99993 |
+| sf, 125 C | 3.1724 % | 3.1702 % | 0.49252 | 1.5073 | 2.185 uA | 1.0000 |
+| fs, -40 C | 3.1727 % | 3.1718 % | 0.49240 | 1.5075 | 1.242 uA | 0.99999 |
+| fs, 125 C | 3.1714 % | 3.1688 % | 0.49266 | 1.5072 | 2.201 uA | 1.0000 |
+| ss with low R and C | 3.1729 % | 3.1718 % | 0.49239 | 1.5075 | 1.949 uA | 1.0000 |
+| ff with high R and C | 3.1723 % | 3.1709 % | 0.49250 | 1.5074 | 1.397 uA | 1.0000 |
 
 The first design of the start-up, with a four-device chain and a 1/1 um sense
 device, read 0.956 at sf and -40 C and 0.643 after the dip at tt_hot, since a gate
-charge left on gn kept the sense device on. The present one is the mend. tt at
--40 C and 3.0 V reads 0.9995.
+charge left on gn kept the sense device on. The present one is the mend.
 
 ## The resistor's temperature coefficient
 
@@ -144,31 +166,37 @@ benches/tempco.tcl runs the biquad schematic at a corner and temperature, with e
 res_xhigh_po either as the kit draws it or as a plain resistor of its 27 C value with
 the card's coefficients, and finds the code whose BP peak is nearest 159.155 kHz over
 all 32 codes. Run it with `tclsh benches/tempco.tcl --corner ss --temp -40 --resistor
-card`. The table holds its runs of 2026-12-24 on the tree of commit b1460c8 (f0 is
+card`. The table holds its runs of 2026-12-24 on the tree of commit a56c68f (f0 is
 read on a grid of 0.58 %):
 
 | corner, temperature | kit: code | kit: f0 error | kit: supply | card: code | card: f0 error | card: supply |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 18 | +0.11 % | 8.03 uA | 25 | +0.69 % | 7.68 uA |
-| tt, 125 C | 17 | +1.27 % | 13.92 uA | 9 | -0.46 % | 15.45 uA |
-| ss, -40 C | 29 | +0.11 % | 8.35 uA | 31 | -11.8 % | 7.22 uA |
-| ss, 125 C | 27 | -1.04 % | 14.12 uA | 20 | +0.69 % | 15.93 uA |
-| ff, -40 C | 9 | +0.69 % | 7.97 uA | 14 | +0.69 % | 7.47 uA |
-| ff, 125 C | 8 | -0.46 % | 13.88 uA | 2 | -0.46 % | 15.90 uA |
+| tt, -40 C | 15 | +0.11 % | 7.96 uA | 21 | -0.46 % | 7.56 uA |
+| tt, 125 C | 14 | +0.69 % | 13.77 uA | 7 | +0.11 % | 15.40 uA |
+| ss, -40 C | 25 | +0.11 % | 8.28 uA | 31 | -4.40 % | 7.71 uA |
+| ss, 125 C | 24 | +0.69 % | 14.21 uA | 16 | -1.04 % | 15.58 uA |
+| ff, -40 C | 7 | +1.27 % | 7.95 uA | 11 | -1.04 % | 7.34 uA |
+| ff, 125 C | 6 | +0.11 % | 13.80 uA | 0 | -2.17 % | 15.53 uA |
 
-With the card's coefficients the trim still centres f0 everywhere but at ss and
--40 C, where code 31 reaches only 140.4 kHz: high R and C and the cold resistor ask
-for about 1.7 times IB(16), past the 1.48 times of code 31. That corner is outside
-the seven corners of the specification and is listed on signoff/pending. The
-biquad's supply at the chosen code stays at most 15.9 uA, against 20 uA; at code 16
-it would reach 21.8 uA at ff and 125 C, which only a trimmed part avoids.
+With the kit's models a few codes fell into a false DC point and are left out of
+their runs (three at ff and -40 C, two at tt and 125 C, one each at ss); the study
+keeps its own search, without the settling of the biquad's testbenches. With the
+card's coefficients the trim centres f0 within 2.2 % everywhere but at ss and
+-40 C, where code 31 reaches only 152.2 kHz (-4.4 %): high R and C and the cold
+resistor ask for more than the 1.48 times IB(16) of code 31. At ff and 125 C the
+card needs code 0, the bottom of the trim. Both lie outside the seven corners of the
+specification, and the cold ss reach is listed on signoff/pending. The biquad's
+supply at the chosen code stays at most 15.6 uA, against 20 uA; at code 16 it would
+reach 22.8 uA at ff and 125 C, which only a trimmed part avoids.
 
 ## Where the trim centres f0
 
 For the datasheet, the code that centres f0 moves with the corner and temperature as
-the table above shows. With the kit's models the codes span 8 (ff, 125 C) to 29 (ss,
--40 C), and the code for tt at 27 C is 16 or 17; with the card's coefficients they
-span 2 (ff, 125 C) to beyond 31 (ss, -40 C). A part held at code 16 at tt reads a
-BP peak of 150.4 kHz at -40 C and 156.6 kHz at 125 C with the kit's models, and 126.6
-kHz and 193.8 kHz with the card's coefficients: in silicon the resistor's drift
+the table above shows. The trim is centred on the predicted f0 at tt on the
+extracted layout, where the best code is 16; the schematic asks for about two codes
+less (14 at tt). With the kit's models the schematic's codes span 6 (ff, 125 C) to
+25 (ss, -40 C), with the card's coefficients 0 (ff, 125 C) to beyond 31 (ss,
+-40 C). A part held at code 16 at tt reads a BP peak of 164.0 kHz at -40 C and
+170.7 kHz at 125 C on the schematic with the kit's models, and 138.0 kHz and 207.7
+kHz with the card's coefficients: in silicon the resistor's drift
 dominates, which the f0_drift_pct stretch row, run on the kit's models, cannot show.

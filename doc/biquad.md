@@ -68,11 +68,20 @@ op and never report one that is false.
 | an op that did not converge | singular matrix, failed source stepping or a Newton step past the resistor model's power function in that analysis's part of the log |
 
 vref, vcn and vcp must also agree within 10 mV over the codes of a search, since
-no trim bit moves them. A code whose op is false is solved again alone, from the
-end of a 10 us supply ramp at that code, with the same header and so the same
-mismatch sample. A code that is false again stops the testbench with one line. A
-ramp that ends with a node far outside the supply fell into the resistor model's
-false solution too; it runs again with half the time step, twice at most.
+no trim bit moves them. A code whose op is false is solved again alone, with the
+same header and so the same mismatch sample. First a 1 ms transient at that code
+starts from the op of the nearest sound code, so the block moves by one trim step
+as a chip would, and the op is solved from where it settles. If that fails too, the
+op is solved from the end of a 10 us supply ramp at that code. A code that is false
+again stops the testbench with one line. A ramp that ends with a node far outside
+the supply fell into the resistor model's false solution too; it runs again with
+half the time step, twice at most.
+
+Newton's method fails now and then at one code even when its neighbours solve, and
+the ramp can end in the false solution at every step size. On the schematic at
+tt_cold codes 19, 21 and 22 needed the settling. In sign-off `ac` settled code 17 at
+tt and codes 15, 17 and 18 at tt_cold, and `tune` settled code 16 at ff from code 0
+and code 0 at tt_cold from code 16.
 
 ## Running it
 
@@ -87,52 +96,95 @@ the extracted layout:
 Each testbench also runs outside sign-off with `--corner NAME`, from
 `build/cells/biquad.spice` into `build/bench/biquad_ac/NAME` and so on. `mc` takes
 `--seed N` there. `make biquad-codes` runs `ac` over all 32 codes at every corner
-and prints the best code against the prediction; the prediction must lie within
-one code of it.
+on the extraction that the last `signoff run signoff/biquad.toml` left, and prints
+the best code against the prediction; the prediction must lie within one code of it.
 
 ## Results
 
 These figures come from `signoff run signoff/biquad.toml` on the extracted layout at
-the seven corners, run by `.ci/run` on a clean clone of commit 9936cce on
+the seven corners, run by `.ci/run` on a clean clone of commit a56c68f on
 2026-12-24. It ends SIGNOFF PASS: drc, lvs, pex, lef, rebuilt, lock, all 15 spec
-rows that are measured, and both C2 faults, in 1343 s.
+rows that are measured, and both C2 faults, in 1050 s.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| bp_f0_khz | 157.20 kHz | tt_hot | 154.23 to 163.77 kHz |
-| q | 1.0548 | ss | 0.85 to 1.15 |
-| lp_dc_gain_db | +0.227 dB | tt_hot | -1 to +1 dB |
-| bp_peak_gain_db | +0.620 dB | tt_hot | -1 to +1 dB |
-| f0_doubling | 1.9623 | tt_hot | 1.8 to 2.2 |
-| isupply_ua | 14.40 uA | tt_hot | at most 20 uA |
-| f0_mismatch, 40 samples at tt | 1.32 % | tt | at most 3 % |
-| code_offset (own) | 2 | ss | -2 to +2 |
-| powerup z1, z2 against the op (own) | 0.0073 mV | ss | at most 10 mV |
-| area_um2 (stretch) | 299,942 um2 | | at most 40,000 um2, missed |
+| bp_f0_khz | 161.84 kHz | ff | 154.23 to 163.77 kHz |
+| q | 1.0547 | ss | 0.85 to 1.15 |
+| lp_dc_gain_db | +0.210 dB | tt_hot | -1 to +1 dB |
+| bp_peak_gain_db | +0.614 dB | tt_hot | -1 to +1 dB |
+| f0_doubling | 1.9568 | tt_hot | 1.8 to 2.2 |
+| isupply_ua | 14.27 uA | tt_hot | at most 20 uA |
+| f0_mismatch, 40 samples at tt | 1.35 % | tt | at most 3 % |
+| code_offset (own) | 0 | every corner | -2 to +2 |
+| powerup z1, z2 against the op (own) | 0.0061 mV | ss | at most 10 mV |
+| area_um2 (stretch) | 300,791 um2 | | at most 40,000 um2, missed |
 
 At each corner the ac testbench reads:
 
 | corner | best code (predicted) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA |
 |---|---|---|---|---|---|---|
-| tt | 19 (18) | 159.03 | 1.049 | +0.500 | +0.004 | 10.74 |
-| ss | 30 (28) | 158.33 | 1.055 | +0.566 | +0.005 | 11.10 |
-| ff | 10 (9) | 160.56 | 1.041 | +0.446 | +0.004 | 10.73 |
-| sf | 19 (18) | 158.18 | 1.049 | +0.502 | +0.005 | 10.80 |
-| fs | 19 (18) | 159.86 | 1.049 | +0.500 | +0.004 | 10.68 |
-| tt_cold | 20 (20) | 158.15 | 1.049 | +0.492 | +0.001 | 8.35 |
-| tt_hot | 18 (17) | 157.20 | 1.047 | +0.620 | +0.227 | 14.40 |
+| tt | 16 (16) | 158.90 | 1.049 | +0.500 | +0.004 | 10.67 |
+| ss | 26 (26) | 158.08 | 1.055 | +0.565 | +0.005 | 11.02 |
+| ff | 8 (8) | 161.84 | 1.042 | +0.449 | +0.004 | 10.72 |
+| sf | 16 (16) | 158.06 | 1.049 | +0.501 | +0.005 | 10.73 |
+| fs | 16 (16) | 159.74 | 1.049 | +0.499 | +0.004 | 10.61 |
+| tt_cold | 17 (17) | 158.46 | 1.049 | +0.493 | +0.001 | 8.31 |
+| tt_hot | 15 (15) | 156.82 | 1.047 | +0.614 | +0.210 | 14.27 |
 
-On the schematic (`signoff sim signoff/biquad.toml BENCH --schematic` at every
-corner, 2026-12-24, with the first code prediction) Q reads 0.999 to 1.006 and the BP peak +0.09 to +0.20 dB; the layout
-adds about 0.04 to Q and 0.4 dB to the BP peak, and lowers f0 at code 16 by 6.3 % at
-tt (145.9 against 155.7 kHz), mostly through the 0.57 pF that Magic extracts on each
-z node beyond C. The code prediction takes that load into account. A run of all 32
-codes on the extracted layout (`tclsh benches/biquad_ac.tcl --codes all --netlist`
-the CI run's extraction, 2026-12-24) finds the same best codes as the window at tt,
-ss, ff, sf, fs and tt_hot: the prediction lies one below them and two below at ss. Over 40
-mismatch samples sigma(f0)/mean reads 1.32 % extracted and 1.19 % on the schematic.
-After both supply ramps every node lies within 0.2 mV of the operating point at
-every corner, extracted and on the schematic.
+The trim is centred on the predicted f0 at tt, so code 16 is the best code at tt,
+sf and fs and the seven corners use codes 8 to 26. On the schematic of commit
+692c4a4 (`tclsh benches/biquad_ac.tcl --corner C`, 2026-12-24) Q reads 1.000 to
+1.006 and the BP peak +0.09 to +0.19 dB. The layout adds about 0.05 to Q and 0.4 dB
+to the BP peak, and lowers f0 by 6.2 % (144.18 against 153.75 kHz at tt and code 16
+on that commit), mostly through the 0.57 pF that Magic extracts on each z
+node beyond C and the cells' transistors; the code prediction takes that load into
+account. Over 40 mismatch samples sigma(f0)/mean reads 1.35 % extracted. After both
+supply ramps every node lies within 0.13 mV of the operating point at every corner.
+
+The run of all 32 codes on the extraction of that sign-off (`tclsh
+benches/biquad_ac.tcl --codes all --netlist ...`, then `tclsh
+benches/biquad_codes.tcl`, 2026-12-24) finds the predicted code best at every corner:
+
+| corner | predicted code | best code | f0 at the best, kHz |
+|---|---|---|---|
+| tt | 16 | 16 | 158.90 |
+| ss | 26 | 26 | 158.08 |
+| ff | 8 | 8 | 161.84 |
+| sf | 16 | 16 | 158.06 |
+| fs | 16 | 16 | 159.74 |
+| tt_cold | 17 | 17 | 158.46 |
+| tt_hot | 15 | 15 | 156.82 |
+
+Of its 224 operating points, 35 needed the settling from a neighbour or a supply
+ramp.
+
+## Corner crossings
+
+The ac testbench ran once on the extraction of that sign-off at the crossings that
+the seven corners leave out, with `tclsh benches/crossings.tcl --bench biquad_ac
+--netlist ...` on 2026-12-24 (`--codes all` for the two passive crossings, whose best
+codes lie far from their corner's prediction). Every binding row holds where the
+testbench measures:
+
+| crossing | best code (corner's prediction) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 28 (26) | 160.20 | 1.057 | +0.575 | +0.002 | 8.73 |
+| ff, 125 C, 3.0 V | 8 (8) | 157.42 | 1.043 | +0.621 | +0.349 | 14.29 |
+| sf, -40 C | 17 (16) | 157.42 | 1.048 | +0.486 | +0.001 | 8.39 |
+| sf, 125 C | 16 (16) | 157.18 | 1.035 | +0.693 | +0.546 | 14.64 |
+| fs, -40 C | 17 (16) | 159.50 | 1.051 | +0.500 | +0.001 | 8.25 |
+| fs, 125 C | not measured | | | | | |
+| ss with low R and C | 8 (26) | 161.72 | 1.046 | +0.475 | +0.005 | 10.44 |
+| ff with high R and C | 26 (8) | 158.33 | 1.052 | +0.536 | +0.004 | 11.27 |
+
+At fs and 125 C the testbench refuses the operating point: vref sits at 1.751 V,
+0.251 V above its design value and past the 0.25 V bound by which the testbench
+tells the bias's false state (vref near 0.6 V). A supply ramp ends at the same
+point, so it is the true one. A study run with the bound at 0.3 V reads best code
+15, f0 159.35 kHz, Q 1.051, BP peak +0.56 dB, LP +0.05 dB and 14.24 uA, all inside
+the rows. The bound stays as it is and the crossing stays listed in the review
+table (N18). The LP gain rises to +0.55 dB at sf and 125 C, the largest of the
+crossings against the 1 dB row.
 
 ## Faults
 
