@@ -159,7 +159,7 @@ test predict-code-no-corner {a corner the sizing result holds no z load for stop
 test predict-z-device {the cell's load on z at tt lies within 20 % of 0.116 pF, and the MIM array within 0.5 % of 10 pF} -body {
     set r [distil::size::result]
     set z [distil::size::z_device_f $r tt [dict get $r ib_port_a]]
-    set c [distil::bias::mim_f 10e-12 tt]
+    set c [distil::core::array_f 10e-12 tt]
     puts [format "predict.test: the cell's load on z %.1f fF, the MIM array %.4f pF" [expr {$z * 1e15}] [expr {$c * 1e12}]]
     list [expr {abs($z / 0.116e-12 - 1.0) < 0.2}] [expr {abs($c / 10e-12 - 1.0) < 0.005}]
 } -result {1 1}

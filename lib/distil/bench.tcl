@@ -250,11 +250,20 @@ proc ::distil::bench::bias_setup {bench argv {extra {}} {header_of ""}} {
     set netlist [file normalize $netlist]
     set ports [subckt_ports $netlist bias]
     bias_dut_line $ports
-    set vdd [dict get [::distil::corners::get $corner] vdd]
-    if {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} { set vdd $::env(SIGNOFF_VDD) }
-    if {![::distil::measure::is_number $vdd]} { error "$bench: SIGNOFF_VDD '$vdd' is not a number" }
+    set vdd [supply $bench $corner [expr {![dict exists $o --corner]}]]
     return [dict create bench $bench corner $corner header [file normalize $header] \
         netlist $netlist ports $ports dir $dir options $options vdd $vdd]
+}
+
+# The supply of a run: the corner's, or under signoff (FROM_SIGNOFF) SIGNOFF_VDD
+# where it is set, since signoff's header may set another
+proc ::distil::bench::supply {bench corner from_signoff} {
+    set vdd [dict get [::distil::corners::get $corner] vdd]
+    if {$from_signoff && [info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        set vdd $::env(SIGNOFF_VDD)
+        if {![::distil::measure::is_number $vdd] || !($vdd > 0)} { error "$bench: SIGNOFF_VDD '$vdd' is not a supply voltage" }
+    }
+    return $vdd
 }
 
 # Stop unless the run's temperature and supply are its corner's, as the prediction
@@ -442,7 +451,8 @@ proc ::distil::bench::setup {bench cell netlists argv {extra {}} {header_of ::di
         if {$k ni $local} { dict set opts [string range $k 2 end] $v }
     }
     return [dict create bench $bench cell $cell corner $corner header [file normalize $header] \
-        netlists $paths ports $ports dir $dir options $opts]
+        netlists $paths ports $ports dir $dir options $opts \
+        vdd [supply $bench $corner [expr {![dict exists $o --corner]}]]]
 }
 
 # Run DECK (text) as NAME.sp in the run's folder and return the log's text; the

@@ -192,7 +192,7 @@ proc ::distil::bias::size {chip r} {
         dict set gm_curve $corner [gm_curve $r $corner $lo $hi]
         set caps {}
         foreach C [list [dict get $c C1] [dict get $c C2]] i [list $ib1 $ib2] {
-            lappend caps [expr {[mim_f $C $corner] + [::distil::size::z_device_f $r $corner $i]}]
+            lappend caps [expr {[::distil::core::array_f $C $corner] + [::distil::size::z_device_f $r $corner $i]}]
         }
         dict set z_cap $corner $caps
     }
@@ -266,15 +266,6 @@ proc ::distil::bias::gm_curve {r corner lo hi} {
     return $out
 }
 
-# The capacitance of an array of cap_mim_m3_1 units drawn for C at tt, at a corner
-proc ::distil::bias::mim_f {C corner} {
-    set u [::distil::core::unit_cap $C tt]
-    set p [::distil::tables::passives $corner]
-    set side [dict get $u side_um]
-    return [expr {[dict get $u count] * 1e-15 * ([dict get $p cap_ca_ff_per_um2] * $side * $side \
-        + 4.0 * [dict get $p cap_cp_ff_per_um] * $side)}]
-}
-
 # Relative error of IB1 at code 16 and tt against its target, at resistor length l
 proc ::distil::bias::fit_error {p l target} {
     dict set p res_l $l
@@ -314,7 +305,6 @@ proc ::distil::bias::curve_gm {b corner i} {
     set curve [dict get $b gm_curve_s $corner]
     if {![::distil::measure::is_number $i] || !($i > 0)} { error "bias: ib port current '$i' is not a positive number" }
     foreach {i0 g0} [lrange $curve 0 end-2] {i1 g1} [lrange $curve 2 end] {
-        if {$i1 eq ""} break
         if {$i >= $i0 && $i <= $i1} {
             set t [expr {log($i / $i0) / log($i1 / $i0)}]
             return [expr {$g0 + $t * ($g1 - $g0)}]

@@ -88,16 +88,7 @@ namespace eval ::distil::biquad {
 # The run of a biquad testbench (see ::distil::bench::setup): --netlist names a
 # netlist that defines biquad, cdta and bias.
 proc ::distil::biquad::setup {bench argv {extra {}} {header_of ::distil::corners::header}} {
-    set run [::distil::bench::setup $bench biquad {--netlist build/cells/biquad.spice} $argv $extra $header_of]
-
-    # Take the supply from signoff, whose header may set another than the corner's
-    set vdd [dict get [::distil::corners::get [dict get $run corner]] vdd]
-    if {[lsearch -exact $argv --corner] < 0 && [info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
-        set vdd $::env(SIGNOFF_VDD)
-        if {![::distil::measure::is_number $vdd] || !($vdd > 0)} { error "$bench: SIGNOFF_VDD '$vdd' is not a supply voltage" }
-    }
-    dict set run vdd $vdd
-    return $run
+    return [::distil::bench::setup $bench biquad {--netlist build/cells/biquad.spice} $argv $extra $header_of]
 }
 
 # The trim bits of CODE, the highest first

@@ -46,8 +46,20 @@ proc ::distil::core::unit_cap {C {corner tt} {dir ""}} {
     set cu [expr {$C / $count}]
     set side [expr {(-4.0 * $cp + sqrt(16.0 * $cp * $cp + 4.0 * $ca * $cu)) / (2.0 * $ca)}]
     set side [expr {$grid_um * round($side / $grid_um)}]
-    set unit [expr {$ca * $side * $side + 4.0 * $cp * $side}]
+    set unit [unit_f $side $corner $dir]
     return [dict create count $count side_um $side unit_f $unit total_f [expr {$count * $unit}]]
+}
+
+# One square cap_mim_m3_1 unit of side um at a corner: ca s^2 + 4 cp s
+proc ::distil::core::unit_f {side {corner tt} {dir ""}} {
+    set p [::distil::tables::passives $corner $dir]
+    return [expr {1e-15 * ([dict get $p cap_ca_ff_per_um2] * $side * $side + 4.0 * [dict get $p cap_cp_ff_per_um] * $side)}]
+}
+
+# The array that unit_cap draws for C at tt, at another corner
+proc ::distil::core::array_f {C corner {dir ""}} {
+    set u [unit_cap $C tt $dir]
+    return [expr {[dict get $u count] * [unit_f [dict get $u side_um] $corner $dir]}]
 }
 
 # The core's instances as a list of {name model {pin net ...} {param value ...}}.

@@ -19,9 +19,14 @@ proc ::distil::predict::resistor {corner w l {dir ""}} {
 # reused.
 proc ::distil::predict::point {kind corner vds vsb idw {dir ""}} {
     variable table_l
+    return [point_at $kind $corner $table_l $vds $vsb $idw $dir]
+}
+
+# The same at length l
+proc ::distil::predict::point_at {kind corner l vds vsb idw {dir ""}} {
     set vds [expr {round(1e3 * min(3.3, max(0.1, $vds))) / 1e3}]
     set vsb [expr {round(2e3 * $vsb) / 2e3}]
-    set args [list -L $table_l -vds $vds -vsb $vsb -idw $idw]
+    set args [list -L $l -vds $vds -vsb $vsb -idw $idw]
     if {$dir ne ""} { lappend args -dir $dir }
     return [::distil::tables::lookup $kind $corner {*}$args]
 }
@@ -79,9 +84,7 @@ proc ::distil::predict::switch_vsg {p corner i {dir ""}} {
     for {set n 0} {$n < 4} {incr n} {
         set vsd [expr {max(0.1, $vsg - $vdac)}]
         set vsb [expr {min(1.8, max(0.0, $vdd - $vsg))}]
-        set args [list -L $switch_l -vds [expr {round(1e3 * $vsd) / 1e3}] -vsb [expr {round(2e3 * $vsb) / 2e3}] -idw $idw]
-        if {$dir ne ""} { lappend args -dir $dir }
-        set vsg [dict get [::distil::tables::lookup pfet $corner {*}$args] vgs]
+        set vsg [dict get [point_at pfet $corner $switch_l $vsd $vsb $idw $dir] vgs]
     }
     return $vsg
 }
