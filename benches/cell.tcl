@@ -51,8 +51,15 @@ proc main {argv} {
     set netlist [file normalize $netlist]
     set header [file normalize $header]
 
-    # Write the deck
+    # Take the bias voltages from the generator
+    # The cell sees vref, vcn and vcp as the bias generator sets them at this corner,
+    # temperature and supply, not the values they have at tt, 27 C.
     set size [::distil::bench::size_result]
+    set vdd [::distil::bench::supply cell $corner [expr {![dict exists $o --corner]}]]
+    set generator [file join $root cells bias.spice]
+    set bias [::distil::bench::generator_voltages cell $corner $header $generator $vdd $dir]
+
+    # Write the deck
     set pred [::distil::bench::gm_pred $size $corner]
     set ib [dict get $size ib_port_a]
     set ports [::distil::bench::subckt_ports $netlist cdta]
@@ -62,7 +69,7 @@ proc main {argv} {
         header $header netlist $netlist \
         ports $ports \
         ib_a $ib ib2_a [expr {2.0 * $ib}] ibc_a [dict get $size ibc_port_a] \
-        vref_v [dict get $size vref_v] vcn_v [dict get $size vcn_v] vcp_v [dict get $size vcp_v] title "cell bench of the CDTA, corner $corner"]]
+        vref_v [dict get $bias vref_v] vcn_v [dict get $bias vcn_v] vcp_v [dict get $bias vcp_v] title "cell bench of the CDTA, corner $corner"]]
     # Delete old results, which must not stand in for a run that wrote none
     foreach f {op.txt margins.txt ac_p.txt ac_n.txt ac_z.txt ac_x.txt ac_z2.txt} { file delete [file join $dir $f] }
     ::distil::util::write [file join $dir cell.sp] $deck
@@ -81,7 +88,7 @@ proc main {argv} {
     ::distil::measure::check_hold [dict get $results op]
     set figures [::distil::measure::cell_figures $results $pred]
     lassign [::distil::measure::vds_margin [file join $dir margins.txt] $fets \
-        [::distil::measure::stack_tops $fets $ports]] margin least_device
+        [::distil::measure::stack_followers $fets $ports]] margin least_device
     dict set figures vds_margin_mv [expr {1e3 * $margin}]
     set text [::distil::measure::format_figures $figures]
 
@@ -89,6 +96,8 @@ proc main {argv} {
     set details [::distil::measure::cell_details $results]
     set notes "# cell bench, corner $corner: written by benches/cell.tcl; ngspice run [format %.1f [expr {$ms / 1000.0}]] s\n"
     append notes "# netlist $netlist\n# gm_pred_s = $pred (sizing result)\n# least saturation margin at $least_device\n"
+    append notes [format "# bias from %s at code %d: vref %.4f V, vcn %.4f V, vcp %.4f V\n" $generator \
+        $::distil::bench::bias_nominal [dict get $bias vref_v] [dict get $bias vcn_v] [dict get $bias vcp_v]]
     dict for {k v} $details { append notes [format "%s = %.6g\n" $k $v] }
     append notes $text \n
     ::distil::util::write [file join $dir cell.figures] $notes

@@ -9,13 +9,17 @@ package require distil
 # ends, and the passives of ss and ff swapped. Each run takes the bench's own script
 # with its corner's header changed, as signoff hands a header to a bench, and the
 # figures of all runs are printed as one Markdown table.
-#   tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac ?--netlist PATH? ?--codes window|all? ?--only NAME?
+#   tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--only NAME?
 namespace eval ::crossings {
     # name -> base corner, temperature, supply and the resistors' and capacitors'
     # corner (low or high); an empty field keeps the base corner's own
     variable table {
         ss_cold       {ss -40 {} {}}
+        ss_cold_low   {ss -40 3.0 {}}
+        ss_hot_low    {ss 125 3.0 {}}
         ff_hot_low    {ff 125 3.0 {}}
+        ff_hot_high   {ff 125 3.6 {}}
+        ff_cold_high  {ff -40 3.6 {}}
         sf_cold       {sf -40 {} {}}
         sf_hot        {sf 125 {} {}}
         fs_cold       {fs -40 {} {}}
@@ -27,11 +31,12 @@ namespace eval ::crossings {
         sweep     {trim_step_pct trim_min_step_pct trim_low_ratio trim_full_scale_ratio isupply_ua}
         startup   {ib_ratio}
         biquad_ac {best_code predicted_code bp_f0_khz q bp_peak_gain_db lp_dc_gain_db isupply_ua}
+        biquad_headroom {cdta_headroom_mv_code0 bias_headroom_mv_code0 cdta_headroom_mv_code31 bias_headroom_mv_code31}
     }
 }
 
 proc ::crossings::usage {} {
-    return "usage: tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac ?--netlist PATH? ?--codes window|all? ?--only NAME?"
+    return "usage: tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--only NAME?"
 }
 
 # The header of a crossing: its base corner's, with the temperature, the supply and
@@ -80,7 +85,7 @@ proc ::crossings::run {bench name netlist extra} {
     # Tell the biquad's testbench the supply, which its op checks and ramps need
     # The bias testbenches refuse a supply other than their corner's, for which the
     # tool predicts IB, and take it from the header's parameter instead.
-    if {$bench eq "biquad_ac"} {
+    if {$bench in {biquad_ac biquad_headroom}} {
         if {$vdd eq ""} { set vdd [dict get [::distil::corners::get $corner] vdd] }
         lappend env SIGNOFF_VDD=$vdd
     }
@@ -103,7 +108,7 @@ proc ::crossings::main {argv} {
     if {![dict exists $figures $bench]} { error "crossings: --bench takes [join [dict keys $figures] {, }], not '$bench'" }
     set netlist [dict get $o --netlist]
     if {$netlist eq ""} {
-        set netlist [file join $root [expr {$bench eq "biquad_ac" ? "build/cells/biquad.spice" : "cells/bias.spice"}]]
+        set netlist [file join $root [expr {[string match biquad_* $bench] ? "build/cells/biquad.spice" : "cells/bias.spice"}]]
     }
     if {![file readable $netlist]} { error "crossings: netlist $netlist is missing or unreadable" }
     set netlist [file normalize $netlist]

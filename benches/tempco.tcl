@@ -76,7 +76,7 @@ proc ::tempco::main {argv} {
     # switched off, source stepping failed on the AC's own op at low codes and the
     # sweep that followed was false.
     lappend lines "xdut [join $nets] biquad" \
-        ".option noopiter" ".nodeset v(xdut.vcn)=1.85 v(xdut.vref)=1.5 v(xdut.vcp)=1.6 v(xdut.z1)=1.5 v(xdut.z2)=1.5 v(iin)=$hold v(xdut.p2)=$hold v(xdut.n1)=$hold v(xdut.n2)=$hold" ".control"
+        ".option noopiter" ".nodeset v(xdut.vcn)=1.98 v(xdut.vref)=1.24 v(xdut.vcp)=1.57 v(xdut.z1)=1.24 v(xdut.z2)=1.24 v(iin)=$hold v(xdut.p2)=$hold v(xdut.n1)=$hold v(xdut.n2)=$hold" ".control"
     for {set code 0} {$code < 32} {incr code} {
         for {set k 0} {$k < 5} {incr k} { lappend lines "alter vtrim$k dc = [expr {($code >> $k) & 1 ? [dict get [::distil::corners::get $corner] vdd] : 0}]" }
         lappend lines "op" "print $code v(xdut.z1) v(xdut.z2) v(xdut.vref) i(vdd)" "ac dec 400 30e3 1e6" \

@@ -12,7 +12,7 @@ namespace eval ::bias {
     variable dist_grid {6 8}   ;# rows and stacks of the distribution array
     variable core_grid {4 9}   ;# rows and stacks of the core array
     variable trim_grid {16 10} ;# rows and cells of the trim array
-    variable copy_grid {2 8}   ;# rows and stacks of the vcn and vref copies
+    variable copy_grid {4 16}  ;# rows and stacks of the vcn and vref copies
 }
 
 # Index the series stacks
@@ -182,7 +182,8 @@ proc ::bias::floorplan {devices} {
         lappend chain chain_$n
     }
     set resistors [matching $devices {^rc_[0-9]+$}]
-    foreach name $resistors { dict set groups $name [::cdta::place::group_of $devices [list $name]] }
+    set vref_resistors [matching $devices {^rvr_[0-9]+$}]
+    foreach name [concat $resistors $vref_resistors] { dict set groups $name [::cdta::place::group_of $devices [list $name]] }
 
     # Stack the bands from the bottom up
     # The core sits between the distribution and the trim array. Its first row takes
@@ -200,7 +201,10 @@ proc ::bias::floorplan {devices} {
     for {set r 0} {$r < [lindex $trim_grid 0]} {incr r 2} {
         lappend plan [list bottom trim_$r top trim_[expr {$r + 1}] match trim]
     }
+    set half [expr {[llength $vref_resistors] / 2}]
+    lappend plan [list bottom [lrange $vref_resistors 0 [expr {$half - 1}]] top [lrange $vref_resistors $half end]]
     lappend plan [list bottom {copy_0 vcp_diodes} top copy_1]
+    lappend plan [list bottom copy_2 top copy_3]
     return [list $devices $groups $plan]
 }
 

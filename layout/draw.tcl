@@ -296,6 +296,12 @@ proc ::cdta::draw::group_layout {key group devices supply} {
     set ring_x2 [expr {$width + $ring_clearance}]
     set ring_y1 [::cdta::place::snap [expr {$ymin - $ring_clearance}]]
     set ring_y2 [::cdta::place::snap [expr {$ymax + $ring_clearance}]]
+
+    # Round the ring up to whole 0.01 um
+    # The guard ring routine takes its size to two decimals about a centre on the
+    # 0.005 um grid, so a ring of odd grid steps would stand 0.005 um off the n-well.
+    set ring_x2 [::cdta::place::snap [expr {$ring_x1 + ceil(($ring_x2 - $ring_x1) / 0.01 - 1e-6) * 0.01}]]
+    set ring_y2 [::cdta::place::snap [expr {$ring_y1 + ceil(($ring_y2 - $ring_y1) / 0.01 - 1e-6) * 0.01}]]
     set ya [::cdta::place::snap [expr {$ring_y1 - 0.7}]]
     set yb [::cdta::place::snap [expr {$ya - 0.6}]]
     set yg 0.1

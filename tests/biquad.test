@@ -126,7 +126,29 @@ test biquad-op-latched {the core's latched state, z2 near vss, is false} -body {
 test biquad-op-vref {the bias's false state, vref at 0.589 V, is false} -body {
     set a [sound_op]; dict set a vref 0.589; dict set a z1 0.610
     distil::biquad::op_fault $a 16 0.8354 3.3 1.5
-} -result {v(vref) = 0.589 V, more than 0.25 V off its design value 1.5 V}
+} -result {v(vref) = 0.589 V, more than 0.3 V under its design value 1.5 V}
+
+test biquad-op-vref-second-state {the second state of the bias at 0.6 V is false against the present design value 1.24 V} -body {
+    set a [sound_op]; dict set a vref 0.6; dict set a z1 0.6; dict set a z2 0.6
+    distil::biquad::op_fault $a 16 0.8354 3.3 1.24
+} -result {v(vref) = 0.6 V, more than 0.3 V under its design value 1.24 V}
+
+test biquad-op-vref-hot {a true op of the earlier design at fs, 125 C, vref 1.751 V against 1.5 V, is sound} -body {
+    set a [sound_op]; dict set a vref 1.751; dict set a z1 1.755; dict set a z2 1.748
+    distil::biquad::op_fault $a 16 0.8354 3.3 1.5
+} -result {}
+
+test biquad-op-vref-low-limit {vref 0.3001 V under its design value is false, 0.2999 V under is not} -body {
+    set a [sound_op]; dict set a vref [expr {1.5 - 0.3001}]; dict set a z1 1.2; dict set a z2 1.2
+    set b [sound_op]; dict set b vref [expr {1.5 - 0.2999}]; dict set b z1 1.2; dict set b z2 1.2
+    list [distil::biquad::op_fault $a 16 0.8354 3.3 1.5] [distil::biquad::op_fault $b 16 0.8354 3.3 1.5]
+} -result {{v(vref) = 1.2 V, more than 0.3 V under its design value 1.5 V} {}}
+
+test biquad-op-vref-high-limit {vref 0.5001 V over its design value is false, 0.4999 V over is not} -body {
+    set a [sound_op]; dict set a vref [expr {1.5 + 0.5001}]; dict set a z1 2.0; dict set a z2 2.0
+    set b [sound_op]; dict set b vref [expr {1.5 + 0.4999}]; dict set b z1 2.0; dict set b z2 2.0
+    list [distil::biquad::op_fault $a 16 0.8354 3.3 1.5] [distil::biquad::op_fault $b 16 0.8354 3.3 1.5]
+} -result {{v(vref) = 2 V, more than 0.5 V over its design value 1.5 V} {}}
 
 test biquad-op-code {a trim bit where the code does not set it stops} -body {
     distil::biquad::op_fault [sound_op] 17 0.8354 3.3 1.5
@@ -263,5 +285,28 @@ test biquad-mc-seed {a seed that is no count stops the mc bench} -body {
         --dir [file join $::dir mc_bad]} msg]
     list $rc $msg
 } -result {1 {biquad_mc: seed '0' is not a positive integer}}
+
+# ---- headroom ------------------------------------------------------------------------
+puts "biquad.test: headroom"
+
+test biquad-headroom-fets {each cell's transistors under its instance, stack followers and triode devices left out} -body {
+    distil::biquad::fets [file join $::testdir cases biquad headroom.spice]
+} -result {{xcdta1.xt2 sky130_fd_pr__pfet_g5v0d10v5} {xcdta1.xm1 sky130_fd_pr__pfet_g5v0d10v5} {xcdta2.xt2 sky130_fd_pr__pfet_g5v0d10v5} {xcdta2.xm1 sky130_fd_pr__pfet_g5v0d10v5} {xbias.xmu1_a sky130_fd_pr__pfet_g5v0d10v5} {xbias.xmd1_1_a sky130_fd_pr__nfet_g5v0d10v5}}
+
+test biquad-headroom-triode {the start-up, a bit inverter and a trim switch in either sense run in triode by design; a trim unit does not} -body {
+    lmap f {
+        {d gp g su s vss}
+        {d sc1 g sc1 s vdd}
+        {d tn0 g trim[0] s vss}
+        {d dac g tn0 s us7}
+        {d us7 g vss s dac}
+        {d us7 g gp s mu7_s1}
+        {d ib1 g vcn s ds1}
+    } { distil::biquad::triode_device $f }
+} -result {1 1 1 1 1 0 0}
+
+test biquad-headroom-no-cells {a netlist whose biquad holds no cell stops with one line} -body {
+    distil::biquad::fets [file join $::testdir cases margins stack.spice]
+} -returnCodes error -match glob -result {biquad: netlist * has no cdta or bias instance in .subckt biquad}
 
 cleanupTests

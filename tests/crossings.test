@@ -25,6 +25,6 @@ test crossings-unknown {a crossing that is not in the table stops} -body {
 
 test crossings-bench {a bench that has no crossing figures stops} -body {
     crossings::main {--bench match}
-} -returnCodes error -result {crossings: --bench takes sweep, startup, biquad_ac, not 'match'}
+} -returnCodes error -result {crossings: --bench takes sweep, startup, biquad_ac, biquad_headroom, not 'match'}
 
 cleanupTests

@@ -25,16 +25,49 @@ test margins-fets-5 {a missing netlist stops with one line} -body {
 } -returnCodes error -match glob -result {file: * is missing or unreadable}
 
 # The tail xt1/xt2 and the diode stack xd1/xd2 each join on a net of their own;
-# the cascode xc over xb joins on c too, but their gates differ.
-test margins-stacks-1 {the upper devices of the two stacks, nothing else} -body {
+# the cascode xc over xb joins on c too, but their gates differ. The tail is written
+# with its upper device's drain on vdd, so only the rail tells its drain end.
+test margins-stacks-1 {the rail-side devices of the two stacks, nothing else} -body {
     set fets [distil::measure::netlist_fets $::stack stack]
-    distil::measure::stack_tops $fets {in out ib vc vdd vss}
+    distil::measure::stack_followers $fets {in out ib vc vdd vss}
 } -result {xd1 xt1}
 
 test margins-stacks-2 {a joining net that is a port is no stack} -body {
     set fets [distil::measure::netlist_fets $::stack stack]
-    distil::measure::stack_tops $fets {in out ib vc vdd vss m2}
+    distil::measure::stack_followers $fets {in out ib vc vdd vss m2}
 } -result {xd1}
+
+test margins-stacks-3 {a three-device sink keeps only its drain-end device} -body {
+    set fets [distil::measure::netlist_fets [file join $::cases long.spice] long]
+    distil::measure::stack_followers $fets {o g a b vc vdd vss}
+} -result {xb3 xc3 xp2}
+
+test margins-stacks-4 {a stack between two signal nets takes its drain end from the netlist} -body {
+    set fets [distil::measure::netlist_fets [file join $::cases long.spice] long]
+    set p1 [dict get $fets xp1]; set p2 [dict get $fets xp2]
+    dict set fets xp1 [dict merge $p1 {d t1 s a}]
+    dict set fets xp2 [dict merge $p2 {d b s t1}]
+    distil::measure::stack_followers $fets {o g a b vc vdd vss}
+} -result {xb3 xc3 xp1}
+
+test margins-stacks-5 {the stack between signal nets alone, as the netlist writes it} -body {
+    set fets [distil::measure::netlist_fets [file join $::cases long.spice] long]
+    distil::measure::stack_followers [dict remove $fets xa3 xb3 xc3] {o g a b vc vdd vss}
+} -result {xp2}
+
+# The least margin of rows {device margin_mv vds vdsat id}, one group at a time
+test margins-group-1 {the least margin of a group, least last and least first} -body {
+    set rows {{xcdta1.xa 120.0 0.3 0.18 1e-7} {xbias.xk 90.0 0.2 0.11 1e-7} {xcdta2.xb 101.5 0.3 0.2 1e-7}}
+    list [distil::measure::least_margin $rows xcdta] [distil::measure::least_margin [lreverse $rows] xcdta]
+} -result {{101.5 xcdta2.xb} {101.5 xcdta2.xb}}
+
+test margins-group-2 {a group with no row stops with one line} -body {
+    distil::measure::least_margin {{xbias.xk 90.0 0.2 0.11 1e-7}} xcdta
+} -returnCodes error -result {measure: no transistor of xcdta has a margin}
+
+test margins-group-3 {a garbled margin stops with one line} -body {
+    distil::measure::least_margin {{xcdta1.xa 1O0 0.3 0.18 1e-7}} xcdta
+} -returnCodes error -result {measure: the margin of xcdta1.xa is '1O0', not a number}
 
 # Margins |VDS| - |VDSAT|: 0.7, 0.5 and 0.15 V.
 proc margin_fets {} { return {xa {model m} xb {model m} xc {model m}} }

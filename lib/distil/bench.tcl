@@ -189,8 +189,8 @@ namespace eval ::distil::bench {
     # Loads of the outputs: the CDTA's pfet reference diodes, w and l in um and the
     # devices in series
     variable bias_loads {
-        ib1  {0.84 20 2}
-        ib2  {0.84 20 2}
+        ib1  {1.68 20 2}
+        ib2  {1.68 20 2}
         ibc1 {0.42 8 1}
         ibc2 {0.42 8 1}
     }
@@ -365,6 +365,16 @@ proc ::distil::bench::bias_nominal_op {run name pr} {
     ::distil::measure::check_bias_op $op [lindex [dict get $pr ib1] $bias_nominal] "the op at code $bias_nominal"
     dict set op seconds $seconds
     return $op
+}
+
+# vref_v, vcn_v and vcp_v of the bias generator in NETLIST at the nominal code and
+# the conditions of HEADER at supply VDD, from its op with the nodesets, checked as
+# the bias benches check theirs. The op's deck and results go to DIR.
+proc ::distil::bench::generator_voltages {bench corner header netlist vdd dir} {
+    set run [dict create bench $bench corner $corner header $header netlist $netlist \
+        ports [subckt_ports $netlist bias] dir $dir vdd $vdd]
+    set op [bias_nominal_op $run generator_op [bias_prediction $corner]]
+    return [dict create vref_v [dict get $op vref] vcn_v [dict get $op vcn] vcp_v [dict get $op vcp]]
 }
 
 # The tool's prediction for the saved bias sizing at a corner

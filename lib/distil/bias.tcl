@@ -3,9 +3,11 @@ namespace eval ::distil::bias {
     variable bits        5                 ;# trim width
     variable base_halves 31                ;# half units always on
     variable ports_fixed {ib1 ib2 ibc1 ibc2 vcn vcp vref vdd vss}
-    # Sizing choices; the size stage fills in the resistor, the output counts and
-    # the ibc copies. The diode stacks of vcn, vref and vcp were set on the kit's
-    # models at tt, 27 C, to the cell's bench values 1.85, 1.5 and 1.6 V.
+    # Sizing choices; the size stage fills in the resistor, the output counts, the
+    # ibc copies and the follower replica. The level diodes and the vref resistor
+    # were set on the kit's models so that every branch of the biquad keeps 100 mV
+    # of VDS - VDSAT from -40 to 125 C at 3.0 to 3.6 V; the vcp stack holds 1.6 V at
+    # tt, 27 C.
     variable defaults {
         core_w 5.0 core_l 16.0 core_stack 2 core_diode 2 core_k 16
         res_w 1.41 res_l 340.0 res_segments 4
@@ -15,9 +17,10 @@ namespace eval ::distil::bias {
         dist_w 0.84 dist_l 16.0 dist_stack 3 dist_diode 32 dist_out1 8 dist_out2 8
         out_cascode_w 2.0 out_cascode_l 1.0
         ibc_w 2.1 ibc_l 16.0 ibc_stack 2
-        copy_units 8
+        copy_units 32
         dist_vds 0.85
-        diode_w 0.42 diode_l 20.0 vcn_stack 14 vref_stack 6
+        level_w 1.0 level_l 4.0 follower_w 4.0 follower_l 1.0
+        vref_res_w 0.69 vref_res_l 368.0 vref_res_segments 4
         vcp_sink_w 2.5 vcp_sink_l 16.0 vcp_w 0.42 vcp_l 16.0 vcp_stack 4
         pullup_w 0.42 pullup_l 20.0 pullup_stack 2 chain_diodes 3
         sense_w 1.0 sense_l 8.0 kick_w 1.0 kick_l 1.0
@@ -145,14 +148,28 @@ proc ::distil::bias::devices {p} {
         dict set devices mbk$out [device nfet ibc$out vcn bs$out vss $out_cascode_w $out_cascode_l]
     }
 
-    # Build vcn and vref on long nfet diodes fed from pfet copies. A diode in strong
-    # inversion drifts with temperature far less than a stack of weak ones.
+    # Feed vcn and vref from pfet copies
     for {set i 1} {$i <= $copy_units} {incr i} {
         stack devices mpn_$i $unit_stack pfet vcn gp vdd vdd $unit_w $unit_l
         stack devices mpr_$i $unit_stack pfet vref gp vdd vdd $unit_w $unit_l
     }
-    stack devices mvn $vcn_stack nfet vcn vcn vss vss $diode_w $diode_l
-    stack devices mvr $vref_stack nfet vref vref vss vss $diode_w $diode_l
+
+    # Build vcn on a replica of the n input
+    # A diode near the n input's level carries a copy of the input's follower, so
+    # vcn follows the follower's VGS over temperature and the input keeps its VDS.
+    dict set devices mvn_a [device nfet vcn vcn vnl vss $follower_w $follower_l]
+    dict set devices mvn_b [device nfet vnl vnl vss vss $level_w $level_l]
+
+    # Build vref a PTAT drop above a second level diode
+    # The drop follows the core's current through a resistor of the same kind, so
+    # vref keeps its distance above the inputs whatever the resistor corner.
+    set seg_l [expr {$vref_res_l / $vref_res_segments}]
+    for {set i 1} {$i <= $vref_res_segments} {incr i} {
+        set top [expr {$i == 1 ? "vref" : "vr$i"}]
+        set bottom [expr {$i == $vref_res_segments ? "vrl" : "vr[expr {$i + 1}]"}]
+        dict set devices rvr_$i [dict create kind res r0 $top r1 $bottom b vss w $vref_res_w l [format %.2f $seg_l]]
+    }
+    dict set devices mvr_a [device nfet vrl vrl vss vss $level_w $level_l]
 
     # Build vcp on pfet diodes over an nfet copy
     stack devices mnp $ibc_stack nfet vcp gn vss vss $vcp_sink_w $vcp_sink_l
@@ -197,6 +214,11 @@ proc ::distil::bias::size {chip r} {
         dict set z_cap $corner $caps
     }
     set b [dict create f0_target_hz [dict get $c targets f0] gm_curve_s $gm_curve z_cap_f $z_cap]
+
+    # Copy the n input's follower into the vcn replica
+    if {![dict exists $r devices mng]} { error "bias: the CDTA's sizing result has no follower mng" }
+    dict set p follower_w [dict get $r devices mng w]
+    dict set p follower_l [dict get $r devices mng l]
 
     # Centre the trim on the predicted f0 at tt
     # The extracted z nodes and the loop lower f0 by about 10 % against the cells'

@@ -72,7 +72,10 @@ namespace eval ::distil::biquad {
     variable nominal_code 16                  ;# the trim's mid code
     variable reach        3                   ;# codes either side of the prediction
     variable z_tol_v      0.1                 ;# z1 and z2 this close to vref
-    variable vref_tol_v   0.25                ;# vref this close to its design value
+    # The bias generator has a second state with vref near 0.6 V, far below any
+    # true op; a hot corner lifts vref above its design value.
+    variable vref_below_v 0.3                 ;# vref no lower under its design value
+    variable vref_above_v 0.5                 ;# vref no higher over its design value
     variable bias_tol_v   0.01                ;# vref, vcn and vcp from code to code
     variable hold_tol_v   1e-3                ;# holds and trim bits this close to their set value
     variable rail_tol_v   0.5                 ;# no node farther outside the supply
@@ -204,11 +207,11 @@ proc ::distil::biquad::read_op {path} {
 }
 
 # Why the operating point OP (as read_op gives it) is a false DC solution, as the
-# node voltage that shows it, or empty when it is none: z1 or z2 more than z_tol_v off vref, or vref more than vref_tol_v
-# off VREF_DESIGN. A hold that is not at HOLD_V or a trim bit that is not where CODE
+# node voltage that shows it, or empty when it is none: z1 or z2 more than z_tol_v off
+# vref, or vref more than vref_below_v under or vref_above_v over VREF_DESIGN. A hold that is not at HOLD_V or a trim bit that is not where CODE
 # sets it at supply VDD is a fault of the bench, and stops.
 proc ::distil::biquad::op_fault {op code hold_v vdd vref_design} {
-    variable z_tol_v; variable vref_tol_v; variable hold_tol_v
+    variable z_tol_v; variable vref_below_v; variable vref_above_v; variable hold_tol_v
     set n $::distil::bias::bits
     set need {io1 io2 z1 z2 vref}
     for {set k 0} {$k < $n} {incr k} { lappend need bit$k }
@@ -235,8 +238,11 @@ proc ::distil::biquad::op_fault {op code hold_v vdd vref_design} {
 
     # Check the bias and the loop
     set vref [dict get $op vref]
-    if {abs($vref - $vref_design) > $vref_tol_v} {
-        return "v(vref) = [format %.4g $vref] V, more than $vref_tol_v V off its design value [format %.4g $vref_design] V"
+    if {$vref < $vref_design - $vref_below_v} {
+        return "v(vref) = [format %.4g $vref] V, more than $vref_below_v V under its design value [format %.4g $vref_design] V"
+    }
+    if {$vref > $vref_design + $vref_above_v} {
+        return "v(vref) = [format %.4g $vref] V, more than $vref_above_v V over its design value [format %.4g $vref_design] V"
     }
     foreach node {z1 z2} {
         set v [dict get $op $node]
@@ -411,11 +417,13 @@ proc ::distil::biquad::ramp_start {run code hold_v fault} {
 # a mismatch sample keeps its mismatch over the codes. A code whose op is false is
 # solved again alone, started from the op of the nearest sound code or else from a
 # supply ramp at that code. OPTIONS: title (the deck's name), start (a starting
-# point as start gives it, which is then the only one tried). Returns a dict of
-# codes (code -> dict of op, state and figures, in the order of CODES), start,
-# restarted (the codes solved again) and notes.
+# point as start gives it, which is then the only one tried), sweep (0 leaves the AC
+# sweeps out, and the figures empty). Returns a dict of codes (code -> dict of op,
+# state and figures, in the order of CODES), start, restarted (the codes solved
+# again) and notes.
 proc ::distil::biquad::search {run codes {options {}}} {
-    set o [dict merge [dict create title search start ""] $options]
+    set o [dict merge [dict create title search start "" sweep 1] $options]
+    if {[dict get $o sweep] ni {0 1}} { error "biquad: the search's sweep option is '[dict get $o sweep]', not 0 or 1" }
     if {![llength $codes]} { error "biquad: the search has no code" }
     foreach code $codes {
         bits $code
@@ -425,7 +433,7 @@ proc ::distil::biquad::search {run codes {options {}}} {
     # Search every code
     set given [expr {[dict get $o start] ne ""}]
     set st [expr {$given ? [dict get $o start] : [start $run [lindex $codes 0]]}]
-    set r [search_run $run $codes $st [dict get $o title]]
+    set r [search_run $run $codes $st [dict get $o title] [dict get $o sweep]]
     set results [dict get $r codes]
     set notes [list [dict get $st note]]
     set restarted [expr {[dict get $st from] eq "ramp" ? [list [lindex $codes 0]] : {}}]
@@ -444,7 +452,7 @@ proc ::distil::biquad::search {run codes {options {}}} {
                 puts stderr "[dict get $run bench] [dict get $run corner]: [lindex [split $from \n] 0]"
                 set rc [dict create faults [dict create $code $from]]
             } else {
-                set rc [search_run $run [list $code] $from [dict get $o title]_$code]
+                set rc [search_run $run [list $code] $from [dict get $o title]_$code [dict get $o sweep]]
             }
             if {![dict exists $rc faults $code]} {
                 dict set results $code [dict get $rc codes $code]
@@ -454,7 +462,7 @@ proc ::distil::biquad::search {run codes {options {}}} {
             }
         }
         set again [ramp_start $run $code [dict get $st hold_v] $fault]
-        set rc [search_run $run [list $code] $again [dict get $o title]_$code]
+        set rc [search_run $run [list $code] $again [dict get $o title]_$code [dict get $o sweep]]
         if {[dict exists $rc faults $code]} {
             error "[dict get $run bench]: code $code: $fault; [dict get $rc faults $code], also when started from a supply ramp"
         }
@@ -508,10 +516,10 @@ proc ::distil::biquad::nearest_code {codes code} {
     return $best
 }
 
-# One search deck from the starting point ST, named TITLE: a dict of codes (code ->
-# dict of op, state and figures) for each code whose op is sound, and faults (code
-# -> reason) for the others.
-proc ::distil::biquad::search_run {run codes st title} {
+# One search deck from the starting point ST, named TITLE, with the AC sweeps when
+# SWEEP is 1: a dict of codes (code -> dict of op, state and figures) for each code
+# whose op is sound, and faults (code -> reason) for the others.
+proc ::distil::biquad::search_run {run codes st title {sweep 1}} {
     set corner [dict get $run corner]
     set hold [dict get $st hold_v]
 
@@ -532,9 +540,12 @@ proc ::distil::biquad::search_run {run codes st title} {
             lappend lines "alterparam trim_bit$k = $b"
         }
         lappend lines "reset" "op" "wrdata op_$code.txt [join [op_vectors]]" "wrdata op_all_$code.txt all"
-        lappend lines "reset" "unset wr_vecnames" "ac [join $::distil::biquad::sweep]"
-        lappend lines "wrdata bp_$code.txt i(vio1)" "wrdata lp_$code.txt i(vio2)" "set wr_vecnames"
-        lappend outputs op_$code.txt op_all_$code.txt bp_$code.txt lp_$code.txt
+        lappend outputs op_$code.txt op_all_$code.txt
+        if {$sweep} {
+            lappend lines "reset" "unset wr_vecnames" "ac [join $::distil::biquad::sweep]"
+            lappend lines "wrdata bp_$code.txt i(vio1)" "wrdata lp_$code.txt i(vio2)" "set wr_vecnames"
+            lappend outputs bp_$code.txt lp_$code.txt
+        }
     }
     lappend lines ".endc" ".end"
     set log [run_tolerant $run $title "[join $lines \n]\n" $outputs]
@@ -544,17 +555,22 @@ proc ::distil::biquad::search_run {run codes st title} {
     # reset, its AC sweep, which solves its own op, after the second, and so on.
     set dir [dict get $run dir]
     set parts [log_parts $log]
-    if {[llength $parts] != 2 * [llength $codes] + 1} {
-        error "[dict get $run bench]: $title.log holds [expr {[llength $parts] - 1}] resets where the deck has [expr {2 * [llength $codes]}]"
+    set per_code [expr {$sweep ? 2 : 1}]
+    if {[llength $parts] != $per_code * [llength $codes] + 1} {
+        error "[dict get $run bench]: $title.log holds [expr {[llength $parts] - 1}] resets where the deck has [expr {$per_code * [llength $codes]}]"
     }
     set out {}
     set faults {}
     set i 1
     foreach code $codes {
-        lassign [judge $run op_$code.txt op_all_$code.txt $code $hold [join [lrange $parts $i [expr {$i + 1}]] \n]] fault op state
-        incr i 2
+        lassign [judge $run op_$code.txt op_all_$code.txt $code $hold [join [lrange $parts $i [expr {$i + $per_code - 1}]] \n]] fault op state
+        incr i $per_code
         if {$fault ne ""} {
             dict set faults $code $fault
+            continue
+        }
+        if {!$sweep} {
+            dict set out $code [dict create op $op state $state figures {}]
             continue
         }
 
@@ -564,6 +580,112 @@ proc ::distil::biquad::search_run {run codes st title} {
         dict set out $code [dict create op $op state $state figures [::distil::measure::biquad $bp $lp]]
     }
     return [dict create codes $out faults $faults]
+}
+
+# ---------------------------------------------------------------- headroom
+
+namespace eval ::distil::biquad {
+    # The start-up, the trim switches and the bit inverters of the bias generator run
+    # in triode or sit off by design. They are known by their nets, which the
+    # extraction keeps where it renames the devices.
+    variable startup_nets {{^su$} {^sc[0-9]+$}}   ;# any terminal here: the start-up
+    variable bit_nets     {{^trim\[[0-9]+\]$}}     ;# a gate here: a bit inverter
+    variable switch_nets  {{^dac$} {^us[0-9]+$}}   ;# a channel from the first to the second: a trim switch
+    variable margin_chunk 50                  ;# transistors a wrdata file
+}
+
+# Whether the bias generator's transistor F (a dict of d g s) runs in triode or sits
+# off by design, by its nets: see startup_nets, bit_nets and switch_nets.
+proc ::distil::biquad::triode_device {f} {
+    variable startup_nets; variable bit_nets; variable switch_nets
+    foreach t {d g s} {
+        foreach p $startup_nets { if {[regexp $p [dict get $f $t]]} { return 1 } }
+    }
+    foreach p $bit_nets { if {[regexp $p [dict get $f g]]} { return 1 } }
+    lassign $switch_nets from to
+    foreach {a b} {d s s d} {
+        if {[regexp $from [dict get $f $a]] && [regexp $to [dict get $f $b]]} { return 1 }
+    }
+    return 0
+}
+
+# The transistors of the biquad's cells in NETLIST whose saturation counts, as a list
+# of {path model}: path is the instance below the bench's xdut, for example
+# xcdta1.xmt2a_1. The devices below a stack's drain end and the bias generator's
+# triode devices (see triode_device) are left out.
+proc ::distil::biquad::fets {netlist} {
+    set lines [::distil::util::netlist_lines [::distil::util::read $netlist]]
+    set cells {}
+    set inside 0
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $w 0] eq ".subckt" && [lindex $w 1] eq "biquad"} { set inside 1; continue }
+        if {$inside && [lindex $w 0] eq ".ends"} break
+        if {$inside && [string match x* [lindex $w 0]] && [lindex $w end] in {cdta bias}} {
+            lappend cells [lindex $w 0] [lindex $w end]
+        }
+    }
+    if {![llength $cells]} { error "biquad: netlist $netlist has no cdta or bias instance in .subckt biquad" }
+    set out {}
+    foreach {inst cell} $cells {
+        set f [::distil::measure::netlist_fets $netlist $cell]
+        set skip [::distil::measure::stack_followers $f [::distil::bench::subckt_ports $netlist $cell]]
+        dict for {name d} $f {
+            if {$name in $skip} continue
+            if {$cell eq "bias" && [triode_device $d]} continue
+            lappend out [list $inst.$name [dict get $d model]]
+        }
+    }
+    return $out
+}
+
+# VDS, VDSAT and the drain current of each transistor of FETS (see fets) in the
+# operating point at CODE, solved from the node voltages STATE with io1 and io2 held
+# at HOLD_V, as a list of rows {path margin_mv vds vdsat id} with |VDS| - |VDSAT| in
+# mV. A transistor that carries under 1 nA is off and left out.
+proc ::distil::biquad::margins {run code state hold_v fets} {
+    variable margin_chunk
+    set name margins_$code
+    set lines [list "* headroom of the biquad at code $code, corner [dict get $run corner]. Generated by benches/[dict get $run bench].tcl (lib/distil/biquad.tcl, distil-gm)."]
+    lappend lines {*}[circuit $run dc $code $hold_v [inner_state $state]]
+    lappend lines "" ".control" "set wr_vecnames" "set wr_singlescale" "op"
+    lappend lines "wrdata ${name}_op.txt [join [op_vectors]]" "wrdata ${name}_all.txt all"
+    set outputs [list ${name}_op.txt ${name}_all.txt]
+    set k 0
+    set files {}
+    foreach fet $fets {
+        lassign $fet path model
+        set device "@m.xdut.$path.m$model"
+        set chunk [expr {$k / $margin_chunk}]
+        lappend lines "let vds_$k = $device\[vds\]" "let vdsat_$k = $device\[vdsat\]" "let id_$k = $device\[id\]"
+        dict lappend files $chunk vds_$k vdsat_$k id_$k
+        incr k
+    }
+    dict for {chunk vectors} $files {
+        lappend lines "wrdata ${name}_$chunk.txt [join $vectors]"
+        lappend outputs ${name}_$chunk.txt
+    }
+    lappend lines ".endc" ".end"
+    set log [run_tolerant $run $name "[join $lines \n]\n" $outputs]
+
+    # Check the op
+    lassign [judge $run ${name}_op.txt ${name}_all.txt $code $hold_v $log] fault
+    if {$fault ne ""} { error "[dict get $run bench]: code $code: $fault, solved from the search's op" }
+
+    # Read each transistor
+    set dir [dict get $run dir]
+    set rows {}
+    set k 0
+    foreach fet $fets {
+        set data [::distil::measure::read_results [file join $dir ${name}_[expr {$k / $margin_chunk}].txt]]
+        foreach v [list vds vdsat id] {
+            set $v [expr {abs([::distil::measure::real_part [::distil::measure::value_at $data ${v}_$k]])}]
+        }
+        incr k
+        if {$id < 1e-9} continue
+        lappend rows [list [lindex $fet 0] [expr {1e3 * ($vds - $vdsat)}] $vds $vdsat $id]
+    }
+    return $rows
 }
 
 # ---------------------------------------------------------------- power-up

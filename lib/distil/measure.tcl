@@ -576,27 +576,72 @@ proc ::distil::measure::netlist_fets {path cell} {
     return $fets
 }
 
-# The upper devices of series stacks, which run in triode by design: a net with two
-# channel ends, no gate and no port joins two devices of one gate, and the one whose
-# other end is a supply rail is the stack's top.
-proc ::distil::measure::stack_tops {fets ports {rails {vdd vss}}} {
+# The devices of series stacks other than the one at the stack's drain end, which
+# run in triode by design: a net with two channel ends, no gate and no port joins two
+# devices of one gate. A stack saturates when its drain-end device does. Of a
+# stack's two outer nets, a supply rail is the source end; where neither is, the
+# drain end is the outer net that the netlist writes as a drain.
+proc ::distil::measure::stack_followers {fets ports {rails {vdd vss}}} {
     set ends {}; set gates {}
     dict for {name f} $fets {
         foreach t {d s} { dict lappend ends [dict get $f $t] $name }
         dict lappend gates [dict get $f g] $name
     }
-    set tops {}
+
+    # Join the devices on inner nets
+    set inner {}
     dict for {net names} $ends {
         if {$net in $ports || [dict exists $gates $net] || [llength $names] != 2} continue
         lassign $names a b
         if {$a eq $b || [dict get $fets $a g] ne [dict get $fets $b g]} continue
-        foreach top [list $a $b] {
-            set f [dict get $fets $top]
-            set other [expr {[dict get $f d] eq $net ? [dict get $f s] : [dict get $f d]}]
-            if {$other in $rails} { lappend tops $top }
-        }
+        dict set inner $net $names
     }
-    return [lsort -unique $tops]
+    set stack {}
+    dict for {name f} $fets { dict set stack $name $name }
+    dict for {net names} $inner {
+        lassign $names a b
+        set from [dict get $stack $b]; set to [dict get $stack $a]
+        dict for {name s} $stack { if {$s eq $from} { dict set stack $name $to } }
+    }
+
+    # Find each stack's drain-end device
+    set members {}
+    dict for {name s} $stack { dict lappend members $s $name }
+    set out {}
+    dict for {s names} $members {
+        if {[llength $names] < 2} continue
+        set outer {}
+        foreach name $names {
+            foreach t {d s} {
+                set net [dict get $fets $name $t]
+                if {![dict exists $inner $net]} { lappend outer [list $name $t $net] }
+            }
+        }
+        set drain ""
+        set railed [lmap o $outer { if {[lindex $o 2] in $rails} { set o } else continue }]
+        if {[llength $railed] == 1} {
+            foreach o $outer { if {$o ne [lindex $railed 0]} { set drain [lindex $o 0] } }
+        } else {
+            foreach o $outer { if {[lindex $o 1] eq "d"} { set drain [lindex $o 0] } }
+        }
+        if {$drain eq ""} { error "measure: the stack of [join [lsort $names] {, }] has no drain end" }
+        foreach name $names { if {$name ne $drain} { lappend out $name } }
+    }
+    return [lsort $out]
+}
+
+# The least margin of the rows {device margin_mv vds vdsat id} whose device starts
+# with PREFIX, as {margin_mv device}. No such row stops.
+proc ::distil::measure::least_margin {rows prefix} {
+    set least ""; set where ""
+    foreach row $rows {
+        lassign $row device margin
+        if {![string match $prefix* $device]} continue
+        if {![is_number $margin]} { error "measure: the margin of $device is '$margin', not a number" }
+        if {$least eq "" || $margin < $least} { set least $margin; set where $device }
+    }
+    if {$least eq ""} { error "measure: no transistor of $prefix has a margin" }
+    return [list $least $where]
 }
 
 # Control lines that write VDS and VDSAT of every transistor of instance INST to FILE
@@ -789,7 +834,7 @@ proc ::distil::measure::best_code {f0s target} {
 # ---------------------------------------------------------------- bias generator figures
 
 namespace eval ::distil::measure {
-    variable bias_nodes      {vcn 1.85 vref 1.5 vcp -1.7} ;# bias nodes at the real solution, V; a negative one counts down from vdd
+    variable bias_nodes      {vcn 1.98 vref 1.24 vcp -1.7} ;# bias nodes at the real solution, V; a negative one counts down from vdd
     variable bias_node_tol_v 0.5                         ;# a bias node farther off: a false solution
     variable bias_ib_range   {0.5 2.0}                   ;# IB1 over its prediction at a real solution
 }

@@ -1,8 +1,9 @@
 # CDTA sizing
 namespace eval ::distil::size {
-    variable vref 1.5             ;# the pairs' reference input, V
-    variable vcn 1.85             ;# gates of the nfet common-gate input, follower and cascode, V
-    variable vcp 1.6              ;# gates of the pfet cascodes, V
+    # The bias generator's outputs at tt, 27 C, which the cell's testbench applies
+    variable vref 1.24            ;# the pairs' reference input, V
+    variable vcn 1.98             ;# gates of the nfet common-gate input, follower and cascode, V
+    variable vcp 1.57             ;# gates of the pfet cascodes, V
     variable kb 8                 ;# tail units over the ib reference unit
     variable kc 8                 ;# CDU source units over the ibc reference unit
     variable kr 8                 ;# p sink units over their nfet reference unit
@@ -10,7 +11,7 @@ namespace eval ::distil::size {
     variable pair_l 1.0           ;# pair length, um
     variable pair_doubling 0.98   ;# least gm/ID at 2 ID over gm/ID at ID (gm doubles within 2 %)
     variable pair_finger_w 10.0   ;# widest pair finger, um
-    variable tail_w 0.84          ;# tail and ib reference unit, each of two devices in series, um
+    variable tail_w 1.68          ;# tail and ib reference unit, each of two devices in series, um
     variable tail_l 20.0          ;# the kit's bins stop at L = 20 um, so the unit is a stack of two
     variable source_w 0.42        ;# CDU source and sink unit, um
     variable source_l 8.0
