@@ -142,6 +142,35 @@ test bias-trim-supply-word {a supply current that is no number stops} -body {
     distil::measure::sweep_figures [ladder] [ladder] [ladder] [ladder] oops
 } -returnCodes error -result {measure: sweep: the supply current 'oops' is not a number}
 
+# ---- gm curve ----------------------------------------------------------------------
+
+puts "bias.test: gm curve"
+
+# Three points of a cell's gm curve at tt, the current doubling at each step
+set ::curve [dict create gm_curve_s [dict create tt {1e-7 10e-6 2e-7 18e-6 4e-7 30e-6}]]
+
+test bias-curve-ends {the gm curve answers at exactly its first and its last current} -body {
+    list [format %.6g [distil::bias::curve_gm $::curve tt 1e-7]] [format %.6g [distil::bias::curve_gm $::curve tt 4e-7]]
+} -result {1e-05 3e-05}
+
+test bias-curve-log {gm is interpolated in log current: the geometric mean of two points reads half way} -body {
+    list [format %.6g [distil::bias::curve_gm $::curve tt [expr {sqrt(2.0) * 1e-7}]]] \
+        [format %.6g [distil::bias::curve_gm $::curve tt 2e-7]]
+} -result {1.4e-05 1.8e-05}
+
+test bias-curve-past-ends {a current just below the first or just past the last stops} -body {
+    list [catch {distil::bias::curve_gm $::curve tt 0.9999e-7} low] $low \
+        [catch {distil::bias::curve_gm $::curve tt 4.0001e-7}]
+} -result {1 {bias: ib port current 9.999e-08 A lies off the gm curve at tt (1e-07 to 4e-07 A)} 1}
+
+test bias-curve-garbled {a current that is no number stops} -body {
+    distil::bias::curve_gm $::curve tt 1e-7A
+} -returnCodes error -result {bias: ib port current '1e-7A' is not a positive number}
+
+test bias-curve-corner {a corner without a curve stops} -body {
+    distil::bias::curve_gm $::curve ss 1e-7
+} -returnCodes error -result {bias: the sizing result has no gm curve at ss}
+
 # ---- operating point ---------------------------------------------------------------
 
 puts "bias.test: operating point checks"
