@@ -258,6 +258,28 @@ test biquad-tune-signoff {without --corner and SIGNOFF_CORNER the tune bench sto
     list $rc [string match "biquad_tune: SIGNOFF_CORNER is not set and no --corner is given*" $msg]
 } -result {1 1}
 
+# A testbench run with a stand-in for ngspice that simulates nothing stops after
+# writing its first deck, start.sp, the op at the code the bench holds.
+set ::nosim [file join $::testdir cases nosim]
+
+proc first_deck {bench} {
+    set dir [file join $::dir first_$bench]
+    set rc [catch {exec env PATH=$::nosim:$::env(PATH) [info nameofexecutable] \
+        [file join $::root benches $bench.tcl] --corner tt --dir $dir} msg]
+    set stop [string match "$bench: ngspice: no log from start.sp (ngspice stand-in: no simulation)" [lindex [split [string trim $msg] \n] end]]
+    set lines [split [distil::util::read [file join $dir start.sp]] \n]
+    return [list $rc $stop [lsearch -inline -glob $lines "* trim code *"] [lsearch -inline -glob $lines ".param *"]]
+}
+
+test biquad-nominal-decks {the tune, mc and power-up testbenches start at code 16, only trim bit 4 set} -body {
+    set out {}
+    foreach bench {biquad_tune biquad_mc biquad_powerup} {
+        puts "biquad.test: first deck of $bench"
+        lappend out [first_deck $bench]
+    }
+    join $out \n
+} -result [join [lrepeat 3 {1 1 {* trim code 16, io1 and io2 held at 1 V; alterparam and reset move both} {.param trim_bit4=1 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0 hold_v=1}}] \n]
+
 test biquad-mc-seed {a seed that is no count stops the mc bench} -body {
     set rc [catch {exec [info nameofexecutable] [file join $::root benches biquad_mc.tcl] --corner tt --seed 0 \
         --dir [file join $::dir mc_bad]} msg]
