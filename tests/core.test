@@ -158,6 +158,33 @@ test core-mc-seed {a seed that is no count stops the mc bench} -body {
     list $rc $msg
 } -result {1 {mc: seed 'x' is not a positive integer}}
 
+# The ac deck of the core at tt with the options OPTIONS, as the lines of the deck
+# that ::distil::core::ac writes. A stand-in for ngspice that simulates nothing
+# stops the run right after the deck is written.
+proc ac_deck {name options} {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $::testdir cases nosim]:$saved
+    set rc [catch {
+        set run [distil::core::setup ac [list --corner tt --dir [file join $::dir $name]]]
+        distil::core::ac $run $options
+    } msg]
+    set ::env(PATH) $saved
+    if {!$rc || ![string match "ac: ngspice: no log from ac.sp*" $msg]} { error "the ac deck did not stop at ngspice: $msg" }
+    return [split [distil::util::read [file join $::dir $name ac.sp]] \n]
+}
+
+test core-ac-hold-default {without a hold the first op holds io1 and io2 at 1 V, then moves them to v(iin)} -body {
+    set lines [ac_deck ac_default {}]
+    list [lsearch -inline -glob $lines "vio1 *"] [lsearch -inline -glob $lines "vio2 *"] \
+        [lsearch -inline -glob $lines "let vhold*"] [lsearch -inline -glob $lines "alter vio1*"]
+} -result {{vio1 io1 vss dc 1} {vio2 io2 vss dc 1} {let vhold = v(iin)} {alter vio1 dc = vhold}}
+
+test core-ac-hold-fixed {a given hold stays where it is put} -body {
+    set lines [ac_deck ac_fixed {hold 0.8354}]
+    list [lsearch -inline -glob $lines "vio1 *"] [lsearch -inline -glob $lines "vio2 *"] \
+        [lsearch -inline -glob $lines "let vhold*"]
+} -result {{vio1 io1 vss dc 0.8354} {vio2 io2 vss dc 0.8354} {}}
+
 # ---- measurements -------------------------------------------------------------------
 puts "core.test: measurements"
 
