@@ -154,6 +154,24 @@ test tables-case-interp "gm/ID between two stored points: VGS linear, ID/W in lo
     format "%.4f %.4e %.4f" [dict get $r vgs] [dict get $r idw] [dict get $r gmid]
 } -result {0.5000 3.1623e-10 16.0000}
 
+# gm/ID = 6 lies half way between the last two points of the same curve (8 at 0.8 V,
+# 4 at 1 V): VGS = 0.9 V, ID/W = sqrt(1e-8 1e-7) = 3.1623e-8 A/um. The same point is
+# read back by ID/W and by VGS.
+test tables-case-last-interval "gm/ID, ID/W and VGS between the last two stored points: VGS linear, ID/W in log" -body {
+    set dir [file join $::cases good]
+    set a [distil::tables::lookup nfet tt -L 4 -vds 1.5 -vsb 0 -gmid 6 -dir $dir]
+    set b [distil::tables::lookup nfet tt -L 4 -vds 1.5 -vsb 0 -idw 3.16227766e-8 -dir $dir]
+    set c [distil::tables::at_vgs nfet tt -L 4 -vds 1.5 -vsb 0 -vgs 0.9 -dir $dir]
+    lmap r [list $a $b $c] { format "%.4f %.4e %.4f" [dict get $r vgs] [dict get $r idw] [dict get $r gmid] }
+} -result {{0.9000 3.1623e-08 6.0000} {0.9000 3.1623e-08 6.0000} {0.9000 3.1623e-08 6.0000}}
+
+# VDS = 1 V lies half way in the last interval of the drain grid. VT is the same on
+# every curve, so the two curves at VSB = 0 mix at equal VGS: at 0.5 V, gm/ID is
+# (16 + 22)/2 = 19 at VDS = 0.5 V and (18 + 14)/2 = 16 at 1.5 V, 17.5 between them.
+test tables-case-last-vds "a drain voltage in the last grid interval reads the mean of its two neighbours" -body {
+    format %.4f [dict get [distil::tables::at_vgs nfet tt -L 4 -vds 1.0 -vsb 0 -vgs 0.5 -dir [file join $::cases good]] gmid]
+} -result 17.5000
+
 # The two marks in both orders. Curve VDS 1.5, VSB 0.7: 5 22 17 18 8 4 (the larger
 # maximum at the floor): the branch starts at 18 (0.6 V), the floor at 22 (0.2 V).
 # Curve VDS 0.5, VSB 0: 5 17 16 22 8 4 (the larger maximum above): both at 22.
@@ -311,6 +329,29 @@ test tables-pelgrom "A_VT of both devices near the kit's sw_mm_vth0 times sqrt 2
     set p [distil::tables::pelgrom pfet $::tdir]
     list [expr {abs([dict get $n avt_mv_um] / 11.6 - 1) < 0.3}] [expr {abs([dict get $p avt_mv_um] / 17.0 - 1) < 0.3}]
 } -result {1 1}
+
+# The threshold extrapolated from the two linear-region points reads higher than the
+# model's own, since mobility degradation bends the current down, but by less than
+# half. The pooled figure is the root mean of sigma^2 W L over the pair sizes.
+test tables-pelgrom-extrapolated "the extrapolated A_VT of each device lies within 1 to 1.5 times its A_VT and pools its sizes' sigmas" -body {
+    set v [distil::tables::read_values [file join $::tdir pelgrom.txt]]
+    set out {}
+    foreach dev {nfet pfet} {
+        set p [distil::tables::pelgrom $dev $::tdir]
+        set avtx [dict get $p avt_extrapolated_mv_um]
+        set ratio [expr {$avtx / [dict get $p avt_mv_um]}]
+        set sum 0.0
+        foreach size $::distil::tables::mm_sizes {
+            lassign $size w l
+            set sigma [dict get $v ${dev}_w${w}_l${l}_sigma_dvt_extrapolated_mv]
+            set sum [expr {$sum + $sigma * $sigma * $w * $l}]
+        }
+        set pooled [expr {sqrt($sum / [llength $::distil::tables::mm_sizes])}]
+        puts [format "tables.test: %s extrapolated A_VT %.4g mV um, %.3f times A_VT, pooled by hand %.4g mV um" $dev $avtx $ratio $pooled]
+        lappend out [expr {$ratio > 1.0 && $ratio < 1.5}] [expr {abs($avtx / $pooled - 1.0) < 2e-3}]
+    }
+    set out
+} -result {1 1 1 1}
 
 
 # Probes of the interpolation where the grid is coarse for the curve: the triode
