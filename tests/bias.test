@@ -369,6 +369,72 @@ test bias-hand-core {the predicted core current at tt within 0.6 to 1.6 times n 
     expr {$ratio > 0.6 && $ratio < 1.6}
 } -result 1
 
+# ---- sizing on the reference chip ---------------------------------------------------
+
+puts "bias.test: the report's IB1 figure"
+
+# The report at tt alone, as the other corners' lines take half a minute. IB2's
+# target is doubled so that the two can't stand in for each other.
+test bias-report-ib1 {the IB1 that the report prints at code 16 is the centre ratio times the IB1 target} -setup {
+    set saved $::distil::corners::table
+    set ::distil::corners::table [list [lsearch -inline -index 0 $saved tt]]
+} -body {
+    set b [distil::bias::result]
+    dict set b ib2_target_a [expr {2.0 * [dict get $b ib1_target_a]}]
+    set lines [split [distil::bias::report $b] \n]
+    set want [format %.5g [expr {[dict get $b centre_ratio] * [dict get $b ib1_target_a] * 1e6}]]
+    list [regexp {^centre_ratio = \S+ \(IB1 (\S+) uA at code 16 and tt\)$} [lindex $lines 2] -> ib1] \
+        [expr {$ib1 eq $want ? "IB1 as the centre ratio gives" : "IB1 $ib1 uA, where the centre ratio gives $want uA"}] \
+        [string match "tt: *" [lindex $lines end]]
+} -cleanup {
+    set ::distil::corners::table $saved
+} -result {1 {IB1 as the centre ratio gives} 1}
+
+# The committed bias netlist's figures: the resistor's length in all, the unit
+# counts of the distribution diode and of each output, the width of the ibc copies,
+# and IB1 and IB2 at code 16 from its title.
+proc committed_bias {} {
+    set text [distil::util::read [file join $::root cells bias.spice]]
+    set out [dict create res_l 0.0 dist_diode 0 dist_out1 0 dist_out2 0]
+    foreach line [split $text \n] {
+        if {[regexp {^xrc_[0-9]+ .* l=(\S+)} $line -> l]} { dict set out res_l [expr {[dict get $out res_l] + $l}] }
+        if {[regexp {^xmd([012])_[0-9]+_a } $line -> k]} { dict incr out [lindex {dist_diode dist_out1 dist_out2} $k] }
+        if {[regexp {^xmb1_a .* w=(\S+)} $line -> w]} { dict set out ibc_w $w }
+        regexp {IB1 (\S+) uA and IB2 (\S+) uA at code 16} $line -> ib1 ib2
+    }
+    if {![info exists ib1] || ![dict exists $out ibc_w]} { error "cells/bias.spice has no IB1 title or no ibc copy" }
+    dict set out res_l [format %.2f [dict get $out res_l]]
+    dict set out ib1_16_ua $ib1
+    dict set out ib2_16_ua $ib2
+    return $out
+}
+
+puts "bias.test: sizing the bias generator on chips/ref.tcl (about 20 s)"
+
+# The bias generator sized from the CDTA's sizing result in build/size, as distil-gm
+# bias does, against the netlist that sign-off holds equal to the build's. The
+# fitted resistor is rounded up to the length grid a segment, which may lower IB1
+# by that share beyond the fit's tolerance.
+test bias-size-ref {the bias generator of chips/ref.tcl: IB1 at code 16 and tt on its centre, the committed resistor, counts and ibc width} -body {
+    set ref [file join $::root chips ref.tcl]
+    set start [clock milliseconds]
+    set b [distil::bias::size $ref [distil::size::chip_result $ref]]
+    puts [format "bias.test: sized in %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set p [dict get $b sizing]
+    set centre [expr {[dict get $b centre_ratio] * [dict get $b ib1_target_a]}]
+    set err [expr {[lindex [dict get [distil::predict::bias $p tt] ib1] 16] / $centre - 1.0}]
+    set tol [expr {$::distil::bias::fit_tol + [dict get $p res_segments] * $::distil::bias::l_grid / [dict get $p res_l]}]
+    set out [list [expr {abs($err) < $tol ? "IB1 on its centre" : "IB1 [format %.4f [expr {100 * $err}]] % off its centre"}]]
+    set sized [dict merge $p [dict create \
+        ib1_16_ua [format %.4g [expr {$centre * 1e6}]] \
+        ib2_16_ua [format %.4g [expr {[dict get $b centre_ratio] * [dict get $b ib2_target_a] * 1e6}]]]]
+    set cells [committed_bias]
+    foreach k {res_l dist_diode dist_out1 dist_out2 ibc_w ib1_16_ua ib2_16_ua} {
+        if {[dict get $sized $k] != [dict get $cells $k]} { lappend out "$k [dict get $sized $k], committed [dict get $cells $k]" }
+    }
+    set out
+} -result {{IB1 on its centre}}
+
 # ---- bench in ngspice --------------------------------------------------------------
 
 puts "bias.test: the match bench at tt in ngspice"
