@@ -58,12 +58,12 @@ test chip-pin-order-free {pins may come in any order; the set is what counts} -b
     dict get [distil::chip::validate $d] pins
 } -result {vss vdd {trim[0]} {trim[1]} {trim[2]} {trim[3]} {trim[4]} io2 io1 iin}
 
-test chip-other-trim-width {a 3-bit trim with its three trim pins passes the validator} -body {
+test chip-other-trim-width {a 3-bit trim with its three trim pins is refused in one line: the release builds 5 bits} -body {
     set d [distil::chip::load [file join $::root chips ref.tcl]]
     dict set d trim_bits 3
     dict set d pins {iin io1 io2 trim[2] trim[1] trim[0] vdd vss}
-    dict get [distil::chip::validate $d] trim_bits
-} -result 3
+    distil::chip::validate $d
+} -returnCodes error -result {chip dict: key 'trim_bits': 3 bits is not the 5-bit trim that this release builds}
 
 test chip-missing-file {a chip file that is not there stops with one line} -body {
     lassign [writes_during {distil::chip::load [file join $::root chips no_such_chip.tcl]}] rc msg w
@@ -94,13 +94,13 @@ test chip-just-past-limits {values just past each numeric limit are told apart} 
         set b $d; dict set b targets $tk $bad
         lappend out [catch {distil::chip::validate $g}] [catch {distil::chip::validate $b}]
     }
-    foreach {good bad} {1 0} {
-        set g $d; dict set g trim_bits $good; dict set g pins {iin io1 io2 trim[0] vdd vss}
-        set b $d; dict set b trim_bits $bad;  dict set b pins {iin io1 io2 vdd vss}
+    foreach {good bad} {5 4 5 6} {
+        set g $d; dict set g trim_bits $good; dict set g pins [distil::chip::expected_pins $good]
+        set b $d; dict set b trim_bits $bad;  dict set b pins [distil::chip::expected_pins $bad]
         lappend out [catch {distil::chip::validate $g}] [catch {distil::chip::validate $b}]
     }
     set out
-} -result {0 1 0 1 0 1 0 1 0 1 0 1 0 1}
+} -result {0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1}
 
 # ---- each bad input: one line naming the key and the reason, nothing written -----
 

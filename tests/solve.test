@@ -91,8 +91,8 @@ test solve-closed-forms-bad {a closed form of a zero, negative or garbled value 
 
 test solve-reach-variables {the reach is exposed as named variables: 10 uS x 31/63 .. 93/63} -body {
     list $::distil::solve::gm_nominal [format %.4f $::distil::solve::trim_low] \
-        [format %.4f $::distil::solve::trim_high] $::distil::solve::trim_bits
-} -result {10e-6 0.4921 1.4762 5}
+        [format %.4f $::distil::solve::trim_high]
+} -result {10e-6 0.4921 1.4762}
 
 # A gm 0.1 % inside and 0.1 % outside each edge, for gm1 (through C1) and for gm2
 # (through C2), the other gm at 10 uS.
@@ -161,14 +161,12 @@ test solve-ref-supply {the reference chip's supply estimate at tt_hot: 1.33 x 11
     format %.2f [dict get [distil::solve::table1 [chip ref]] isupply_hot_est_ua]
 } -result 15.69
 
-test solve-trim-width {a trim other than the 5 bits of this release's bias generator is refused} -body {
+test solve-trim-width {a trim other than the 5 bits that this release builds is refused as the chip is read, before the solve} -body {
     set d [chip ref]
     dict set d trim_bits 4
     dict set d pins {iin io1 io2 trim[3] trim[2] trim[1] trim[0] vdd vss}
-    set d [distil::chip::validate $d]
-    catch {distil::solve::table1 $d} msg
-    regexp {^solve: trim_bits = 4: the bias generator of this release has a 5-bit trim} $msg
-} -result 1
+    distil::solve::table1 [distil::chip::validate $d]
+} -returnCodes error -result {chip dict: key 'trim_bits': 4 bits is not the 5-bit trim that this release builds}
 
 # ---- loop lag and Q ----------------------------------------------------------------
 # Qeff/Q may rise to the tighter of the Q row (1.15) and the BP peak row (+1 dB:

@@ -1,6 +1,6 @@
 # Bias generator
 namespace eval ::distil::bias {
-    variable bits        5                 ;# trim width
+    variable bits        $::distil::chip::trim_bits ;# trim width, as every chip dict holds it
     variable base_halves 31                ;# half units always on
     variable ports_fixed {ib1 ib2 ibc1 ibc2 vcn vcp vref vdd vss}
     # Sizing choices; the size stage fills in the resistor, the output counts and

@@ -3,6 +3,7 @@ namespace eval ::distil::chip {
     variable keys {name kit supply targets C1 C2 trim_bits pins} ;# every key of a chip dict, no more
     variable target_keys {f0 Q H0}                              ;# every key of its targets
     variable supply 3.3                                         ;# the release's supply on the g5v0d10v5 devices, V
+    variable trim_bits 5                                        ;# the release's trim width, bits
     variable fixed_pins {iin io1 io2 vdd vss}                   ;# the biquad's pins besides trim[N-1..0]
 }
 
@@ -59,6 +60,7 @@ proc ::distil::chip::validate {d {where dict}} {
     variable keys
     variable target_keys
     variable supply
+    variable trim_bits
 
     # Check the structure
     # A structural fault names no key, so "dict:" stands in its place.
@@ -151,9 +153,7 @@ proc ::distil::chip::validate {d {where dict}} {
     if {![regexp {^[+-]?[0-9]{1,6}$} $bits]} { fail $where trim_bits "[show $bits] is not a whole number of bits" }
     set bits [scan $bits %d]
     if {$bits < 1} { fail $where trim_bits "$bits is below 1 (a trim has at least one bit)" }
-    # A trim is built of 2^N unit cells, so past 16 bits the pin list and the array
-    # are absurd for a filter.
-    if {$bits > 16} { fail $where trim_bits "$bits bits is past the 16 that this tool takes" }
+    if {$bits != $trim_bits} { fail $where trim_bits "$bits bits is not the $trim_bits-bit trim that this release builds" }
 
     # Check the pins
     set pins [dict get $d pins]

@@ -138,7 +138,7 @@ proc ::distil::cli::predict {chip} {
     puts "code [join $corners { }]"
     set prs {}
     foreach corner $corners { dict set prs $corner [::distil::predict::bias $p $corner] }
-    for {set code 0} {$code < 32} {incr code} {
+    for {set code 0} {$code < (1 << $::distil::bias::bits)} {incr code} {
         set row [format %4d $code]
         foreach corner $corners {
             set pr [dict get $prs $corner]

@@ -3,7 +3,6 @@ namespace eval ::distil::solve {
     # The trim moves IB in half-unit counts as (31 + 2 code)/63 of the nominal, and gm
     # follows IB one to one in weak inversion.
     variable gm_nominal 10e-6                  ;# gm at trim code 16, S
-    variable trim_bits  5                      ;# width of the bias generator's trim
     variable trim_low   [expr {31.0 / 63.0}]   ;# gm at code 0 over the nominal
     variable trim_high  [expr {93.0 / 63.0}]   ;# gm at code 31 over the nominal
 
@@ -134,15 +133,12 @@ proc ::distil::solve::reach {name gm why} {
 # of conductances (S), the closed forms they give back, and the budgets.
 proc ::distil::solve::table1 {chip {lag_deg ""}} {
     variable pi
-    variable trim_bits
-    variable trim_low
-    variable trim_high
     variable gm_nominal
     variable loop_lag_deg
     variable isupply_max_ua
 
     # Check the inputs
-    foreach key {targets C1 C2 trim_bits} {
+    foreach key {targets C1 C2} {
         if {![dict exists $chip $key]} { error "solve: the chip dict has no $key (load it with distil::chip::load)" }
     }
     if {$lag_deg eq ""} { set lag_deg $loop_lag_deg }
@@ -154,9 +150,6 @@ proc ::distil::solve::table1 {chip {lag_deg ""}} {
     set C1 [dict get $chip C1]
     set C2 [dict get $chip C2]
     positive table1 f0 $f0 Q $Q C1 $C1 C2 $C2
-    if {[dict get $chip trim_bits] != $trim_bits} {
-        error "solve: trim_bits = [dict get $chip trim_bits]: the bias generator of this release has a $trim_bits-bit trim (reach [format %.3f $trim_low]x to [format %.3f $trim_high]x); no other width is built"
-    }
 
     # Solve the conductances
     set w0 [expr {2.0 * $pi * $f0}]

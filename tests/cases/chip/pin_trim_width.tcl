@@ -1,4 +1,4 @@
-# Bad chip dict for tests/chip.test: five trim pins for a 4-bit trim.
+# Bad chip dict for tests/chip.test: six trim pins for a 5-bit trim.
 # expect-key: pins
 # expect-reason: is not a pin
 name      caseref
@@ -7,5 +7,5 @@ supply    3.3
 targets   {f0 159.155e3 Q 1 H0 1}
 C1        10e-12
 C2        10e-12
-trim_bits 4
-pins      {iin io1 io2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}
+trim_bits 5
+pins      {iin io1 io2 trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss}
