@@ -18,7 +18,7 @@ proc main {argv} {
     set ::seed [dict get $o --seed]
     if {![string is integer -strict $::seed] || $::seed < 1} { error "biquad_mc: seed '$::seed' is not a positive integer" }
     set run [::distil::biquad::setup biquad_mc $argv {--seed 1} mismatch_header]
-    set nominal $::distil::biquad::nominal_code
+    set nominal $::distil::bias::nominal_code
     set r [::distil::biquad::search $run [list $nominal] {title mc}]
     set m [dict get $r codes $nominal figures]
     set figures [dict create f0_khz [expr {[dict get $m bp_f0_hz] / 1e3}] q [dict get $m q] \

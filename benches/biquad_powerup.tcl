@@ -15,7 +15,7 @@ set ::ramps {10us 10e-6 10ms 10e-3} ;# name and rise time of each supply ramp
 proc main {argv} {
     set run [::distil::biquad::setup biquad_powerup $argv]
     set corner [dict get $run corner]
-    set code $::distil::biquad::nominal_code
+    set code $::distil::bias::nominal_code
     set z {xdut.z1 xdut.z2}
 
     # Find the settled circuit

@@ -8,7 +8,7 @@ package require distil
 # double from code 0 to code 16, and f0 with them.
 proc main {argv} {
     set run [::distil::biquad::setup biquad_tune $argv]
-    set nominal $::distil::biquad::nominal_code
+    set nominal $::distil::bias::nominal_code
     set r [::distil::biquad::search $run [list $nominal 0] {title tune}]
     set f16 [dict get $r codes $nominal figures bp_f0_hz]
     set f0 [dict get $r codes 0 figures bp_f0_hz]

@@ -142,6 +142,15 @@ test bias-trim-supply-word {a supply current that is no number stops} -body {
     distil::measure::sweep_figures [ladder] [ladder] [ladder] [ladder] oops
 } -returnCodes error -result {measure: sweep: the supply current 'oops' is not a number}
 
+# ---- trim width -------------------------------------------------------------------
+
+puts "bias.test: trim width"
+
+test bias-trim-width {the bias cell's trim is as wide as the release's chip dicts, its mid code 2^(bits - 1)} -body {
+    list $::distil::bias::bits $::distil::bias::nominal_code [lrange [distil::bias::ports] 0 end-9] \
+        [dict get [distil::chip::load [file join $::root chips ref.tcl]] trim_bits]
+} -result {5 16 {{trim[4]} {trim[3]} {trim[2]} {trim[1]} {trim[0]}} 5}
+
 # ---- gm curve ----------------------------------------------------------------------
 
 puts "bias.test: gm curve"

@@ -1,6 +1,7 @@
 # Bias generator
 namespace eval ::distil::bias {
-    variable bits        $::distil::chip::trim_bits ;# trim width, as every chip dict holds it
+    variable bits         $::distil::chip::trim_bits  ;# trim width, as every chip dict holds it
+    variable nominal_code [expr {1 << ($bits - 1)}]   ;# the trim's mid code
     variable base_halves 31                ;# half units always on
     variable ports_fixed {ib1 ib2 ibc1 ibc2 vcn vcp vref vdd vss}
     # Sizing choices; the size stage fills in the resistor, the output counts and
@@ -268,9 +269,10 @@ proc ::distil::bias::gm_curve {r corner lo hi} {
 
 # Relative error of IB1 at code 16 and tt against its target, at resistor length l
 proc ::distil::bias::fit_error {p l target} {
+    variable nominal_code
     dict set p res_l $l
     set pr [::distil::predict::bias $p tt]
-    return [expr {[lindex [dict get $pr ib1] 16] / $target - 1.0}]
+    return [expr {[lindex [dict get $pr ib1] $nominal_code] / $target - 1.0}]
 }
 
 # The supply current of the bias generator at a code, from a prediction PR: both core
@@ -355,12 +357,15 @@ proc ::distil::bias::code_for {b pr corner} {
 
 # The bias generator's prediction at every corner, one line a figure.
 proc ::distil::bias::report {b} {
+    variable bits; variable nominal_code
+    set mid $nominal_code
+    set last [expr {(1 << $bits) - 1}]
     set p [dict get $b sizing]
     set out {}
     lappend out [format "ib1_target_ua = %.5g" [expr {[dict get $b ib1_target_a] * 1e6}]]
     lappend out [format "ib2_target_ua = %.5g" [expr {[dict get $b ib2_target_a] * 1e6}]]
-    lappend out [format "centre_ratio = %.4f (IB1 %.5g uA at code 16 and tt)" [dict get $b centre_ratio] \
-        [expr {[dict get $b centre_ratio] * [dict get $b ib1_target_a] * 1e6}]]
+    lappend out [format "centre_ratio = %.4f (IB1 %.5g uA at code %d and tt)" [dict get $b centre_ratio] \
+        [expr {[dict get $b centre_ratio] * [dict get $b ib1_target_a] * 1e6}] $mid]
     lappend out [format "res_l_um = %s (%s segments of res_xhigh_po w = %s um)" [dict get $p res_l] [dict get $p res_segments] [dict get $p res_w]]
     lappend out "dist_out = [dict get $p dist_out1] [dict get $p dist_out2] of [dict get $p dist_diode] units"
     lappend out "ibc_w_um = [dict get $p ibc_w]"
@@ -368,12 +373,12 @@ proc ::distil::bias::report {b} {
         set pr [::distil::predict::bias $p $corner]
         set f [dict get $pr figures]
         lassign [code_for $b $pr $corner] code need
-        lappend out [format "%s: core %.4g uA, IB1 code 0/16/31 %.4g/%.4g/%.4g uA, step %.4f %% (at %d), least %.4f %%, low %.4f, full scale %.4f, code %d for %.4g uA, supply %.4g uA at code 16" \
+        lappend out [format "%s: core %.4g uA, IB1 code 0/$mid/$last %.4g/%.4g/%.4g uA, step %.4f %% (at %d), least %.4f %%, low %.4f, full scale %.4f, code %d for %.4g uA, supply %.4g uA at code $mid" \
             $corner [expr {[dict get $pr core i] * 1e6}] \
-            [expr {[lindex [dict get $pr ib1] 0] * 1e6}] [expr {[lindex [dict get $pr ib1] 16] * 1e6}] [expr {[lindex [dict get $pr ib1] 31] * 1e6}] \
+            [expr {[lindex [dict get $pr ib1] 0] * 1e6}] [expr {[lindex [dict get $pr ib1] $mid] * 1e6}] [expr {[lindex [dict get $pr ib1] $last] * 1e6}] \
             [dict get $f trim_step_pct] [dict get $f trim_step_code] [dict get $f trim_min_step_pct] \
             [dict get $f trim_low_ratio] [dict get $f trim_full_scale_ratio] $code [expr {$need * 1e6}] \
-            [expr {[supply $p $pr 16] * 1e6}]]
+            [expr {[supply $p $pr $mid] * 1e6}]]
     }
     return [join $out \n]
 }
@@ -383,8 +388,9 @@ proc ::distil::bias::write_views {root b} {
     set d [devices [dict get $b sizing]]
     ::distil::views::check_devices $d "the bias sizing"
     set k [dict get $b centre_ratio]
-    set head [format "bias generator for IB1 %.4g uA and IB2 %.4g uA at code 16, ibc %.4g uA, vcn, vcp and vref" \
-        [expr {$k * [dict get $b ib1_target_a] * 1e6}] [expr {$k * [dict get $b ib2_target_a] * 1e6}] [expr {[dict get $b ibc_target_a] * 1e6}]]
+    set head [format "bias generator for IB1 %.4g uA and IB2 %.4g uA at code %d, ibc %.4g uA, vcn, vcp and vref" \
+        [expr {$k * [dict get $b ib1_target_a] * 1e6}] [expr {$k * [dict get $b ib2_target_a] * 1e6}] \
+        $::distil::bias::nominal_code [expr {[dict get $b ibc_target_a] * 1e6}]]
     ::distil::views::write_all $root [list \
         cells/bias.spice [::distil::views::spice bias $d $head] \
         views/bias.devices.tcl [::distil::views::devices_text bias $d] \

@@ -69,7 +69,6 @@ proc ::distil::biquad::write {chip root} {
 # ---------------------------------------------------------------- benches
 
 namespace eval ::distil::biquad {
-    variable nominal_code 16                  ;# the trim's mid code
     variable reach        3                   ;# codes either side of the prediction
     variable z_tol_v      0.1                 ;# z1 and z2 this close to vref
     variable vref_tol_v   0.25                ;# vref this close to its design value
