@@ -97,7 +97,7 @@ proc main {argv} {
     set notes "# cell bench, corner $corner: written by benches/cell.tcl; ngspice run [format %.1f [expr {$ms / 1000.0}]] s\n"
     append notes "# netlist $netlist\n# gm_pred_s = $pred (sizing result)\n# least saturation margin at $least_device\n"
     append notes [format "# bias from %s at code %d: vref %.4f V, vcn %.4f V, vcp %.4f V\n" $generator \
-        $::distil::bench::bias_nominal [dict get $bias vref_v] [dict get $bias vcn_v] [dict get $bias vcp_v]]
+        $::distil::bias::nominal_code [dict get $bias vref_v] [dict get $bias vcn_v] [dict get $bias vcp_v]]
     dict for {k v} $details { append notes [format "%s = %.6g\n" $k $v] }
     append notes $text \n
     ::distil::util::write [file join $dir cell.figures] $notes

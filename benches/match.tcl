@@ -20,7 +20,7 @@ proc main {argv} {
     set corner [dict get $run corner]
 
     # Find the operating point
-    puts stderr "match $corner: operating point at code $::distil::bench::bias_nominal"
+    puts stderr "match $corner: operating point at code $::distil::bias::nominal_code"
     set pr [::distil::bench::bias_prediction $corner]
     set op [::distil::bench::bias_nominal_op $run match $pr]
 
@@ -29,7 +29,7 @@ proc main {argv} {
     set notes [list [format "ngspice run %.1f s" [dict get $op seconds]]]
     if {[info exists ::env(SIGNOFF_SEED)]} { lappend notes "seed $::env(SIGNOFF_SEED)" }
     lappend notes [format "IB1 %.6g A (predicted %.6g A), IB2 %.6g A, ibc1 %.6g A, ibc2 %.6g A" [dict get $op ib1] \
-        [lindex [dict get $pr ib1] $::distil::bench::bias_nominal] [dict get $op ib2] [dict get $op ibc1] [dict get $op ibc2]]
+        [lindex [dict get $pr ib1] $::distil::bias::nominal_code] [dict get $op ib2] [dict get $op ibc1] [dict get $op ibc2]]
     lappend notes [format "vcn %.6g V, vref %.6g V, vcp %.6g V, supply %.6g A" \
         [dict get $op vcn] [dict get $op vref] [dict get $op vcp] [dict get $op isupply]]
     ::distil::bench::bias_report $run match.figures $figures $notes

@@ -32,7 +32,7 @@ proc main {argv} {
     set name [expr {$ramp eq "fast" ? "startup" : "startup_$ramp"}]
     set corner [dict get $run corner]
     set dir [dict get $run dir]
-    set nominal $::distil::bench::bias_nominal
+    set nominal $::distil::bias::nominal_code
 
     # Find the operating point
     puts stderr "$name $corner: operating point at code $nominal"

@@ -14,7 +14,7 @@ proc main {argv} {
     set dir [dict get $run dir]
     set bits $::distil::bias::bits
     set codes [expr {1 << $bits}]
-    set nominal $::distil::bench::bias_nominal
+    set nominal $::distil::bias::nominal_code
     ::distil::bench::check_conditions $run
 
     # Predict IB at the corner

@@ -185,7 +185,6 @@ proc ::distil::bench::gm_pred {size corner} {
 namespace eval ::distil::bench {
     variable bias_tolerances {reltol=1e-6 abstol=1e-16 vntol=1e-9} ;# op tolerances the 0.025-point trim window needs
     variable bias_vectors    {i(vib1) i(vib2) i(vibc1) i(vibc2) i(vdd) v(vcn) v(vref) v(vcp) v(vdd)}
-    variable bias_nominal    16                                    ;# trim code of the op benches
     # Loads of the outputs: the CDTA's pfet reference diodes, w and l in um and the
     # devices in series
     variable bias_loads {
@@ -354,15 +353,15 @@ proc ::distil::bench::bias_run_deck {run name title circuit control outputs} {
     return [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
-# The op of RUN at code 16 with the nodesets, checked against the prediction PR:
+# The op of RUN at the nominal code with the nodesets, checked against the prediction PR:
 # the op dict of ::distil::measure::bias_op.
 proc ::distil::bench::bias_nominal_op {run name pr} {
     variable bias_vectors
-    variable bias_nominal
-    set circuit [bias_circuit $run "dc {vdd}" $bias_nominal]
+    set code $::distil::bias::nominal_code
+    set circuit [bias_circuit $run "dc {vdd}" $code]
     set seconds [bias_run_deck $run $name "operating point" $circuit [list op "wrdata $name.txt [join $bias_vectors]"] [list $name.txt]]
     set op [::distil::measure::bias_op [file join [dict get $run dir] $name.txt]]
-    ::distil::measure::check_bias_op $op [lindex [dict get $pr ib1] $bias_nominal] "the op at code $bias_nominal"
+    ::distil::measure::check_bias_op $op [lindex [dict get $pr ib1] $code] "the op at code $code"
     dict set op seconds $seconds
     return $op
 }
