@@ -5,8 +5,9 @@ lappend auto_path [file join $root lib]
 package require distil
 
 # Runs a testbench once at each crossing that the seven corners leave out: the slow
-# corner cold, the fast one hot at low supply, the skewed ones at both temperature
-# ends, and the passives of ss and ff swapped. Each run takes the bench's own script
+# corner at both temperature ends and at low supply, the fast one at both ends and
+# at either supply, the skewed ones at both temperature ends, and the passives of ss
+# and ff swapped. Each run takes the bench's own script
 # with its corner's header changed, as signoff hands a header to a bench, and the
 # figures of all runs are printed as one Markdown table.
 #   tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--only NAME?
@@ -16,6 +17,7 @@ namespace eval ::crossings {
     variable table {
         ss_cold       {ss -40 {} {}}
         ss_cold_low   {ss -40 3.0 {}}
+        ss_hot        {ss 125 {} {}}
         ss_hot_low    {ss 125 3.0 {}}
         ff_hot_low    {ff 125 3.0 {}}
         ff_hot_high   {ff 125 3.6 {}}

@@ -210,7 +210,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - The core's op can latch with z2 near vss.
      - high
      - A false op starts again from a supply ramp.
-     - tests/core.test, core-restart-seed-15.
+     - tests/core.test, core-restart-seed-56.
      - answered
    * - N2
      - The kit's models break with narrow fingers at L = 20 um.

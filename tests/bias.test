@@ -208,12 +208,12 @@ test bias-op-real {the op at tt passes the check, at 1.024 times a prediction of
 
 test bias-op-far-node {an op with vcn at 0.41 V is a false solution} -body {
     distil::measure::check_bias_op [distil::measure::bias_op [file join $::cases op_far_node.txt]] 1.2723e-7
-} -returnCodes error -result {measure: the operating point is a false solution: v(vcn) = 0.41 V, more than 0.5 V off 1.85 V}
+} -returnCodes error -result {measure: the operating point is a false solution: v(vcn) = 0.41 V, more than 0.5 V off 1.98 V}
 
 test bias-op-node-edges {a bias node 0.5001 V off fails, 0.4999 V off passes, on either side} -body {
     set op [distil::measure::bias_op [file join $::cases op_tt.txt]]
     set out {}
-    foreach {node v} {vref 2.0001 vref 1.9999 vcp 1.0999 vcp 1.1001} {
+    foreach {node v} {vref 1.7401 vref 1.7399 vcp 1.0999 vcp 1.1001} {
         set o $op; dict set o $node $v
         lappend out [catch {distil::measure::check_bias_op $o 1.3e-7}]
     }
@@ -315,16 +315,16 @@ test bias-circuit-code {at code 16 only trim bit 4 follows the supply} -body {
 test bias-circuit-loads {ib1 sinks from two series pfet diodes, gates on the load node, through its ammeter} -body {
     set lines [distil::bench::bias_circuit [run_of [file join $::root cells bias.spice]] "dc {vdd}" 16]
     concat [lsearch -all -inline -glob $lines xload_ib1_*] [lsearch -all -inline -glob $lines "vib1 *"]
-} -result {{xload_ib1_1 load_ib1_1 load_ib1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 nf=1 m=1} {xload_ib1_2 load_ib1 load_ib1 load_ib1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 nf=1 m=1} {vib1 load_ib1 ib1 dc 0}}
+} -result {{xload_ib1_1 load_ib1_1 load_ib1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 m=1} {xload_ib1_2 load_ib1 load_ib1 load_ib1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 m=1} {vib1 load_ib1 ib1 dc 0}}
 
 test bias-circuit-nodeset {the op starts at the real solution's bias nodes} -body {
     lsearch -inline -glob [distil::bench::bias_circuit [run_of [file join $::root cells bias.spice]] "dc {vdd}" 16] .nodeset*
-} -result {.nodeset v(vcn)=1.85 v(vref)=1.5 v(vcp)=1.6}
+} -result {.nodeset v(vcn)=1.98 v(vref)=1.24 v(vcp)=1.6}
 
 test bias-circuit-nodeset-supply {vcp's nodeset counts down from the supply} -body {
     set run [dict replace [run_of [file join $::root cells bias.spice]] vdd 3.0]
     lsearch -inline -glob [distil::bench::bias_circuit $run "dc {vdd}" 16] .nodeset*
-} -result {.nodeset v(vcn)=1.85 v(vref)=1.5 v(vcp)=1.3}
+} -result {.nodeset v(vcn)=1.98 v(vref)=1.24 v(vcp)=1.3}
 
 # vcp follows the supply: 1.08 V is real at 3.0 V and 125 C (ff), and 0.52 V below
 # its place at 3.3 V

@@ -41,7 +41,7 @@ test layout-bias-magic {the default sizing draws DRC clean with its 14 ports lab
     foreach {- n} [regexp -all -inline -line {^rlabel metal2 .* (\S+)$} $mag] { lappend names $n }
     set f [open [file join $dir bias.lef]]; set lef [read $f]; close $f
     list $status [llength $names] [regexp -all -line {^\s*PIN \S+$} $lef] \
-        [regexp {Magic DRC 0 error areas} $out] [regexp {44 groups in 15 bands, 77 dummies} $out] \
+        [regexp {Magic DRC 0 error areas} $out] [regexp {49 groups in 17 bands, 77 dummies} $out] \
         [file exists [file join $dir bias.gds]]
 } -result {0 14 14 1 1 1}
 

@@ -123,6 +123,12 @@ test biquad-op-latched {the core's latched state, z2 near vss, is false} -body {
     distil::biquad::op_fault $a 16 0.8354 3.3 1.5
 } -result {v(z2) = 0.1371 V, more than 0.1 V off vref (1.499 V)}
 
+test biquad-op-false-ss-hot {the false op that the extracted biquad once solved to at ss, 125 C, 3.3 V, code 16, z2 at 0.19 V and CDTA1's sn2 at 1.87 MV, is false on both counts} -body {
+    set a [sound_op]; dict set a vref 1.3104; dict set a z1 1.3121; dict set a z2 0.1903
+    list [distil::biquad::op_fault $a 16 0.8354 3.3 1.24] \
+        [distil::biquad::rail_fault {xdut.z1 1.3121 xdut.z2 0.1903 xdut.xcdta1.sn2 1.87e6} 3.3]
+} -result {{v(z2) = 0.1903 V, more than 0.1 V off vref (1.31 V)} {v(xdut.xcdta1.sn2) = 1.87e+06 V, outside the supply}}
+
 test biquad-op-vref {the bias's false state, vref at 0.589 V, is false} -body {
     set a [sound_op]; dict set a vref 0.589; dict set a z1 0.610
     distil::biquad::op_fault $a 16 0.8354 3.3 1.5
@@ -302,6 +308,34 @@ test biquad-nominal-decks {the tune, mc and power-up testbenches start at code 1
     join $out \n
 } -result [join [lrepeat 3 {1 1 {* trim code 16, io1 and io2 held at 1 V; alterparam and reset move both} {.param trim_bit4=1 trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0 hold_v=1}}] \n]
 
+test biquad-ramp-deck {a supply ramp starts from every node at 0 V, with no op at 0 V supply} -body {
+    set path $::env(PATH)
+    set ::env(PATH) $::nosim:$path
+    set rc [catch {distil::biquad::ramp [fake_run] ramp_deck 16 10e-6 1.0} msg]
+    set ::env(PATH) $path
+    set lines [split [distil::util::read [file join $::dir ramp_deck.sp]] \n]
+    list $rc [lsearch -inline -glob $lines "tran *"]
+} -result {1 {tran 1e-07 0.00101 0.001009 1e-06 uic}}
+
+# The header of ss at 125 C and 3.3 V, where the extracted biquad once solved to a
+# false op at code 16
+proc ss_hot_header {corner} {
+    regsub -line {^\.temp .*$} [::distil::corners::header $corner] {.temp 125}
+}
+
+test biquad-ss-hot-start {at ss, 125 C, 3.3 V the op search reaches a sound op at code 16, z2 at vref} -body {
+    puts "biquad.test: op at code 16, ss, 125 C, 3.3 V"
+    set run [distil::biquad::setup biquad_ac [list --corner ss --dir [file join $::dir ss_hot]] {} ss_hot_header]
+    set start [distil::biquad::start $run 16]
+    if {[dict get $start from] eq "op"} {
+        set op [distil::biquad::read_op [file join $::dir ss_hot start_op.txt]]
+        set z2 [dict get $op z2]; set vref [dict get $op vref]
+    } else {
+        set z2 [dict get $start nodeset xdut.z2]; set vref [dict get $start nodeset xdut.vref]
+    }
+    list [expr {abs($z2 - $vref) < 0.1}] [expr {$vref > 1.0}]
+} -result {1 1}
+
 test biquad-mc-seed {a seed that is no count stops the mc bench} -body {
     set rc [catch {exec [info nameofexecutable] [file join $::root benches biquad_mc.tcl] --corner tt --seed 0 \
         --dir [file join $::dir mc_bad]} msg]
@@ -327,8 +361,20 @@ test biquad-headroom-triode {the start-up, a bit inverter and a trim switch in e
     } { distil::biquad::triode_device $f }
 } -result {1 1 1 1 1 0 0}
 
-test biquad-headroom-no-cells {a netlist whose biquad holds no cell stops with one line} -body {
+test biquad-headroom-flat {a flat netlist's transistors by their own names, with the bias instance's prefix on the nets} -body {
+    distil::biquad::fets [file join $::testdir cases biquad headroom_flat.spice]
+} -result {{x1 sky130_fd_pr__pfet_g5v0d10v5} {x2 sky130_fd_pr__pfet_g5v0d10v5} {x3 sky130_fd_pr__pfet_g5v0d10v5} {x8 sky130_fd_pr__nfet_g5v0d10v5}}
+
+test biquad-headroom-triode-flat {the flat nets of the start-up and a trim switch run in triode; a cell's net of the same stem does not} -body {
+    lmap f {
+        {d xbias_gp g xbias_su s vss}
+        {d xbias_dac g xbias_tn0 s xbias_us7}
+        {d xcdta1_su g xcdta1_ib s vss}
+    } { distil::biquad::triode_device $f }
+} -result {1 1 0}
+
+test biquad-headroom-no-cells {a netlist whose biquad holds neither a cell nor a transistor stops with one line} -body {
     distil::biquad::fets [file join $::testdir cases margins stack.spice]
-} -returnCodes error -match glob -result {biquad: netlist * has no cdta or bias instance in .subckt biquad}
+} -returnCodes error -match glob -result {measure: netlist * has no transistor in .subckt biquad}
 
 cleanupTests

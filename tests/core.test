@@ -300,13 +300,14 @@ test core-ideal {the core at tt matches the ideal biquad of the cell's measured 
         [near [dict get $core lp_dc_gain_db] [dict get $ideal lp_gain_db] 1.0]
 } -result {1 1 1 1}
 
-# Seed 15 of the mismatch samples puts the op into the core's false DC solution (z2
+# Seed 56 of the mismatch samples puts the op into the core's false DC solution (z2
 # near vss); the bench must start it again from a supply ramp and measure the
-# filter, not the latched state.
-puts "core.test: mismatch seed 15, restarted from a supply ramp"
-test core-restart-seed-15 {a latched op is started again from a supply ramp and gives the filter's figures} -body {
-    set out [exec [info nameofexecutable] [file join $::root benches mc.tcl] --corner tt --seed 15 --dir [file join $::dir mc15]]
-    set text [::distil::util::read [file join $::dir mc15 mc.figures]]
+# filter, not the latched state. Of seeds 1 to 80 only 56 latches with the tail
+# at 1.68 um; seed 15 did with the tail at 0.84 um.
+puts "core.test: mismatch seed 56, restarted from a supply ramp"
+test core-restart-seed-56 {a latched op is started again from a supply ramp and gives the filter's figures} -body {
+    set out [exec [info nameofexecutable] [file join $::root benches mc.tcl] --corner tt --seed 56 --dir [file join $::dir mc56]]
+    set text [::distil::util::read [file join $::dir mc56 mc.figures]]
     regexp -line {^q = (\S+)$} $out -> q
     list [string match "*false DC solution*" $text] [expr {abs($q - 1.0) < 0.08}]
 } -result {1 1}

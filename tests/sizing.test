@@ -12,9 +12,9 @@ proc close_to {a b {rel 1e-9}} { expr {abs($a - $b) <= $rel * abs($b)} }
 # The golden values below follow from these; a change to one of them is a change of
 # design and must show here first.
 set ::constants {
-    vref 1.5   vcn 1.85   vcp 1.6   kb 8   kc 8   kr 8   outputs {xp1 xp2 xm}
+    vref 1.24   vcn 1.98   vcp 1.57   kb 8   kc 8   kr 8   outputs {xp1 xp2 xm}
     pair_l 1.0   pair_doubling 0.98   pair_finger_w 10.0
-    tail_w 0.84   tail_l 20.0   source_w 0.42   source_l 8.0
+    tail_w 1.68   tail_l 20.0   source_w 0.42   source_l 8.0
     gate_w 4.0   gate_l 1.0   cascode_w 2.0   cascode_l 1.0
     n_mirror_w 0.5   n_mirror_l 2.0   x_mirror_w 1.0   x_mirror_l 2.0
     res_w 0.69   res_mismatch 4.64e-2
@@ -52,17 +52,17 @@ test sizing-golden {one sizing of the reference chip: pair, currents, drops, res
         [dict get $r drop_n_v] [dict get $r drop_x_v] \
         [dict get $r devices rn2 l] [dict get $r devices rda l] \
         [sig4 [expr {[dict get $r gm_pred_s tt] * 1e6}]] [sig4 [dict get $r gmid_pair]]
-} -result {34.64 4 1.018 0.4 0.3 0.15 237.75 93.43 9.955 19.65}
+} -result {34.64 4 1.018 0.4 0.3 0.15 237.75 93.43 9.978 19.65}
 
 test sizing-golden-ports {the result's ports, bias voltages and port currents} -body {
     set r $::r
     list [dict get $r ports] [dict get $r vref_v] [dict get $r vcn_v] [dict get $r vcp_v] \
         [sig4 [expr {[dict get $r ib_port_a] * 1e6}]] [sig4 [expr {[dict get $r ibc_port_a] * 1e6}]]
-} -result {{p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss} 1.5 1.85 1.6 0.1272 0.05}
+} -result {{p n z xp1 xp2 xm ib ibc vcn vcp vref vdd vss} 1.24 1.98 1.57 0.1272 0.05}
 
 test sizing-golden-gm {the predicted gm at every corner, uS} -body {
     dict map {c g} [dict get $::r gm_pred_s] { sig4 [expr {$g * 1e6}] }
-} -result {tt 9.955 ss 9.958 ff 9.951 sf 9.94 fs 9.971 tt_cold 12.46 tt_hot 7.626}
+} -result {tt 9.978 ss 9.978 ff 9.975 sf 9.958 fs 9.998 tt_cold 12.48 tt_hot 7.646}
 
 test sizing-golden-lag {the loop lag at every corner, deg} -body {
     dict map {c v} [dict get $::r budget_tables phase loop_deg] { sig4 $v }
@@ -72,7 +72,7 @@ test sizing-golden-lag {the loop lag at every corner, deg} -body {
 # the picked devices' own operating points (opcheck.test), and reports those.
 test sizing-golden-checked {the loop lag and sigma(f0) on the devices' own operating points} -body {
     list [sig4 [lindex [dict get $::r budget phase worst_loop] 1]] [sig4 [expr {100 * [dict get $::r budget mismatch f0_sigma_cells]}]]
-} -result {4.282 0.7495}
+} -result {4.282 0.7636}
 
 test sizing-golden-budgets {supply, loop budget and mismatch of the reference sizing} -body {
     set b [dict get $::r budget_tables]
@@ -80,7 +80,7 @@ test sizing-golden-budgets {supply, loop budget and mismatch of the reference si
         [sig4 [expr {[lindex [dict get $b supply biquad_worst] 1] * 1e6}]] \
         [sig4 [dict get $::r budget phase loop_budget_deg]] \
         [dict map {k v} [dict get $b mismatch] { sig4 [expr {$v * 100}] }]
-} -result {4.481 tt_hot 14.54 6.231 {alpha_n_sigma 0.5971 alpha_p_sigma 0 x_copy_sigma 0.5245 tail_sigma 0.814 gm_sigma 0.9683 f0_sigma_cells 0.747}}
+} -result {4.481 tt_hot 14.54 6.231 {alpha_n_sigma 0.5971 alpha_p_sigma 0 x_copy_sigma 0.5245 tail_sigma 0.8397 gm_sigma 0.9901 f0_sigma_cells 0.7611}}
 
 # ---- every device against the design table ------------------------------------------
 # name (NAME_* for units), count, kind, d g s b (r0 r1 b of a resistor), W, L, nf.
@@ -102,12 +102,12 @@ set ::cdu_table {
     mn3     1  nfet {n3 gn sn3 vss}    0.5  2.0  1
     rn3     1  res  {sn3 vss vss}      0.69 RN   -
     mn3c    1  nfet {z vcn n3 vss}     4.0  1.0  1
-    mrb1    1  pfet {ibm ib vdd vdd}   0.84 20.0 1
-    mrb2    1  pfet {ib ib ibm vdd}    0.84 20.0 1
+    mrb1    1  pfet {ibm ib vdd vdd}   1.68 20.0 1
+    mrb2    1  pfet {ib ib ibm vdd}    1.68 20.0 1
 }
 set ::x_table {
-    mt1X_*  8  pfet {tX_I ib vdd vdd}  0.84 20.0 1
-    mt2X_*  8  pfet {csX ib tX_I vdd}  0.84 20.0 1
+    mt1X_*  8  pfet {tX_I ib vdd vdd}  1.68 20.0 1
+    mt2X_*  8  pfet {csX ib tX_I vdd}  1.68 20.0 1
     m1X     1  pfet {dX G1 csX csX}    PAIR 1.0  NF
     m2X     1  pfet {OUT G2 csX csX}   PAIR 1.0  NF
     mdX     1  nfet {dX dX sdX vss}    1.0  2.0  1

@@ -23,7 +23,7 @@ namespace eval ::distil::bias {
         level_w 1.0 level_l 4.0 follower_w 4.0 follower_l 1.0
         vref_res_w 0.69 vref_res_l 368.0 vref_res_segments 4
         vcp_sink_w 2.5 vcp_sink_l 16.0 vcp_w 0.42 vcp_l 16.0 vcp_stack 4
-        pullup_w 0.42 pullup_l 20.0 pullup_stack 2 chain_diodes 3
+        pullup_w 0.42 pullup_l 20.0 pullup_stack 8 chain_diodes 2
         sense_w 1.0 sense_l 8.0 kick_w 1.0 kick_l 1.0
     }
     variable out_units  8          ;# distribution units of the larger output
@@ -98,9 +98,13 @@ proc ::distil::bias::devices {p} {
         stack devices mc4_$i $unit_stack pfet gn gp vdd vdd $unit_w $unit_l
     }
 
-    # Draw the start-up. A chain of pfet diodes, each in its own well, splits the
-    # supply and sets a few nA in the pull-up, which holds the sense node high and the
-    # kick device on until the core's nfet gate rises.
+    # Draw the start-up. A chain of two long pfet diodes, each in its own well,
+    # splits the supply and sets the pull-up's current, which holds the sense node
+    # high and the kick device on until the core's nfet gate rises. At half the
+    # supply the diodes run above threshold, so at the operating point the sense
+    # carries 2.5 to 11 times the pull-up's current over corners, temperature and
+    # supply. The kick then fires again whenever the core runs below a tenth of its
+    # current, as when the core's gate keeps its charge through a supply dip.
     set top vdd
     for {set i 1} {$i <= $chain_diodes} {incr i} {
         set bottom [expr {$i == $chain_diodes ? "vss" : "sc$i"}]
