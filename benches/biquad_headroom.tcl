@@ -20,7 +20,7 @@ proc main {argv} {
 
     # Read the transistors of each cell
     set netlist [lindex [dict get $run netlists] end]
-    set fets [::distil::biquad::fets $netlist]
+    set fets [::distil::biquad::fets $netlist [dict get $r codes [lindex $codes 0] state]]
 
     # Save every transistor's margin at each code
     set figures {}

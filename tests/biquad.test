@@ -347,7 +347,7 @@ puts "biquad.test: headroom"
 
 test biquad-headroom-fets {each cell's transistors under its instance, stack followers and triode devices left out} -body {
     distil::biquad::fets [file join $::testdir cases biquad headroom.spice]
-} -result {{xcdta1.xt2 sky130_fd_pr__pfet_g5v0d10v5} {xcdta1.xm1 sky130_fd_pr__pfet_g5v0d10v5} {xcdta2.xt2 sky130_fd_pr__pfet_g5v0d10v5} {xcdta2.xm1 sky130_fd_pr__pfet_g5v0d10v5} {xbias.xmu1_a sky130_fd_pr__pfet_g5v0d10v5} {xbias.xmd1_1_a sky130_fd_pr__nfet_g5v0d10v5}}
+} -result {{xcdta1.xt2 sky130_fd_pr__pfet_g5v0d10v5 xcdta1} {xcdta1.xm1 sky130_fd_pr__pfet_g5v0d10v5 xcdta1} {xcdta2.xt2 sky130_fd_pr__pfet_g5v0d10v5 xcdta2} {xcdta2.xm1 sky130_fd_pr__pfet_g5v0d10v5 xcdta2} {xbias.xmu1_a sky130_fd_pr__pfet_g5v0d10v5 xbias} {xbias.xmd1_1_a sky130_fd_pr__nfet_g5v0d10v5 xbias}}
 
 test biquad-headroom-triode {the start-up, a bit inverter and a trim switch in either sense run in triode by design; a trim unit does not} -body {
     lmap f {
@@ -361,9 +361,9 @@ test biquad-headroom-triode {the start-up, a bit inverter and a trim switch in e
     } { distil::biquad::triode_device $f }
 } -result {1 1 1 1 1 0 0}
 
-test biquad-headroom-flat {a flat netlist's transistors by their own names, with the bias instance's prefix on the nets} -body {
+test biquad-headroom-flat {a flat netlist's transistors by their own names, in the bias generator where a net carries its prefix} -body {
     distil::biquad::fets [file join $::testdir cases biquad headroom_flat.spice]
-} -result {{x1 sky130_fd_pr__pfet_g5v0d10v5} {x2 sky130_fd_pr__pfet_g5v0d10v5} {x3 sky130_fd_pr__pfet_g5v0d10v5} {x8 sky130_fd_pr__nfet_g5v0d10v5}}
+} -result {{x1 sky130_fd_pr__pfet_g5v0d10v5 xcdta} {x2 sky130_fd_pr__pfet_g5v0d10v5 xcdta} {x3 sky130_fd_pr__pfet_g5v0d10v5 xbias} {x8 sky130_fd_pr__nfet_g5v0d10v5 xbias}}
 
 test biquad-headroom-triode-flat {the flat nets of the start-up and a trim switch run in triode; a cell's net of the same stem does not} -body {
     lmap f {

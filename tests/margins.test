@@ -55,6 +55,32 @@ test margins-stacks-5 {the stack between signal nets alone, as the netlist write
     distil::measure::stack_followers [dict remove $fets xa3 xb3 xc3] {o g a b vc vdd vss}
 } -result {xp2}
 
+# An extraction writes the sink's lower device with its drain on the outer net, so
+# both outer nets read as drains; the nets' voltages orient the stack.
+proc written_both_ways {} {
+    set fets [distil::measure::netlist_fets [file join $::cases long.spice] long]
+    set fets [dict remove $fets xa3 xb3 xc3 xk]
+    dict set fets xp2 [dict merge [dict get $fets xp2] {d b s t1}]
+    return $fets
+}
+
+test margins-stacks-6 {a pfet stack written with both outer nets as drains: the lower net is the drain end, in both orders} -body {
+    list [distil::measure::stack_followers [written_both_ways] {o g a b vc vdd vss} {vdd vss} {a 2.1 b 1.2}] \
+         [distil::measure::stack_followers [written_both_ways] {o g a b vc vdd vss} {vdd vss} {a 1.2 b 2.1}]
+} -result {xp1 xp2}
+
+test margins-stacks-7 {an nfet stack written with both outer nets as drains: the higher net is the drain end, in both orders} -body {
+    set fets {}
+    dict set fets xm1 {d gp g gn s t b vss model sky130_fd_pr__nfet_g5v0d10v5}
+    dict set fets xm2 {d sr g gn s t b vss model sky130_fd_pr__nfet_g5v0d10v5}
+    list [distil::measure::stack_followers $fets {gp sr vdd vss} {vdd vss} {gp 1.9 sr 0.13}] \
+         [distil::measure::stack_followers $fets {gp sr vdd vss} {vdd vss} {gp 0.13 sr 1.9}]
+} -result {xm2 xm1}
+
+test margins-stacks-8 {a voltage that is no number stops} -body {
+    distil::measure::stack_followers [written_both_ways] {o g a b vc vdd vss} {vdd vss} {a 2.1V b 1.2}
+} -returnCodes error -result {measure: net a holds '2.1V', not a voltage}
+
 # The least margin of rows {device margin_mv vds vdsat id}, one group at a time
 test margins-group-1 {the least margin of a group, least last and least first} -body {
     set rows {{xcdta1.xa 120.0 0.3 0.18 1e-7} {xbias.xk 90.0 0.2 0.11 1e-7} {xcdta2.xb 101.5 0.3 0.2 1e-7}}

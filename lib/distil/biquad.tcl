@@ -610,10 +610,16 @@ proc ::distil::biquad::triode_device {f} {
 }
 
 # The transistors of the biquad's cells in NETLIST whose saturation counts, as a list
-# of {path model}: path is the instance below the bench's xdut, for example
-# xcdta1.xmt2a_1, or the transistor itself in a flat netlist. The devices below a stack's drain end and the bias generator's
+# of {path model cell}: path is the instance below the bench's xdut, for example
+# xcdta1.xmt2a_1, or the transistor itself in a flat netlist, and cell the cell's
+# instance. A flat netlist's transistor belongs to the bias generator when one of its
+# nets carries the bias instance's name, and to a CDTA otherwise (cell xcdta), since
+# some of a CDTA's transistors touch only the biquad's own nets. STATE, the node
+# voltages of an operating point (xdut.NET -> V), orients the stacks of a flat
+# netlist, whose drains and sources the extraction writes in either order. The
+# devices below a stack's drain end and the bias generator's
 # triode devices (see triode_device) are left out.
-proc ::distil::biquad::fets {netlist} {
+proc ::distil::biquad::fets {netlist {state {}}} {
     set lines [::distil::util::netlist_lines [::distil::util::read $netlist]]
     set cells {}
     set inside 0
@@ -630,10 +636,16 @@ proc ::distil::biquad::fets {netlist} {
     # Read a flat netlist, as the extraction writes it
     if {![llength $cells]} {
         set f [::distil::measure::netlist_fets $netlist biquad]
-        set skip [::distil::measure::stack_followers $f [::distil::bench::subckt_ports $netlist biquad]]
+        set voltages {}
+        dict for {node v} $state {
+            if {[regexp {^(?:xdut\.)?([^.]+)$} $node -> net]} { dict set voltages $net $v }
+        }
+        set skip [::distil::measure::stack_followers $f [::distil::bench::subckt_ports $netlist biquad] {vdd vss} $voltages]
         dict for {name d} $f {
             if {$name in $skip || [triode_device $d]} continue
-            lappend out [list $name [dict get $d model]]
+            set cell xcdta
+            foreach t {d g s} { if {[string match xbias_* [dict get $d $t]]} { set cell xbias } }
+            lappend out [list $name [dict get $d model] $cell]
         }
         return $out
     }
@@ -645,7 +657,7 @@ proc ::distil::biquad::fets {netlist} {
         dict for {name d} $f {
             if {$name in $skip} continue
             if {$cell eq "bias" && [triode_device $d]} continue
-            lappend out [list $inst.$name [dict get $d model]]
+            lappend out [list $inst.$name [dict get $d model] $inst]
         }
     }
     return $out
@@ -653,8 +665,9 @@ proc ::distil::biquad::fets {netlist} {
 
 # VDS, VDSAT and the drain current of each transistor of FETS (see fets) in the
 # operating point at CODE, solved from the node voltages STATE with io1 and io2 held
-# at HOLD_V, as a list of rows {path margin_mv vds vdsat id} with |VDS| - |VDSAT| in
-# mV. A transistor that carries under 1 nA is off and left out.
+# at HOLD_V, as a list of rows {device margin_mv vds vdsat id} with |VDS| - |VDSAT| in
+# mV. device is the path, or cell:path in a flat netlist, for example xbias:x412. A
+# transistor that carries under 1 nA is off and left out.
 proc ::distil::biquad::margins {run code state hold_v fets} {
     variable margin_chunk
     set name margins_$code
@@ -695,7 +708,9 @@ proc ::distil::biquad::margins {run code state hold_v fets} {
         }
         incr k
         if {$id < 1e-9} continue
-        lappend rows [list [lindex $fet 0] [expr {1e3 * ($vds - $vdsat)}] $vds $vdsat $id]
+        lassign $fet path model cell
+        set label [expr {[string match $cell* $path] ? $path : "$cell:$path"}]
+        lappend rows [list $label [expr {1e3 * ($vds - $vdsat)}] $vds $vdsat $id]
     }
     return $rows
 }

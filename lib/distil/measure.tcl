@@ -579,9 +579,11 @@ proc ::distil::measure::netlist_fets {path cell} {
 # The devices of series stacks other than the one at the stack's drain end, which
 # run in triode by design: a net with two channel ends, no gate and no port joins two
 # devices of one gate. A stack saturates when its drain-end device does. Of a
-# stack's two outer nets, a supply rail is the source end; where neither is, the
-# drain end is the outer net that the netlist writes as a drain.
-proc ::distil::measure::stack_followers {fets ports {rails {vdd vss}}} {
+# stack's two outer nets, a supply rail is the source end. Where neither is, the
+# drain end is the higher of the two in VOLTAGES (net -> V) for nfets and the lower
+# for pfets, or without both voltages the outer net that the netlist writes as a
+# drain. An extraction writes a device's drain and source in either order.
+proc ::distil::measure::stack_followers {fets ports {rails {vdd vss}} {voltages {}}} {
     set ends {}; set gates {}
     dict for {name f} $fets {
         foreach t {d s} { dict lappend ends [dict get $f $t] $name }
@@ -621,6 +623,16 @@ proc ::distil::measure::stack_followers {fets ports {rails {vdd vss}}} {
         set railed [lmap o $outer { if {[lindex $o 2] in $rails} { set o } else continue }]
         if {[llength $railed] == 1} {
             foreach o $outer { if {$o ne [lindex $railed 0]} { set drain [lindex $o 0] } }
+        } elseif {[llength $outer] == 2 && [dict exists $voltages [lindex $outer 0 2]] \
+                && [dict exists $voltages [lindex $outer 1 2]]} {
+            lassign $outer a b
+            foreach o $outer {
+                set v [dict get $voltages [lindex $o 2]]
+                if {![is_number $v]} { error "measure: net [lindex $o 2] holds '$v', not a voltage" }
+            }
+            set a_high [expr {[dict get $voltages [lindex $a 2]] > [dict get $voltages [lindex $b 2]]}]
+            set nfet [string match *nfet* [dict get $fets [lindex $a 0] model]]
+            set drain [lindex [expr {$a_high == $nfet ? $a : $b}] 0]
         } else {
             foreach o $outer { if {[lindex $o 1] eq "d"} { set drain [lindex $o 0] } }
         }

@@ -16,9 +16,9 @@ signoff/bias.toml.
 | `trim[4]` to `trim[0]` | input | the trim code, static, each bit at vdd (1) or vss (0) |
 | `ib1`, `ib2` | output, sinking | the trimmed current of each CDTA's ib port, 0.1411 uA at code 16 and tt for the reference chip |
 | `ibc1`, `ibc2` | output, sinking | each CDTA's ibc port, 0.05 uA, from the core |
-| `vcn` | output | the gates of the cells' nfet common-gate input, follower and cascode, 1.85 V at tt |
+| `vcn` | output | the gates of the cells' nfet common-gate input, follower and cascode, 1.98 V at tt |
 | `vcp` | output | the gates of the cells' pfet cascodes, 1.6 V at tt (1.7 V below vdd) |
-| `vref` | output | the pairs' reference input, 1.5 V at tt |
+| `vref` | output | the pairs' reference input, 1.24 V at tt |
 | `vdd`, `vss` | supply | 3.3 V and ground |
 
 The outputs sink current from the cells' pfet reference diodes, so a testbench loads
@@ -34,12 +34,17 @@ gives I = n UT ln(16) / R. The gm of a device at a fixed current density then tr
 holds within a few % from -40 C to 125 C at one code. mc2's body sits on vss, so it
 sees VSB = I R and the prediction looks it up on the tables' body axis.
 
-The start-up conducts at DC until the core runs. A chain of three pfet diodes, each
-in its own well, splits the supply and sets a few nA in a pull-up that holds a sense
-node high. While the core's nfet gate gn is low, the sense node keeps the kick device
-msk on, which pulls the pfet gates down and starts the core. Once gn rises, the sense
-device mss (1/8 um) pulls the node low and the kick lets go. The core starts 10 to 15
-us into a 10 us supply ramp at the seven corners.
+The start-up conducts at DC until the core runs. A chain of two pfet diodes, each a
+stack of eight 0.42/20 um devices in its own well, splits the supply in half and sets
+8 to 35 nA in a pull-up of the same stack that holds a sense node high. While the
+core's nfet gate gn is low, the sense node keeps the kick device msk on, which pulls
+the pfet gates down and starts the core. Once gn rises, the sense device mss (1/8 um)
+pulls the node low and the kick lets go. At half the supply the chain's diodes run
+above threshold, so at the operating point the sense carries 2.5 to 11 times the
+pull-up's current over the corners, -40 to 125 C and 3.0 to 3.6 V. The kick therefore
+fires again whenever the core runs below about a tenth of its current, for example
+when gn keeps its charge through a supply dip. The core starts 7 to 8 us into a 10 us
+supply ramp at the seven corners, and 7 to 30 us after the supply returns from a dip.
 
 The trim takes its half units from the pfet mirror's gate. IB = I_half (31 + 2 code),
 so code 0 gives 31/63 = 0.492 of code 16, each step 2/63 = 3.17 % and the full scale
@@ -50,11 +55,25 @@ inverter. mc3 and mc4 are 32 of the same cells, so every ratio is a count of uni
 
 The trimmed current enters an nfet diode of stacks of three 0.84/16 um devices (29
 for the reference chip), and each output copies it through 8 stacks under a cascode
-on vcn. The ibc sinks copy
-the core's nfet diode. vcn and vref are long nfet diode stacks (14 and 6 devices of
-0.42/20 um) fed from copies of the pfet mirror; in strong inversion they move with
-temperature less than a pair of weak diodes did and in the sense the cells want. vcp
-is a stack of four 0.42/16 um pfet diodes over an nfet copy, so it follows vdd.
+on vcn. The ibc sinks copy the core's nfet diode.
+
+vcn and vref are each fed by 32 copies of the pfet mirror's unit. vcn is a replica of
+the cells' n input: a copy of the follower mng (4/1 um) as a diode over a 1/4 um level
+diode. vcn then follows the follower's VGS over temperature and corner, so the n input
+keeps its VDS where a plain diode stack let it fall into triode at tt_hot. vref is a
+drop across 368 um of res_xhigh_po (0.69 um wide, four segments) above a second level
+diode. The core's current through a resistor of the core's own kind is a PTAT drop that
+does not move with the resistor's corner, and it keeps vref, and with it the pairs'
+tails, clear of vdd at 125 C and 3.0 V. vcp is a stack of four 0.42/16 um pfet diodes
+over an nfet copy, so it follows vdd.
+
+| output | -40 C | 27 C | 125 C | spread over the corners at 27 C |
+|---|---|---|---|---|
+| vcn | 2.12 V | 1.98 V | 1.78 V | 1.82 to 2.14 V (sf to fs) |
+| vref | 1.21 V | 1.24 V | 1.28 V | 1.17 to 1.30 V (sf to fs) |
+
+The table gives the schematic's operating point at tt and 3.0 V, code 16. A supply of
+3.6 V raises vcn by 4 mV and vref by 9 mV.
 
 ## Sizing and prediction
 
@@ -110,28 +129,33 @@ currents. Run a bench outside sign-off with `tclsh benches/sweep.tcl --corner ss
 ## Results
 
 These figures come from `signoff run signoff/bias.toml` on the extracted layout at
-the seven corners, run by `.ci/run` on a clean clone of commit a56c68f on
-2026-12-24. It ends SIGNOFF PASS: drc, lvs, pex, lef, rebuilt, lock and all 10 spec
-rows pass, in 249 s.
+the seven corners, run on the tree of commit 604d2ba on 2026-12-24. It ends SIGNOFF
+PASS: drc, lvs, pex, lef, rebuilt, lock and all 10 spec rows pass, the spec in 358 s.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| ib_prediction_pct | 2.25 % | tt_hot | at most 5 % |
+| ib_prediction_pct | 2.23 % | tt_hot | at most 5 % |
 | trim_step_pct | 3.1728 % | ff | at most 3.2 % |
 | trim_min_step_pct | 3.170 % | tt_hot | at least 0 % |
 | trim_low_ratio | 0.4926 | tt_hot | at most 0.5 |
 | trim_full_scale_ratio | 1.5073 | tt_hot | at least 1.5 |
-| startup (10 us ramp) | 0.99997 | tt_cold | 0.98 to 1.02 |
+| startup (10 us ramp) | 1.0002 | ss | 0.98 to 1.02 |
 | startup_slow (own, 10 ms ramp) | 1.0000 | every corner | 0.98 to 1.02 |
-| startup_dip (own) | 0.9932 | sf | 0.98 to 1.02 |
-| ib_mismatch, 40 samples at tt | 1.185 % | tt | at most 1.5 % |
-| ib_match_3sigma_pct (stretch) | +2.48 % (low end -2.13 %) | tt | at most 3 % |
-| isupply_ua (stretch) | 2.217 uA | tt_hot | at most 3.5 uA |
+| startup_dip (own) | 1.0003 | sf | 0.98 to 1.02 |
+| ib_mismatch, 40 samples at tt | 1.060 % | tt | at most 1.5 % |
+| ib_match_3sigma_pct (stretch) | +1.81 % (low end -1.64 %) | tt | at most 3 % |
+| isupply_ua (stretch) | 2.759 uA | tt_hot | at most 3.5 uA |
 
-The layout is 447.08 um by 325.65 um (145,592 um2). Its extraction holds 15,498 fF
-of capacitance in all. On the extracted layout the prediction differs from ngspice
-by 0.81 % to 0.98 % at six corners and by 2.25 % at tt_hot. On the schematic it lies
-0.96 % to 1.22 % below ngspice.
+The layout is 642.66 um by 392.40 um (252,177 um2). The 64 copies that feed vcn and
+vref and their resistor made it 73 % larger than the generator with diode stacks.
+Its extraction holds 18,388 fF of capacitance in all. On the extracted layout the
+prediction differs from ngspice by 0.87 % to 1.15 % at six corners and by 2.23 % at
+tt_hot.
+
+The first run of this design, with a chain of three pfet diodes of two devices each,
+read 0.890 after the dip at sf. On the extracted layout gn kept 0.57 V through the
+dip and rose to 0.74 V with the supply, so the sense device held the kick off while
+the core crept up from 3 % of its current. The chain of two long diodes is the mend.
 
 ## Corner crossings
 

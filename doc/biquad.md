@@ -5,7 +5,8 @@ z2 (8 MIM units each), a 10 pF MIM capacitor on vref and the bias generator with
 its 5-bit trim. Its testbenches run the whole block, bias included, from its pins.
 They are Tcl commands that sign-off runs at every corner: `ac` finds the trim code
 that centres f0, `tune` checks that f0 doubles over the trim, `mc` takes f0 under
-mismatch and `powerup` brings the block up from a supply ramp.
+mismatch, `powerup` brings the block up from a supply ramp and `headroom` checks
+that every transistor stays in saturation.
 
 You will find the testbenches in `benches/biquad_*.tcl`, the circuit, the trim
 search and the operating point checks in `lib/distil/biquad.tcl`, the code window
@@ -39,6 +40,7 @@ that the last one left and falls into a false solution of the bias.
 | `tune` | `benches/biquad_tune.tcl` | f0_khz at code 16, f0_code0_khz at code 0, and f0_ratio |
 | `mc` | `benches/biquad_mc.tcl` | f0_khz, q and bp_peak_gain_db at code 16 for one mismatch sample |
 | `powerup` | `benches/biquad_powerup.tcl` | z_settle_err_mv, node_settle_err_mv, moved_nodes, restart_z_err_mv, restart_f0_change_pct, restart_q_change_pct, restart_gain_change_db, and f0, Q and the gains at code 16 |
+| `headroom` | `benches/biquad_headroom.tcl` | cdta_headroom_mv_code0, bias_headroom_mv_code0, cdta_headroom_mv_code31, bias_headroom_mv_code31 and headroom_mv, the least of them |
 
 `ac` asks the bias prediction for the corner's code and sweeps that code and the
 codes within three of it, clipped to 0 and 31. The best code is the one whose BP
@@ -49,9 +51,10 @@ runs from 100 Hz to 10 MHz at 200 points a decade, since f0/100 at code 0 lies
 near 600 Hz.
 
 `powerup` ramps the supply in 10 us and in 10 ms with the trim bits following it
-as at code 16, then lets the block settle for 1 ms. The 10 pF on vref charges
-through its diode stack in about 0.1 ms, so a shorter settling leaves vref short
-of its operating point. The end state is compared with the operating point node by
+as at code 16, then lets the block settle for 1 ms. Every node starts at 0 V, as
+on a chip before its supply comes up. The 10 pF on vref charges from the bias
+generator in about 0.1 ms, so a shorter settling leaves vref short of its operating
+point. The end state is compared with the operating point node by
 node, and a second deck solves the op again from that end state and repeats the AC
 sweep.
 
@@ -64,7 +67,7 @@ op and never report one that is false.
 |---|---|
 | the kit's `res_xhigh_po` passes a fixed current with an inner node near 1.2 MV, which leaves z1, z2 and the bias in place and the AC response garbage | a node more than 0.5 V outside the supply |
 | the core's loop latched, z2 near vss and CDTA1's follower gate at vdd | z1 or z2 more than 0.1 V off vref |
-| the bias in a second state, vref near 0.6 V | vref more than 0.25 V off its design value |
+| the bias in a second state, vref near 0.6 V | vref more than 0.3 V under its design value, or more than 0.5 V over it |
 | an op that did not converge | singular matrix, failed source stepping or a Newton step past the resistor model's power function in that analysis's part of the log |
 
 vref, vcn and vcp must also agree within 10 mV over the codes of a search, since
@@ -73,15 +76,28 @@ same header and so the same mismatch sample. First a 1 ms transient at that code
 starts from the op of the nearest sound code, so the block moves by one trim step
 as a chip would, and the op is solved from where it settles. If that fails too, the
 op is solved from the end of a 10 us supply ramp at that code. A code that is false
-again stops the testbench with one line. A ramp that ends with a node far outside
-the supply fell into the resistor model's false solution too; it runs again with
-half the time step, twice at most.
+again stops the testbench with one line. A ramp starts from every node at 0 V rather
+than from an op at 0 V supply, which on the extracted layout at tt solves to the
+resistor model's false solution with a degeneration node at 1.24 MV. A ramp that
+still ends with a node far outside the supply runs again with half the time step,
+twice at most.
 
 Newton's method fails now and then at one code even when its neighbours solve, and
 the ramp can end in the false solution at every step size. On the schematic at
 tt_cold codes 19, 21 and 22 needed the settling. In sign-off `ac` settled code 17 at
 tt and codes 15, 17 and 18 at tt_cold, and `tune` settled code 16 at ff from code 0
 and code 0 at tt_cold from code 16.
+
+## Headroom
+
+`headroom` solves the biquad's own operating point at codes 0 and 31 with the bias
+generator's vref, vcn and vcp, and reads VDS - VDSAT of every transistor from
+ngspice. A row holds the least of them at 100 mV. The devices below the drain end of
+a series stack run in triode by design and are left out, as are the bias
+generator's start-up, its trim switches and its bit inverters, which are known by
+their nets. A transistor that carries under 1 nA is off and left out too. The
+testbench reads the schematic netlist by cell and the flat extracted one by its
+devices, whose nets carry the bias instance's name in front.
 
 ## Running it
 
