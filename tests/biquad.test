@@ -365,13 +365,15 @@ test biquad-headroom-flat {a flat netlist's transistors by their own names, in t
     distil::biquad::fets [file join $::testdir cases biquad headroom_flat.spice]
 } -result {{x1 sky130_fd_pr__pfet_g5v0d10v5 xcdta} {x2 sky130_fd_pr__pfet_g5v0d10v5 xcdta} {x3 sky130_fd_pr__pfet_g5v0d10v5 xbias} {x8 sky130_fd_pr__nfet_g5v0d10v5 xbias}}
 
-test biquad-headroom-triode-flat {the flat nets of the start-up and a trim switch run in triode; a cell's net of the same stem does not} -body {
+test biquad-headroom-triode-flat {the flat nets of the start-up and a trim switch on an unnamed net run in triode; the dac diode and a cell's net of the same stem do not} -body {
     lmap f {
         {d xbias_gp g xbias_su s vss}
         {d xbias_dac g xbias_tn0 s xbias_us7}
+        {d net_71_615_n177_63 g vss s xbias_dac}
+        {d xbias_dac g xbias_dac s net_18_2_n40_5}
         {d xcdta1_su g xcdta1_ib s vss}
     } { distil::biquad::triode_device $f }
-} -result {1 1 0}
+} -result {1 1 1 0 0}
 
 test biquad-headroom-no-cells {a netlist whose biquad holds neither a cell nor a transistor stops with one line} -body {
     distil::biquad::fets [file join $::testdir cases margins stack.spice]

@@ -590,21 +590,22 @@ namespace eval ::distil::biquad {
     # in front in a flat netlist.
     variable startup_nets {{^(xbias_)?su$} {^(xbias_)?sc[0-9]+$}}  ;# any terminal here: the start-up
     variable bit_nets     {{^trim\[[0-9]+\]$}}                    ;# a gate here: a bit inverter
-    variable switch_nets  {{^(xbias_)?dac$} {^(xbias_)?us[0-9]+$}} ;# a channel from the first to the second: a trim switch
+    variable switch_net   {^(xbias_)?dac$}                         ;# a channel here, the gate elsewhere: a trim switch
     variable margin_chunk 50                  ;# transistors a wrdata file
 }
 
 # Whether the bias generator's transistor F (a dict of d g s) runs in triode or sits
-# off by design, by its nets: see startup_nets, bit_nets and switch_nets.
+# off by design, by its nets: see startup_nets, bit_nets and switch_net. A switch is
+# known by its end on dac alone, since the extraction leaves the half units' nets
+# unnamed.
 proc ::distil::biquad::triode_device {f} {
-    variable startup_nets; variable bit_nets; variable switch_nets
+    variable startup_nets; variable bit_nets; variable switch_net
     foreach t {d g s} {
         foreach p $startup_nets { if {[regexp $p [dict get $f $t]]} { return 1 } }
     }
     foreach p $bit_nets { if {[regexp $p [dict get $f g]]} { return 1 } }
-    lassign $switch_nets from to
-    foreach {a b} {d s s d} {
-        if {[regexp $from [dict get $f $a]] && [regexp $to [dict get $f $b]]} { return 1 }
+    if {![regexp $switch_net [dict get $f g]]} {
+        foreach t {d s} { if {[regexp $switch_net [dict get $f $t]]} { return 1 } }
     }
     return 0
 }
