@@ -10,7 +10,7 @@ package require distil
 # and ff swapped. Each run takes the bench's own script
 # with its corner's header changed, as signoff hands a header to a bench, and the
 # figures of all runs are printed as one Markdown table.
-#   tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--only NAME?
+#   tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--ramp fast|slow|dip? ?--only NAME?
 namespace eval ::crossings {
     # name -> base corner, temperature, supply and the resistors' and capacitors'
     # corner (low or high); an empty field keeps the base corner's own
@@ -38,7 +38,7 @@ namespace eval ::crossings {
 }
 
 proc ::crossings::usage {} {
-    return "usage: tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--only NAME?"
+    return "usage: tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--ramp fast|slow|dip? ?--only NAME?"
 }
 
 # The header of a crossing: its base corner's, with the temperature, the supply and
@@ -101,7 +101,7 @@ proc ::crossings::main {argv} {
     variable table; variable figures
     global root
     if {[llength $argv] % 2} { error [usage] }
-    set o [dict create --bench "" --netlist "" --codes "" --only ""]
+    set o [dict create --bench "" --netlist "" --codes "" --ramp "" --only ""]
     foreach {k v} $argv {
         if {![dict exists $o $k]} { error "crossings: unknown option $k; [usage]" }
         dict set o $k $v
@@ -118,6 +118,10 @@ proc ::crossings::main {argv} {
     if {[dict get $o --codes] ne ""} {
         if {$bench ne "biquad_ac"} { error "crossings: --codes is an option of biquad_ac" }
         lappend extra --codes [dict get $o --codes]
+    }
+    if {[dict get $o --ramp] ne ""} {
+        if {$bench ne "startup"} { error "crossings: --ramp is an option of startup" }
+        lappend extra --ramp [dict get $o --ramp]
     }
     set names [dict keys $table]
     if {[dict get $o --only] ne ""} {

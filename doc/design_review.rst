@@ -28,7 +28,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - The supply was budgeted at ss, not tt_hot, without the reference diodes.
      - high
      - The diodes are counted and the supply printed at every corner.
-     - Biquad sign-off: isupply_ua at most 14.27 uA.
+     - Biquad sign-off: isupply_ua at most 14.85 uA.
      - answered
    * - R3
      - No mismatch budget, with sigma(f0) of 3 to 4.6 % against 3 %.
@@ -78,13 +78,13 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - The first cell's mirrors put sigma(f0) near 9 %.
      - high
      - Second design: no mirror in ap, degenerated mirrors elsewhere.
-     - Biquad sign-off: f0_mismatch 1.35 %.
+     - Biquad sign-off: f0_mismatch 1.30 %.
      - answered
    * - R11
      - One vref biased both cascode types, and the pfet one fell into triode.
      - medium
      - Own vcn and vcp from the bias generator.
-     - Cell sign-off: vds_margin at least 119 mV.
+     - Cell sign-off: vds_margin at least 137 mV over the corners and crossings.
      - answered, see R18
    * - R12
      - Tables at W = 5 um put a narrow device's VSG 94 mV off.
@@ -102,7 +102,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - At power-up z can sit at a rail.
      - high
      - The ``powerup`` testbench ramps the supply in 10 us and 10 ms.
-     - Biquad sign-off: z1 and z2 within 0.0061 mV.
+     - Biquad sign-off: z1 and z2 within 0.0001 mV.
      - answered
    * - R15
      - The first cell's extracted loop lagged 12 deg, Q 1.26.
@@ -114,23 +114,22 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - CDTA1 drew 5.45 uA against the 5.0 uA row.
      - high
      - A budget of 0.96 x 5.0 uA a cell.
-     - Cell sign-off: isupply_ua at most 4.457 uA.
+     - Cell sign-off: isupply_ua at most 4.471 uA.
      - answered
    * - R17
      - The trim DAC's mismatch had half weight in f0.
      - medium
      - DAC and core at full weight.
-     - Bias sign-off: ib_mismatch 1.185 %.
+     - Bias sign-off: ib_mismatch 1.060 %.
      - answered
    * - R18
      - At ss, 125 C, 3.0 V code 31 reaches 147.1 kHz (-7.6 %), the tails in triode.
      - high
-     - In progress: the tails and their reference diode sized for 100 mV of VDS -
-       VDSAT at 3.0 V and 125 C, and vref and vcn tracking temperature.
-     - The project rows of signoff/biquad.toml at ss, 125 C, 3.0 V.
-       benches/biquad_headroom.tcl at codes 0 and 31. *Biquad testbenches*, "Corner
-       crossings".
-     - open
+     - Tails at 1.68/20 um, vref a PTAT drop above a level diode, vcn from a
+       replica of the n input.
+     - Biquad sign-off: ss_hot_low rows, f0 160.15 kHz at code 26; headroom
+       rows at least 124.8 mV.
+     - answered
    * - R19
      - After size refuses a chip, later stages use another chip's outputs and exit
        0.
@@ -153,9 +152,10 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
    * - R22
      - At ss, 125 C, 3.3 V, code 16 the op lands with z2 at 0.19 V.
      - medium
-     - The testbenches' guards reach the sound op.
-     - A case in tests/biquad.test.
-     - open
+     - The guards refuse that op; the present design solves soundly there.
+     - tests/biquad.test, biquad-op-false-ss-hot and biquad-ss-hot-start;
+       crossing ss_hot in *Biquad testbenches*.
+     - answered
    * - R23
      - Offset in x2 adds about 2.2 % to sigma(f0) at aa100k's IB2.
      - high at low gm
@@ -165,7 +165,8 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
    * - R24
      - CI takes 144 CPU-minutes, 110 of them the biquad.
      - high
-     - 30 CPU-minutes a chip with every check kept.
+     - 30 CPU-minutes a chip with every check kept. The biquad's sign-off now
+       takes 120.5 CPU-minutes, the bias's 31.8 and the cell's 5.6.
      - ``.ci/run`` prints each stage's wall and CPU time.
      - open
    * - R25
@@ -186,19 +187,20 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - medium
      - Headroom in the biquad's own op at the generator's voltages. The vref bound
        refuses only the state near 0.6 V.
-     - tests/biquad.test: a 1.751 V op accepted, a 0.6 V op refused.
-     - open
+     - Biquad sign-off: headroom rows; tests/biquad.test, biquad-op-vref-hot
+       and biquad-op-vref-second-state.
+     - answered
    * - R28
      - At tt_hot CDTA1's xmng has 84 mV of VDS against 89 mV of VDSAT.
      - medium
-     - vcn derived to track the n input.
-     - benches/biquad_headroom.tcl at every corner.
-     - open
+     - vcn from a replica of the follower over a level diode.
+     - Biquad sign-off: headroom 210 mV at tt_hot.
+     - answered
    * - S1
      - A 10 us ramp starts the core even with a dead start-up.
      - high
      - The start-up conducts at DC until the core runs.
-     - Bias sign-off: startup_dip at least 0.9932.
+     - Bias sign-off: startup_dip 1.0000 to 1.0003.
      - answered
    * - S2
      - A lag budget in degrees fails high Q: 4 deg at Q = 5 gives Q 7.7.
@@ -234,7 +236,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - vref follows the signal, and the BP peak read +5.3 dB.
      - high
      - A 10 pF MIM capacitor on vref.
-     - Biquad sign-off: BP peak at most +0.614 dB.
+     - Biquad sign-off: BP peak at most +0.598 dB.
      - answered
    * - N6
      - The bias op has a false solution with a node 0.7 V below vss.
@@ -252,7 +254,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - Trapezoidal transients ring by 10 % at these currents.
      - medium
      - Gear integration, and IB1 averaged over 10 us.
-     - Bias sign-off: startup at least 0.99997.
+     - Bias sign-off: startup 1.0000 to 1.0002.
      - answered
    * - N9
      - The biquad's AC followed a failed op.
@@ -264,7 +266,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - A simple start-up pull-up drew 0.1 to 0.4 uA.
      - medium
      - A diode chain sets it at a few nA.
-     - Bias sign-off: isupply_ua at most 2.217 uA.
+     - Bias sign-off: isupply_ua at most 2.759 uA.
      - answered
    * - N11
      - The p-to-z fault fails no row, since mpg passes all of ip.
@@ -312,6 +314,43 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
    * - N18
      - vref reads 1.751 V at fs, 125 C, and the ac testbench refuses it.
      - medium
-     - See R18 and R27. The bound is not widened.
-     - As R27.
+     - vref now lies near 1.34 V there, and the bound refuses only the state
+       near 0.6 V.
+     - Crossing fs_hot in *Biquad testbenches*.
+     - answered
+   * - N19
+     - After a supply dip IB1 reads 0.89 of its op at sf on the extraction: gn
+       keeps 0.57 V and the sense holds the kick off.
+     - high
+     - A chain of two long pfet diodes at half the supply, so the kick fires
+       below a tenth of the core's current.
+     - Bias sign-off: startup_dip 1.0003 at sf; dip crossings in *Bias generator*.
+     - answered
+   * - N20
+     - The powerup ramp's op at 0 V supply solves to the resistor model's false
+       solution at tt on the extraction.
+     - high
+     - Ramps start from every node at 0 V (uic).
+     - tests/biquad.test, biquad-ramp-deck; biquad sign-off powerup rows.
+     - answered
+   * - N21
+     - The headroom testbench read no flat extracted netlist, and its stacks are
+       written in either order there.
+     - high
+     - Flat transistors by their own names, stacks oriented by their nets'
+       voltages, switches known by dac.
+     - tests/margins.test, margins-stacks-6 to 8; tests/biquad.test,
+       biquad-headroom-flat.
+     - answered
+   * - N22
+     - The start-up's rise time reads 0 us at tt_hot, from a spike at the first step.
+     - low
+     - None yet. The row takes the averaged IB1, not the rise time.
+     - Bias sign-off, startup note at tt_hot.
+     - open
+   * - N23
+     - The 64 copies and the resistor of vcn and vref grow the bias generator by 73 %.
+     - medium
+     - Left for the compact floorplan.
+     - Biquad sign-off: area_um2 481,793 um2.
      - open

@@ -27,4 +27,13 @@ test crossings-bench {a bench that has no crossing figures stops} -body {
     crossings::main {--bench match}
 } -returnCodes error -result {crossings: --bench takes sweep, startup, biquad_ac, biquad_headroom, not 'match'}
 
+test crossings-ss-hot {ss hot keeps the supply of ss and sets 125 C} -body {
+    set h [crossings::header ss_hot]
+    list [regexp -line {^\.temp 125$} $h] [regexp -line {^\.param vdd=3.3$} $h] [regexp {corners/ss\.spice} $h]
+} -result {1 1 1}
+
+test crossings-ramp {--ramp belongs to the start-up bench alone} -body {
+    crossings::main {--bench sweep --ramp dip}
+} -returnCodes error -result {crossings: --ramp is an option of startup}
+
 cleanupTests

@@ -118,46 +118,67 @@ the best code against the prediction; the prediction must lie within one code of
 ## Results
 
 These figures come from `signoff run signoff/biquad.toml` on the extracted layout at
-the seven corners, run by `.ci/run` on a clean clone of commit a56c68f on
-2026-12-24. It ends SIGNOFF PASS: drc, lvs, pex, lef, rebuilt, lock, all 15 spec
-rows that are measured, and both C2 faults, in 1050 s.
+the seven corners, run on the tree of commit 604d2ba on 2026-12-24 (1315 s, 120.5
+CPU-minutes). Every spec row that is measured and both C2 faults pass there, but the
+four headroom rows gave no value, since the headroom testbench could not yet read
+the flat extracted netlist. Their figures come from `signoff sim signoff/biquad.toml
+headroom` on the same extraction with the testbench of commit 02707ba.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| bp_f0_khz | 161.84 kHz | ff | 154.23 to 163.77 kHz |
-| q | 1.0547 | ss | 0.85 to 1.15 |
-| lp_dc_gain_db | +0.210 dB | tt_hot | -1 to +1 dB |
-| bp_peak_gain_db | +0.614 dB | tt_hot | -1 to +1 dB |
-| f0_doubling | 1.9568 | tt_hot | 1.8 to 2.2 |
-| isupply_ua | 14.27 uA | tt_hot | at most 20 uA |
-| f0_mismatch, 40 samples at tt | 1.35 % | tt | at most 3 % |
+| bp_f0_khz | 162.16 kHz | ff | 154.23 to 163.77 kHz |
+| q | 1.0590 | ss | 0.85 to 1.15 |
+| lp_dc_gain_db | +0.007 dB | tt_hot | -1 to +1 dB |
+| bp_peak_gain_db | +0.598 dB | ss | -1 to +1 dB |
+| f0_doubling | 1.9614 | tt_hot | 1.8 to 2.2 |
+| isupply_ua | 14.85 uA | tt_hot | at most 20 uA |
+| f0_mismatch, 40 samples at tt | 1.30 % | tt | at most 3 % |
 | code_offset (own) | 0 | every corner | -2 to +2 |
-| powerup z1, z2 against the op (own) | 0.0061 mV | ss | at most 10 mV |
-| area_um2 (stretch) | 300,791 um2 | | at most 40,000 um2, missed |
+| ss_hot_low_bp_f0_khz (own) | 160.15 kHz | ss, 125 C, 3.0 V | 154.23 to 163.77 kHz |
+| ss_hot_low_q (own) | 1.0504 | ss, 125 C, 3.0 V | 0.85 to 1.15 |
+| ss_hot_low_lp_dc_gain_db (own) | +0.010 dB | ss, 125 C, 3.0 V | -1 to +1 dB |
+| ss_hot_low_bp_peak_gain_db (own) | +0.545 dB | ss, 125 C, 3.0 V | -1 to +1 dB |
+| headroom (own) | 159.0 mV | tt_cold | at least 100 mV |
+| headroom_slow_low (own) | 148.9 mV | ss, -40 C, 3.0 V | at least 100 mV |
+| headroom_fast_high (own) | 124.8 mV | ff, -40 C, 3.6 V | at least 100 mV |
+| headroom_skewed_hot (own) | 143.1 mV | sf, 125 C | at least 100 mV |
+| powerup z1, z2 against the op (own) | 0.0001 mV | sf | at most 10 mV |
+| area_um2 (stretch) | 481,793 um2 | | at most 40,000 um2, missed |
 
 At each corner the ac testbench reads:
 
 | corner | best code (predicted) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA |
 |---|---|---|---|---|---|---|
-| tt | 16 (16) | 158.90 | 1.049 | +0.500 | +0.004 | 10.67 |
-| ss | 26 (26) | 158.08 | 1.055 | +0.565 | +0.005 | 11.02 |
-| ff | 8 (8) | 161.84 | 1.042 | +0.449 | +0.004 | 10.72 |
-| sf | 16 (16) | 158.06 | 1.049 | +0.501 | +0.005 | 10.73 |
-| fs | 16 (16) | 159.74 | 1.049 | +0.499 | +0.004 | 10.61 |
-| tt_cold | 17 (17) | 158.46 | 1.049 | +0.493 | +0.001 | 8.31 |
-| tt_hot | 15 (15) | 156.82 | 1.047 | +0.614 | +0.210 | 14.27 |
+| tt | 16 (16) | 159.09 | 1.053 | +0.528 | +0.005 | 11.10 |
+| ss | 26 (26) | 158.26 | 1.059 | +0.598 | +0.007 | 11.40 |
+| ff | 8 (8) | 162.16 | 1.046 | +0.469 | +0.005 | 11.24 |
+| sf | 16 (16) | 158.19 | 1.052 | +0.521 | +0.005 | 11.16 |
+| fs | 16 (16) | 159.95 | 1.054 | +0.534 | +0.005 | 11.05 |
+| tt_cold | 17 (17) | 159.00 | 1.059 | +0.572 | +0.007 | 8.66 |
+| tt_hot | 15 (15) | 158.65 | 1.046 | +0.480 | +0.007 | 14.85 |
+
+The least VDS - VDSAT lies in a CDTA at every corner; the bias generator keeps 590 mV
+or more. The LP gain reads +0.010 dB at most, so it keeps 0.99 dB of the 1 dB row.
+The earlier design read +0.21 dB at tt_hot and +0.55 dB at sf and 125 C, because its
+vcn came from a stack of diodes that rose 349 mV from 27 C to 125 C while the
+follower's drain gn rose 37 mV. CDTA1's n-input follower then left saturation (84 mV
+of VDS against 89 mV of VDSAT at tt_hot). The LP gain follows CDTA1's n-to-z copy,
+which a follower in triode no longer holds accurate. That cause is read from the
+headroom figures and the LP gains of the two designs; no run isolated it. The replica
+that now sets vcn keeps the follower's VDS at every corner and crossing.
 
 The trim is centred on the predicted f0 at tt, so code 16 is the best code at tt,
-sf and fs and the seven corners use codes 8 to 26. On the schematic of commit
+sf and fs and the seven corners use codes 8 to 26. The rest of this section and its
+32-code table come from the earlier design, with the tail at 0.84 um and vcn and vref
+from diode stacks, and were not run again. On the schematic of commit
 692c4a4 (`tclsh benches/biquad_ac.tcl --corner C`, 2026-12-24) Q reads 1.000 to
 1.006 and the BP peak +0.09 to +0.19 dB. The layout adds about 0.05 to Q and 0.4 dB
 to the BP peak, and lowers f0 by 6.2 % (144.18 against 153.75 kHz at tt and code 16
 on that commit), mostly through the 0.57 pF that Magic extracts on each z
 node beyond C and the cells' transistors; the code prediction takes that load into
-account. Over 40 mismatch samples sigma(f0)/mean reads 1.35 % extracted. After both
-supply ramps every node lies within 0.13 mV of the operating point at every corner.
+account.
 
-The run of all 32 codes on the extraction of that sign-off (`tclsh
+The run of all 32 codes on the extraction of the sign-off of commit a56c68f (`tclsh
 benches/biquad_ac.tcl --codes all --netlist ...`, then `tclsh
 benches/biquad_codes.tcl`, 2026-12-24) finds the predicted code best at every corner:
 
