@@ -1,13 +1,13 @@
 # Resistor temperature coefficient study
-# The kit's ngspice model gives res_xhigh_po no temperature coefficient. This study
-# runs the biquad schematic at a corner and temperature with every res_xhigh_po
-# either as the kit draws it or as a plain resistor of its 27 C value carrying the
-# card's tc1 and tc2, and finds the trim code whose BP peak is nearest f0.
 package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require distil
 
+# The kit's ngspice model gives res_xhigh_po no temperature coefficient. This study
+# runs the biquad schematic at a corner and temperature with every res_xhigh_po
+# either as the kit draws it or as a plain resistor of its 27 C value carrying the
+# card's tc1 and tc2, and finds the trim code whose BP peak is nearest f0.
 namespace eval ::tempco {
     variable tc1 -2.47e-3        ;# the card's first-order coefficient, 1/K
     variable tc2 2.7e-6          ;# the card's second-order coefficient, 1/K2

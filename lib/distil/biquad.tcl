@@ -618,8 +618,8 @@ proc ::distil::biquad::triode_device {f} {
 # some of a CDTA's transistors touch only the biquad's own nets. STATE, the node
 # voltages of an operating point (xdut.NET -> V), orients the stacks of a flat
 # netlist, whose drains and sources the extraction writes in either order. The
-# devices below a stack's drain end and the bias generator's
-# triode devices (see triode_device) are left out.
+# devices below a stack's drain end and the bias generator's triode devices (see
+# triode_device) are left out.
 proc ::distil::biquad::fets {netlist {state {}}} {
     set lines [::distil::util::netlist_lines [::distil::util::read $netlist]]
     set cells {}
