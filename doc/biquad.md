@@ -197,31 +197,41 @@ ramp.
 
 ## Corner crossings
 
-The ac testbench ran once on the extraction of that sign-off at the crossings that
-the seven corners leave out, with `tclsh benches/crossings.tcl --bench biquad_ac
---netlist ...` on 2026-12-24 (`--codes all` for the two passive crossings, whose best
-codes lie far from their corner's prediction). Every binding row holds where the
-testbench measures:
+The ac and headroom testbenches ran once on the extraction of the sign-off above at
+the crossings that the seven corners leave out, with `tclsh benches/crossings.tcl
+--bench biquad_ac --netlist ...` and `--bench biquad_headroom` on the tree of
+commit 02707ba. The two passive crossings ran again with `--codes all`, since their
+best codes lie far from their corner's prediction. Every binding row holds:
 
-| crossing | best code (corner's prediction) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA |
-|---|---|---|---|---|---|---|
-| ss, -40 C | 28 (26) | 160.20 | 1.057 | +0.575 | +0.002 | 8.73 |
-| ff, 125 C, 3.0 V | 8 (8) | 157.42 | 1.043 | +0.621 | +0.349 | 14.29 |
-| sf, -40 C | 17 (16) | 157.42 | 1.048 | +0.486 | +0.001 | 8.39 |
-| sf, 125 C | 16 (16) | 157.18 | 1.035 | +0.693 | +0.546 | 14.64 |
-| fs, -40 C | 17 (16) | 159.50 | 1.051 | +0.500 | +0.001 | 8.25 |
-| fs, 125 C | not measured | | | | | |
-| ss with low R and C | 8 (26) | 161.72 | 1.046 | +0.475 | +0.005 | 10.44 |
-| ff with high R and C | 26 (8) | 158.33 | 1.052 | +0.536 | +0.004 | 11.27 |
+| crossing | best code (corner's prediction) | f0, kHz | Q | BP peak, dB | LP, dB | supply, uA | least VDS - VDSAT, mV |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C | 28 (26) | 160.82 | 1.067 | +0.661 | +0.009 | 9.03 | 138.7 |
+| ss, -40 C, 3.0 V | 28 (26) | 158.38 | 1.066 | +0.649 | +0.008 | 8.87 | 149.0 |
+| ss, 125 C | 25 (26) | 158.11 | 1.050 | +0.539 | +0.009 | 15.27 | 272.5 |
+| ss, 125 C, 3.0 V | 26 (26) | 160.15 | 1.050 | +0.545 | +0.010 | 15.39 | 266.4 |
+| ff, 125 C, 3.0 V | 7 (8) | 159.85 | 1.041 | +0.422 | +0.006 | 14.86 | 148.5 |
+| ff, 125 C, 3.6 V | 7 (8) | 162.03 | 1.039 | +0.430 | +0.004 | 15.17 | 194.9 |
+| ff, -40 C, 3.6 V | 8 (8) | 158.03 | 1.046 | +0.512 | +0.009 | 8.73 | 124.8 |
+| sf, -40 C | 17 (16) | 157.83 | 1.057 | +0.562 | +0.008 | 8.73 | 149.1 |
+| sf, 125 C | 15 (16) | 157.97 | 1.046 | +0.478 | +0.008 | 14.89 | 143.2 |
+| fs, -40 C | 17 (16) | 160.16 | 1.060 | +0.580 | +0.007 | 8.61 | 169.6 |
+| fs, 125 C | 15 (16) | 159.27 | 1.046 | +0.480 | +0.007 | 14.82 | 274.0 |
+| ss with low R and C | 8 (26) | 162.26 | 1.049 | +0.492 | +0.004 | 10.96 | 254.9 |
+| ff with high R and C | 26 (8) | 158.46 | 1.057 | +0.571 | +0.007 | 11.65 | 214.1 |
 
-At fs and 125 C the testbench refuses the operating point: vref sits at 1.751 V,
-0.251 V above its design value and past the 0.25 V bound by which the testbench
-tells the bias's false state (vref near 0.6 V). A supply ramp ends at the same
-point, so it is the true one. A study run with the bound at 0.3 V reads best code
-15, f0 159.35 kHz, Q 1.051, BP peak +0.56 dB, LP +0.05 dB and 14.24 uA, all inside
-the rows. The bound stays as it is and the crossing stays listed in the review
-table (N18). The LP gain rises to +0.55 dB at sf and 125 C, the largest of the
-crossings against the 1 dB row.
+The last column is the least VDS - VDSAT that the headroom testbench finds in the
+CDTAs and the bias generator at codes 0 and 31. The run of the whole list stopped at
+ss with low R and C, because a second run had been started in the same run folder,
+so the two passive crossings ran on their own afterwards. The one with high R and C
+ran on the extraction that `.ci/run` left on commit 73dd152, whose layout is the same.
+At ss with low R and C and code 29, and at ff with high R and C and code 30, the
+operating point first landed in the false state with z2 near 0.2 V, and the settling
+from the neighbouring code's op reached the sound one.
+
+The prediction takes the named corner at 27 C and 3.3 V, so at the crossings the
+best code lies up to two codes from it. The LP gain reads +0.010 dB at most, and
+fs at 125 C, which the earlier design's vref bound refused, solves soundly with
+vref near 1.34 V.
 
 ## Faults
 
