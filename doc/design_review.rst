@@ -345,9 +345,10 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
    * - N22
      - The start-up's rise time reads 0 us at tt_hot, from a spike at the first step.
      - low
-     - None yet. The row takes the averaged IB1, not the rise time.
-     - Bias sign-off, startup note at tt_hot.
-     - open
+     - The rise time is taken from the last crossing after which IB1 stays above
+       half the op's.
+     - tests/bias.test, bias-rise-time-spike; bias sign-off, startup at tt_hot.
+     - answered
    * - N23
      - The 64 copies and the resistor of vcn and vref grow the bias generator by 73 %.
      - medium

@@ -273,6 +273,14 @@ test bias-rise-time-from {a pulse before the last rising edge does not count} -b
     format %.3g [distil::measure::rise_time {{0 1e-7} {100e-6 1e-7} {150e-6 0} {210e-6 0} {220e-6 0} {230e-6 1e-7}} 0.5e-7 210e-6]
 } -result 0.000225
 
+test bias-rise-time-spike {a spike that falls back before the core starts does not count} -body {
+    format %.3g [distil::measure::rise_time {{0 0} {1e-6 2e-7} {2e-6 0} {10e-6 0} {20e-6 1e-7} {30e-6 1e-7}} 0.5e-7]
+} -result 1.5e-05
+
+test bias-rise-time-falls-back {a current that rises and then ends under the level has no rise time} -body {
+    distil::measure::rise_time {{0 0} {10e-6 1e-7} {20e-6 1e-7} {30e-6 1e-9}} 0.5e-7
+} -result {}
+
 test bias-rise-time-never {a current that never reaches the level has no rise time} -body {
     distil::measure::rise_time {{0 0} {10e-6 1e-9} {20e-6 2e-9}} 0.5e-7
 } -result {}

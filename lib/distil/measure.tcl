@@ -961,11 +961,14 @@ proc ::distil::measure::ib_ratio {average op} {
     return [expr {double($average) / $op}]
 }
 
-# The first time at or after FROM where the current of ROWS ({t i}, t rising) reaches
-# LEVEL, linear between the samples around it; empty if it never does.
+# The time at or after FROM from which the current of ROWS ({t i}, t rising) stays at
+# or above LEVEL, linear between the samples around its last rise; empty if it ends
+# below. A spike of displacement current while the supply rises crosses LEVEL too,
+# so the first crossing alone would time that spike, not the core's start.
 proc ::distil::measure::rise_time {rows level {from 0}} {
     if {![is_number $level]} { error "measure: rise time: level '$level' is not a number" }
     set last ""
+    set crossing ""
     foreach r $rows {
         lassign $r t i
         foreach x [list $t $i] {
@@ -973,15 +976,20 @@ proc ::distil::measure::rise_time {rows level {from 0}} {
         }
         if {$last ne "" && !($t >= [lindex $last 0])} { error "measure: rise time: time falls at t = $t s" }
         if {$t >= $from} {
-            if {$i >= $level} {
-                if {$last eq "" || [lindex $last 0] < $from || [lindex $last 1] >= $level} { return $t }
-                lassign $last ta ia
-                return [expr {$ta + ($level - $ia) * ($t - $ta) / ($i - $ia)}]
+            if {$i < $level} {
+                set crossing ""
+            } elseif {$crossing eq ""} {
+                if {$last eq "" || [lindex $last 0] < $from || [lindex $last 1] >= $level} {
+                    set crossing $t
+                } else {
+                    lassign $last ta ia
+                    set crossing [expr {$ta + ($level - $ia) * ($t - $ta) / ($i - $ia)}]
+                }
             }
         }
         set last [list $t $i]
     }
-    return ""
+    return $crossing
 }
 
 # IB1 in uA and the error of IB2 against it in percent, from an op of the bias bench
