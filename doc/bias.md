@@ -43,8 +43,11 @@ pulls the node low and the kick lets go. At half the supply the chain's diodes r
 above threshold, so at the operating point the sense carries 2.5 to 11 times the
 pull-up's current over the corners, -40 to 125 C and 3.0 to 3.6 V. The kick therefore
 fires again whenever the core runs below about a tenth of its current, for example
-when gn keeps its charge through a supply dip. The core starts 7 to 8 us into a 10 us
-supply ramp at the seven corners, and 7 to 30 us after the supply returns from a dip.
+when gn keeps its charge through a supply dip. IB1 stays above half its operating
+value from 7.9 to 8.8 us into a 10 us supply ramp at the seven corners, and from 8.2
+to 30.5 us after the supply returns from a dip (the extracted layout in `.ci/run` on
+commit 73dd152, the waveforms read again with the start-up testbench's present rise
+time).
 
 The trim takes its half units from the pfet mirror's gate. IB = I_half (31 + 2 code),
 so code 0 gives 31/63 = 0.492 of code 16, each step 2/63 = 3.17 % and the full scale
