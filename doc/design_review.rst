@@ -5,8 +5,8 @@ This table holds every finding of the project's reviews, one row each: R1 to R28
 from *Design review of the distil-gm plan*, S1 and S2 from a second reading of the
 plan, and N1 onward from the project's own work. Severity is the finding's own, or
 high where the case breaks a binding row. The *cell*, *bias* and *biquad sign-off*
-are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
-2026-12-24, the others on commit a56c68f, each with SIGNOFF PASS.
+are ``signoff run`` on each extracted layout by ``.ci/run`` on commit 73dd152,
+each with SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
        drift.
      - medium
      - A study runs the card's coefficients.
-     - benches/tempco.tcl, commit a56c68f.
+     - benches/tempco.tcl, commit 604d2ba.
      - answered, ss at -40 C listed
    * - R6
      - A p-to-z fault in CDTA2, or the gm1/gm2 swap at the reference chip, moves no
@@ -72,7 +72,7 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - At ss, high R and C and -40 C, IB must pass code 31.
      - medium
      - The trim is centred at tt (N17).
-     - benches/tempco.tcl, commit a56c68f.
+     - benches/tempco.tcl, commit 604d2ba.
      - answered
    * - R10
      - The first cell's mirrors put sigma(f0) near 9 %.
@@ -166,7 +166,8 @@ are ``signoff run`` on each extracted layout by ``.ci/run``, the cell's on
      - CI takes 144 CPU-minutes, 110 of them the biquad.
      - high
      - 30 CPU-minutes a chip with every check kept. The biquad's sign-off now
-       takes 120.5 CPU-minutes, the bias's 31.8 and the cell's 5.6.
+       takes 117 CPU-minutes in ``.ci/run`` on commit 73dd152, the bias's 28 and
+       the cell's 5, and the whole run 156 in 29 minutes on 8 cores.
      - ``.ci/run`` prints each stage's wall and CPU time.
      - open
    * - R25
