@@ -168,32 +168,31 @@ headroom figures and the LP gains of the two designs; no run isolated it. The re
 that now sets vcn keeps the follower's VDS at every corner and crossing.
 
 The trim is centred on the predicted f0 at tt, so code 16 is the best code at tt,
-sf and fs and the seven corners use codes 8 to 26. The rest of this section and its
-32-code table come from the earlier design, with the tail at 0.84 um and vcn and vref
-from diode stacks, and were not run again. On the schematic of commit
-692c4a4 (`tclsh benches/biquad_ac.tcl --corner C`, 2026-12-24) Q reads 1.000 to
-1.006 and the BP peak +0.09 to +0.19 dB. The layout adds about 0.05 to Q and 0.4 dB
-to the BP peak, and lowers f0 by 6.2 % (144.18 against 153.75 kHz at tt and code 16
-on that commit), mostly through the 0.57 pF that Magic extracts on each z
-node beyond C and the cells' transistors; the code prediction takes that load into
-account.
+sf and fs and the seven corners use codes 8 to 26. The next paragraph comes from the
+earlier design, with the tail at 0.84 um and vcn and vref from diode stacks, and was
+not run again. On the schematic of commit 692c4a4 (`tclsh benches/biquad_ac.tcl
+--corner C`, 2026-12-24) Q reads 1.000 to 1.006 and the BP peak +0.09 to +0.19 dB.
+The layout adds about 0.05 to Q and 0.4 dB to the BP peak, and lowers f0 by 6.2 %
+(144.18 against 153.75 kHz at tt and code 16 on that commit), mostly through the
+0.57 pF that Magic extracts on each z node beyond C and the cells' transistors. The
+code prediction takes that load into account.
 
-The run of all 32 codes on the extraction of the sign-off of commit a56c68f (`tclsh
-benches/biquad_ac.tcl --codes all --netlist ...`, then `tclsh
-benches/biquad_codes.tcl`, 2026-12-24) finds the predicted code best at every corner:
+The run of all 32 codes on the extraction that `.ci/run` left on commit 73dd152
+(`make biquad-codes CODES_NETLIST=...`, 80 CPU-minutes) finds the predicted code
+best at every corner:
 
 | corner | predicted code | best code | f0 at the best, kHz |
 |---|---|---|---|
-| tt | 16 | 16 | 158.90 |
-| ss | 26 | 26 | 158.08 |
-| ff | 8 | 8 | 161.84 |
-| sf | 16 | 16 | 158.06 |
-| fs | 16 | 16 | 159.74 |
-| tt_cold | 17 | 17 | 158.46 |
-| tt_hot | 15 | 15 | 156.82 |
+| tt | 16 | 16 | 159.09 |
+| ss | 26 | 26 | 158.26 |
+| ff | 8 | 8 | 162.16 |
+| sf | 16 | 16 | 158.19 |
+| fs | 16 | 16 | 159.95 |
+| tt_cold | 17 | 17 | 159.00 |
+| tt_hot | 15 | 15 | 158.65 |
 
-Of its 224 operating points, 35 needed the settling from a neighbour or a supply
-ramp.
+Of its 224 operating points, 6 first landed away from vref on z1 or z2 and reached
+the sound op by the settling from the neighbouring code's op.
 
 ## Corner crossings
 
