@@ -7,9 +7,9 @@ package require distil
 # Runs a testbench once at each crossing that the seven corners leave out: the slow
 # corner at both temperature ends and at low supply, the fast one at both ends and
 # at either supply, the skewed ones at both temperature ends, and the passives of ss
-# and ff swapped. Each run takes the bench's own script
-# with its corner's header changed, as signoff hands a header to a bench, and the
-# figures of all runs are printed as one Markdown table.
+# and ff swapped. Each run takes the bench's own script with its corner's header
+# changed, as signoff hands a header to a bench, and the figures of all runs are
+# printed as one Markdown table.
 #   tclsh benches/crossings.tcl --bench sweep|startup|biquad_ac|biquad_headroom ?--netlist PATH? ?--codes window|all? ?--ramp fast|slow|dip? ?--only NAME?
 namespace eval ::crossings {
     # name -> base corner, temperature, supply and the resistors' and capacitors'

@@ -74,9 +74,9 @@ proc main {argv} {
     lappend notes [format "IB1 averaged from %s to %s s: %.6g A" [$n [dict get $r from]] [$n [dict get $r to]] [dict get $values ib1_average]]
     if {$t ne ""} {
         dict set figures start_us [expr {1e6 * ($t - $start)}]
-        lappend notes [format "IB1 reaches half the op's %.3f us after the supply starts to rise" [expr {1e6 * ($t - $start)}]]
+        lappend notes [format "IB1 stays above half the op's from %.3f us after the supply starts to rise" [expr {1e6 * ($t - $start)}]]
     } else {
-        lappend notes "IB1 never reaches half the op's"
+        lappend notes "IB1 ends below half the op's"
     }
     if {[dict exists $r hold]} {
         lassign [dict get $r hold] h0 h1
