@@ -356,3 +356,10 @@ each with SIGNOFF PASS.
      - Left for the compact floorplan.
      - Biquad sign-off: area_um2 481,793 um2.
      - open
+   * - N24
+     - The biquad guide gave no input current or output voltage limit, past which
+       the gain rows fail.
+     - medium
+     - Its section Signal range gives both.
+     - ngspice decks outside the testbenches, extraction of commit 6b8930d.
+     - answered

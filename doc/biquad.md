@@ -32,6 +32,48 @@ solved in one ngspice run and keeps its sample. Every op and every AC sweep foll
 its own `reset`: an analysis that follows another without one starts from the state
 that the last one left and falls into a false solution of the bias.
 
+## Signal range
+
+The rows hold for a small input current and for outputs held at a CDTA input's
+voltage, as the testbenches drive the block. In your chip the same two conditions
+apply, and the filter fails outside them.
+
+Keep the peak input current well below the bias of CDTA1's p input. iin enters the
+common-gate nfet mpg, which carries the CDU branch current of 8 ibc. ibc copies the
+bias core's current, which falls with temperature, so the bias is least when cold.
+A peak near the bias cuts mpg off for part of each cycle, and Io1 and Io2 distort.
+
+Hold io1 and io2 between 0.5 V and 1.8 V, as the input of a following CDTA does.
+io1 and io2 are the xp2 outputs of the two CDTAs. Near vss the output's nfet copy mcb
+falls into triode, and near 2 V the pair device m2b does, so the gain rows fail while
+f0 and Q hardly move.
+
+The figures below come from ngspice decks run outside the testbenches on the
+extracted biquad that `.ci/run` left on commit 6b8930d, each corner at its best code
+in that run's sign-off. The bias is mpg's drain current in an operating point of the
+schematic, and the devices in triode are read from its operating point at tt_hot with
+the outputs at 0.3 V and 2.0 V. THD is that of Io2 for a sine at f0/8 (19.9 kHz) with
+the outputs held at the DC of iin, taken over the last two of six periods.
+
+| corner | code | bias of the p input | THD at 50 nA peak | 100 nA | 200 nA | 300 nA | 400 nA |
+|---|---|---|---|---|---|---|---|
+| tt | 16 | 0.393 uA | -77.6 dB | -69.1 dB | -54.7 dB | -35.8 dB | -10.9 dB |
+| tt_cold | 17 | 0.306 uA | -71.2 dB | -61.4 dB | -37.7 dB | -9.5 dB | -10.2 dB |
+| ss, -40 C, 3.0 V | 28 | 0.243 uA | -66.4 dB | -56.8 dB | -21.4 dB | -8.9 dB | -12.0 dB |
+
+Of the seven corners the bias is greatest at tt_hot, 0.520 uA. The outputs were held
+together at 12 voltages from 0.2 V to 2.2 V at the seven corners and at ss, 125 C and
+3.0 V. Between 0.5 V and 1.8 V f0 moves by under 0.01 % and Q by under 0.02 %, so the
+gains set the range:
+
+| io1 and io2 held at | worst LP gain | worst BP peak gain | rows that fail |
+|---|---|---|---|
+| 0.3 V | -3.32 dB (ss, 125 C, 3.0 V) | -2.75 dB (ss, 125 C, 3.0 V) | LP gain at ss, both gains at tt_hot and at ss, 125 C, 3.0 V |
+| 0.4 V | -1.63 dB (ss, 125 C, 3.0 V) | -1.05 dB (ss, 125 C, 3.0 V) | both gains at ss, 125 C, 3.0 V |
+| 0.5 V | -0.48 dB (ss, 125 C, 3.0 V) | +0.50 dB (tt_cold) | none |
+| 1.8 V | +0.07 dB (ss, 125 C, 3.0 V) | +0.65 dB (ss) | none |
+| 2.0 V | +1.90 dB (tt_hot) | +2.32 dB (tt_hot) | both gains at tt_hot |
+
 ## Testbenches and their figures
 
 | testbench | script | what it prints |
